@@ -1,0 +1,167 @@
+# ----------------------------------------------------------------------
+# ota.py  generator of the class-AB ota schematic
+# ----------------------------------------------------------------------
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+TARGET = os.path.join(HERE, "..", "ota.sch")
+
+PORTS = [
+    ("ipin", "INP"), ("ipin", "INN"), ("opin", "OUTP"), ("opin", "OUTN"),
+    ("ipin", "VCTRL"), ("opin", "VCMREF"), ("iopin", "IBN"), ("iopin", "IBNC"),
+    ("iopin", "IBP"), ("iopin", "IBPC"), ("iopin", "IBST"), ("ipin", "EN_H"),
+    ("ipin", "ENB_H"), ("iopin", "VDDA"), ("iopin", "VDDO"), ("iopin", "VSS"),
+]
+
+PIN_OFFSETS = {
+    "nmos": {"G": (-20, 0), "D": (20, -30), "S": (20, 30), "B": (20, 0)},
+    "pmos": {"G": (-20, 0), "S": (20, -30), "D": (20, 30), "B": (20, 0)},
+    "cmim": {"P": (0, -30), "M": (0, 30)},
+    "cpar": {"P": (0, -30), "M": (0, 30)},
+}
+
+SYMBOLS = {
+    "nmos": "sg13g2_pr/sg13_hv_nmos.sym",
+    "pmos": "sg13g2_pr/sg13_hv_pmos.sym",
+    "cmim": "sg13g2_pr/cap_cmim.sym",
+    "cpar": "sg13g2_pr/cap_cpara.sym",
+}
+
+# Core sizes
+NUNIT_W, NUNIT_L = 3.0, 2.0
+PUNIT_W, PUNIT_L = 2.0, 1.0
+CC_SIDE          = 20.7
+
+
+def nmos(name, d, g, s, w, l, ng, note, b="VSS"):
+    return ("nmos", name, {"D": d, "G": g, "S": s, "B": b},
+            f"l={l}u w={w:g}u ng={ng} m=1 model=sg13_hv_nmos spiceprefix=X", note)
+
+
+def pmos(name, d, g, s, w, l, ng, note, b=None):
+    return ("pmos", name, {"D": d, "G": g, "S": s, "B": b or s},
+            f"l={l}u w={w:g}u ng={ng} m=1 model=sg13_hv_pmos spiceprefix=X", note)
+
+
+def cmim(name, top, bottom, side, note):
+    return ("cmim", name, {"P": top, "M": bottom},
+            f"model=cap_cmim w={side}e-6 l={side}e-6 m=1 spiceprefix=X", note)
+
+
+def cpar(name, net, value, note):
+    return ("cpar", name, {"P": net, "M": "VSS"},
+            f"model=cparasitic C={value} spiceprefix=X", note)
+
+
+def devices():
+    rows = []
+
+    # Bias terminations
+    rows.append([
+        nmos("MNB", "IBN", "IBN", "VSS", 2 * NUNIT_W, NUNIT_L, 2, "IBN diode, 2 unit fingers"),
+        nmos("MNCB", "IBNC", "IBNC", "VSS", 0.5, 2.6, 1, "IBNC diode, weak so sinks get 0.3 V"),
+        pmos("MPB", "IBP", "IBP", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "IBP diode, 2 unit fingers"),
+        pmos("MPCB", "IBPC", "IBPC", "VDDA", 0.6, 1.1, 1, "IBPC diode, weak so sources get 0.3 V"),
+        pmos("MSTB", "IBST", "IBST", "VDDA", 4.0, 1.0, 2, "IBST diode, 2 fingers of IB/2"),
+    ])
+
+    # Input pair and tail
+    rows.append([
+        nmos("MTAIL", "TAIL", "IBN", "VSS", 14 * NUNIT_W, NUNIT_L, 14, "tail 35 uA, 14 unit fingers"),
+        nmos("MINP", "FOLDP", "INP", "TAIL", 20, 0.5, 4, "input, 17.5 uA near weak inversion"),
+        nmos("MINN", "FOLDN", "INN", "TAIL", 20, 0.5, 4, "input, 17.5 uA near weak inversion"),
+    ])
+
+    # Folding sources and cascodes
+    rows.append([
+        pmos("MFSP", "FOLDP", "IBP", "VDDA", 13 * PUNIT_W, PUNIT_L, 13, "folding source 32.5 uA, 13 units"),
+        pmos("MFSN", "FOLDN", "IBP", "VDDA", 13 * PUNIT_W, PUNIT_L, 13, "folding source 32.5 uA, 13 units"),
+        pmos("MPCP", "GATEP", "IBPC", "FOLDP", 60, 0.5, 12, "PMOS cascode, wide for gm, damps Cc pair", b="VDDA"),
+        pmos("MPCN", "GATEN", "IBPC", "FOLDN", 60, 0.5, 12, "PMOS cascode, wide for gm, damps Cc pair", b="VDDA"),
+    ])
+
+    # Cascoded sinks
+    rows.append([
+        nmos("MNCP", "GATEP", "IBNC", "SINKP", 30, 0.5, 6, "NMOS cascode 20 uA, wide for gm"),
+        nmos("MNCN", "GATEN", "IBNC", "SINKN", 30, 0.5, 6, "NMOS cascode 20 uA, wide for gm"),
+        nmos("MNSP", "SINKP", "IBN", "VSS", 8 * NUNIT_W, NUNIT_L, 8, "sink 20 uA, 8 unit fingers"),
+        nmos("MNSN", "SINKN", "IBN", "VSS", 8 * NUNIT_W, NUNIT_L, 8, "sink 20 uA, 8 unit fingers"),
+    ])
+
+    # Common-mode control and replica
+    rows.append([
+        nmos("MCTL", "CMD", "VCTRL", "VSS", 12.0, 2.0, 2, "CMFB control 5 uA, 2 fingers"),
+        pmos("MCMD", "CMD", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "CMFB mirror diode, 2 units"),
+        pmos("MCMP", "FOLDP", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "adds control current to FOLDP"),
+        pmos("MCMN", "FOLDN", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "adds control current to FOLDN"),
+        nmos("MREP", "VCMREF", "VCMREF", "VSS", 6.0, 2.0, 1, "replica of one MCTL finger"),
+        pmos("MRPS", "VCMREF", "IBP", "VDDA", PUNIT_W, PUNIT_L, 1, "replica feed 2.5 uA, 1 unit"),
+    ])
+
+    # Output stage, OUTP side
+    rows.append([
+        pmos("MOPP", "OUTP", "GATEP", "VDDO", 20, 0.6, 8, "output PMOS 32 uA, 8 fingers"),
+        pmos("MCPP", "XN", "GATEP", "VDDO", 2.5, 0.6, 1, "1:8 copy into opposite FVF"),
+        nmos("MONP", "OUTP", "YP", "VSS", 8, 1.0, 4, "output NMOS, m = 4 to MBP"),
+        nmos("MBP", "XP", "YP", "VSS", 2.36, 1.0, 1, "FVF bias device near triode"),
+        nmos("MFP", "YP", "IBNC", "XP", 1, 0.65, 1, "FVF follower, sets X near 0.3 V"),
+        pmos("MIBP", "YP", "IBST", "VDDA", 4.0, 1.0, 2, "IB into YP, copy of IBST"),
+    ])
+
+    # Output stage, OUTN side
+    rows.append([
+        pmos("MOPN", "OUTN", "GATEN", "VDDO", 20, 0.6, 8, "output PMOS 32 uA, 8 fingers"),
+        pmos("MCPN", "XP", "GATEN", "VDDO", 2.5, 0.6, 1, "1:8 copy into opposite FVF"),
+        nmos("MONN", "OUTN", "YN", "VSS", 8, 1.0, 4, "output NMOS, m = 4 to MBN"),
+        nmos("MBN", "XN", "YN", "VSS", 2.36, 1.0, 1, "FVF bias device near triode"),
+        nmos("MFN", "YN", "IBNC", "XN", 1, 0.65, 1, "FVF follower, sets X near 0.3 V"),
+        pmos("MIBN", "YN", "IBST", "VDDA", 4.0, 1.0, 2, "IB into YN, copy of IBST"),
+    ])
+
+    # Compensation and wire loads
+    rows.append([
+        cmim("CCFP", "FOLDP", "OUTP", CC_SIDE, "Cc half 0.65 pF into PMOS cascode"),
+        cmim("CCSP", "SINKP", "OUTP", CC_SIDE, "Cc half 0.65 pF into NMOS cascode"),
+        cmim("CCFN", "FOLDN", "OUTN", CC_SIDE, "Cc half 0.65 pF into PMOS cascode"),
+        cmim("CCSN", "SINKN", "OUTN", CC_SIDE, "Cc half 0.65 pF into NMOS cascode"),
+        cpar("CBOP", "OUTP", "130f", "Cc bottom plates, 10 %"),
+        cpar("CBON", "OUTN", "130f", "Cc bottom plates, 10 %"),
+        cpar("CWGP", "GATEP", "10f", "GATEP route to output stage"),
+        cpar("CWGN", "GATEN", "10f", "GATEN route to output stage"),
+        cpar("CWOP", "OUTP", "20f", "OUTP route"),
+        cpar("CWON", "OUTN", "20f", "OUTN route"),
+    ])
+
+    # Power-down parking
+    off = []
+    for index, net in enumerate(["IBN", "IBNC", "YP", "YN", "VCTRL", "VCMREF"]):
+        off.append(nmos(f"MOFFN{index}", net, "ENB_H", "VSS", 0.5, 0.45, 1, "gate park, minimum"))
+    for index, net in enumerate(["IBP", "IBPC", "IBST", "CMD"]):
+        off.append(pmos(f"MOFFP{index}", net, "EN_H", "VDDA", 0.5, 0.4, 1, "gate park, minimum"))
+    for index, net in enumerate(["GATEP", "GATEN"]):
+        off.append(pmos(f"MOFFO{index}", net, "EN_H", "VDDO", 0.5, 0.4, 1, "output gate park to VDDO"))
+    rows.append(off)
+    return rows
+
+
+def write(path, title, rows):
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
+    lines.append(f"T {{{title}}} -400 -400 0 0 0.4 0.4 {{}}")
+    for index, (kind, net) in enumerate(PORTS):
+        lines.append(f"C {{{kind}.sym}} -400 {-300 + 40 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+    label = 0
+    for row_index, row in enumerate(rows):
+        for col_index, (kind, name, pins, params, note) in enumerate(row):
+            x, y = col_index * 360, row_index * 300
+            lines.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} {params}}}")
+            for pin, (dx, dy) in PIN_OFFSETS[kind].items():
+                label += 1
+                flip = 0 if dx < 0 else 1
+                lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{label} lab={pins[pin]}}}")
+            lines.append(f"T {{{note}}} {x - 60} {y + 50} 0 0 0.2 0.2 {{}}")
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    write(TARGET, "ota.sch - class-AB ota, generated by gen/ota.py", devices())

@@ -1,0 +1,139 @@
+=====================================
+zap-column design review findings
+=====================================
+
+1 Findings of the plan
+======================
+
+The plan was reviewed against the requirements before design work began. The
+table below gives each finding, the case that fails without its fix, the
+severity, the fix in the design, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CMFB on tail, folding sources or sinks closes a positive loop through
+       the inverting class-AB stage, and the outputs latch at a rail
+     - high
+     - VCTRL drives an NMOS whose current a PMOS mirror adds to both folding
+       nodes, and n is kept at least 2m
+     - loop bench, common-mode step in PHA and in PHR, and loop.cm_pm_deg in
+       both phases
+   * - R2
+     - reference-side Cs on VCM draws 0.15 pC per row and pulls VCM down by
+       tens of mV, times 4 at the output
+     - high
+     - reference-side Cs tied to VSS, VCM feeds only the CMFB refresh and the
+       precharge
+     - column.cds_err_mv, and the column bench prints VCM's change between
+       the two sampling instants of each row
+   * - R3
+     - OTA wakes with its inputs at 0 V and its outputs stay at VSS
+     - high
+     - INIT opens the autozero gates and precharges OUTP, OUTN and both OTA
+       inputs to VCM until the second falling ROWCLK edge after EN
+     - column.wake_err_mv, the output common mode printed at 2.0 us, and the
+       100 ns EN-low pulse case of the column bench
+   * - R4
+     - CMFB capacitors hold the charge of a 0 V output at wake, so the first
+       rows run with a low common mode
+     - high
+     - INIT holds the output-side plates at VCM and VCTRL at VCMREF, and the
+       reference row is read once the output common mode has settled
+     - column.wake_err_mv with the common mode of the reference row printed
+   * - R5
+     - a constant-gm IB drifts by +32 % and -24 % over temperature, more than
+       the trim can absorb
+     - high
+     - IB from a temperature-compensated current, first stage kept on the
+       constant-gm reference
+     - trim.err_pct at every corner over 20 samples, IB at -20 C and 85 C
+       printed by the bias_start bench
+   * - R6
+     - switched-capacitor nodes have no DC path, so a bare operating point is
+       singular or rails the outputs
+     - medium
+     - each small-signal bench runs the clock to steady state and holds the
+       floating nodes through 1 Tohm resistors at the values it reached
+     - openloop, loop and noise benches, each printing its held voltages, and
+       IQ from a transient in the trim bench
+   * - R7
+     - IQ per code from clocked transients costs 7 to 11 CPU-minutes a sample
+     - medium
+     - one transient per sample in PHR with INIT precharge and the code
+       stepped every 0.3 us
+     - trim bench, CPU time of the sign-off run
+   * - R8
+     - autozero-phase noise set by Cc was left out of the noise budget
+     - medium
+     - Cc near 1.3 pF with the first stage near 85 uA, OTA budget 170 uA
+     - noise.in_uv (stretch)
+   * - R9
+     - with the clock running, the settle reference 2 us after the step falls
+       in a later row
+     - medium
+     - ROWCLK held high for 2.5 us after one reset phase, step 30 ns after
+       the autozero gate opens
+     - settle.err_mv
+   * - R10
+     - a 5 kohm autozero gate takes the autozero-loop margin from 59 to
+       below 44 degrees
+     - medium
+     - autozero gate at most 500 ohm at ss_cold mid-rail, real gate in the
+       loop
+     - loop.az_pm_deg, with the cds_sw gate inside the loop
+   * - R11
+     - slew read in the gain-4 loop is limited by linear settling to 16 to
+       33 V/us
+     - medium
+     - slew read in open loop with a 1 V differential input step
+     - openloop.slew_vus (stretch)
+   * - R12
+     - ctrl had no ROWCLK or EN input, the supply-ramp case had no time
+       origin, and the kit-rule script and faults had no stage
+     - medium
+     - ctrl takes ROWCLK and EN, the ramp is 0 to VDDA in 10 us with time
+       counted from its end, and each stage names its faults
+     - bias_start.time_us for both cases, the ctrl bench and the fault
+       entries (listed as pending until built)
+
+2 Cases of the second review
+============================
+
+Three further cases were found by reading the plan. Each held for the plan
+and is listed below with its treatment.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - VDDO 20 mV below VDDA shifts the class-AB ratio n and moves IQ by
+       about 24 %, because the PMOS copies sit on VDDA
+     - high
+     - the PMOS copies share VDDO with the output devices, and the trim
+       reads the output share n / (n + 1) of I(VDDO)
+     - trim bench (output share of I(VDDO)), and the trim procedure, which
+       is listed as pending until built
+   * - the column is never run with its own controller, so a late INIT or a
+       reversed TRIM order escapes every bench
+     - high
+     - the column bench is to run on zap_column with ctrl driving INIT and
+       TRIM at every corner once ctrl exists
+     - listed as pending until ctrl is built
+   * - Vsig read on the same unsettled column line cancels a slow line, so a
+       weak column sink passes the CDS row
+     - high
+     - Vrst and Vsig are taken from a second run with PHA held for 2.4 us per
+       signal level, so the line's own settling error counts
+     - column.cds_err_mv
