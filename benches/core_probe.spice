@@ -19,8 +19,8 @@ Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
 + zap_support
 
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS cds_sw
-Xota INP INN OTAP OTAN VCTRL VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA VDDO
-+ VSS ota
+Xota INP INN OTAP OTAN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
++ VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
 Xwire_outp OUTP VSS cparasitic C=50f
 Xwire_outn OUTN VSS cparasitic C=50f
@@ -28,12 +28,12 @@ Xwire_outn OUTN VSS cparasitic C=50f
 * loop probes
 * Differential injection is split half and half between the sides, so each
 * differential quantity has unit amplitude. In transient the sources carry a
-* common-mode step from 4.62 to 5.2 us, 20 ns into a PHA to 200 ns into the
+* common-mode step from 5.62 to 6.2 us, 20 ns into a PHA to 200 ns into the
 * next PHR.
 Vprobe_p OUTP OTAP DC 0 AC {vinj_cm + vinj_dm/2}
-+ PWL(0 0 4.62u 0 4.621u {cmstep} 5.2u {cmstep} 5.201u 0)
++ PWL(0 0 5.62u 0 5.621u {cmstep} 6.2u {cmstep} 6.201u 0)
 Vprobe_n OUTN OTAN DC 0 AC {vinj_cm - vinj_dm/2}
-+ PWL(0 0 4.62u 0 4.621u {cmstep} 5.2u {cmstep} 5.201u 0)
++ PWL(0 0 5.62u 0 5.621u {cmstep} 6.2u {cmstep} 6.201u 0)
 Iprobe_p VSS  OUTP DC 0 AC {iinj_cm + iinj_dm/2}
 Iprobe_n VSS  OUTN DC 0 AC {iinj_cm - iinj_dm/2}
 

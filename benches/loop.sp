@@ -9,18 +9,18 @@
 .param rowhold = 0
 .param rdrive  = 1k
 
-* supplies
-Vdda VDDA 0 {vdd}
-Vddo VDDO 0 {vdd}
-Vddd VDDD 0 {vddd}
+* supplies, ramped from 0 V in the clocked run, EN at 1 us
+Vdda VDDA 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddo VDDO 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddd VDDD 0 PWL(0 {(1-run)*vddd} 100n {vddd})
 Vss  VSS  0 0
 
 * controls
 * With run = 0 the row clock is held at rowhold, EN high and INIT low, for the
 * small-signal runs.
 Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)
-Ven_run   en_run   0 PWL(0 0 1n {vddd})
-Vinit_run init_run 0 PWL(0 {vddd} 2.001u {vddd} 2.002u 0)
+Ven_run   en_run   0 PWL(0 0 1u 0 1.001u {vddd})
+Vinit_run init_run 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
 Brow  row_src  0 V = {run}*v(row_run) + {(1-run)*rowhold*vddd}
 Ben   en_src   0 V = {run}*v(en_run) + {(1-run)*vddd}
 Binit init_src 0 V = {run}*v(init_run)
@@ -48,13 +48,13 @@ set wr_singlescale
 
 * steady state with the clock running
 save v(OUTP) v(OUTN) v(xdut.INP) v(xdut.INN) v(xdut.VCTRL) v(xdut.VCM)
-tran 2n 6u
-meas tran pha_inp   find v(xdut.INP)   at=5.99u > /dev/null
-meas tran pha_inn   find v(xdut.INN)   at=5.99u > /dev/null
-meas tran pha_vctrl find v(xdut.VCTRL) at=5.99u > /dev/null
-meas tran phr_inp   find v(xdut.INP)   at=5.59u > /dev/null
-meas tran phr_inn   find v(xdut.INN)   at=5.59u > /dev/null
-meas tran phr_vctrl find v(xdut.VCTRL) at=5.59u > /dev/null
+tran 2n 7u
+meas tran pha_inp   find v(xdut.INP)   at=6.99u > /dev/null
+meas tran pha_inn   find v(xdut.INN)   at=6.99u > /dev/null
+meas tran pha_vctrl find v(xdut.VCTRL) at=6.99u > /dev/null
+meas tran phr_inp   find v(xdut.INP)   at=6.59u > /dev/null
+meas tran phr_inn   find v(xdut.INN)   at=6.59u > /dev/null
+meas tran phr_vctrl find v(xdut.VCTRL) at=6.59u > /dev/null
 set pha_inp   = "$&pha_inp"
 set pha_inn   = "$&pha_inn"
 set pha_vctrl = "$&pha_vctrl"
@@ -149,11 +149,11 @@ alterparam iinj_cm=0
 alterparam cmstep=0.05
 save v(OUTP) v(OUTN)
 reset
-tran 2n 5.6u
+tran 2n 6.6u
 let cm = (v(OUTP) + v(OUTN))/2
-meas tran cm_before find cm at=4.6u   > /dev/null
-meas tran cm_pha    find cm at=4.92u  > /dev/null
-meas tran cm_phr    find cm at=5.5u   > /dev/null
+meas tran cm_before find cm at=5.6u   > /dev/null
+meas tran cm_pha    find cm at=5.92u  > /dev/null
+meas tran cm_phr    find cm at=6.5u   > /dev/null
 let dev_pha = (cm_pha - cm_before)*1000
 let dev_phr = (cm_phr - cm_before)*1000
 echo "output common mode 300 ns after a 50 mV step in PHA moved $&dev_pha mV, in PHR $&dev_phr mV"

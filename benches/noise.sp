@@ -16,16 +16,16 @@
 .param rowhold = 0
 .param rdrive  = 1k
 
-* supplies
-Vdda VDDA 0 {vdd}
-Vddo VDDO 0 {vdd}
-Vddd VDDD 0 {vddd}
+* supplies, ramped from 0 V in the clocked run, EN at 1 us
+Vdda VDDA 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddo VDDO 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddd VDDD 0 PWL(0 {(1-run)*vddd} 100n {vddd})
 Vss  VSS  0 0
 
 * controls
 Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)
-Ven_run   en_run   0 PWL(0 0 1n {vddd})
-Vinit_run init_run 0 PWL(0 {vddd} 2.001u {vddd} 2.002u 0)
+Ven_run   en_run   0 PWL(0 0 1u 0 1.001u {vddd})
+Vinit_run init_run 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
 Brow  row_src  0 V = {run}*v(row_run) + {(1-run)*rowhold*vddd}
 Ben   en_src   0 V = {run}*v(en_run) + {(1-run)*vddd}
 Binit init_src 0 V = {run}*v(init_run)
@@ -54,13 +54,13 @@ set wr_singlescale
 
 * steady state with the clock running
 save v(xdut.INP) v(xdut.INN) v(xdut.VCTRL) v(temp_c)
-tran 2n 6u
-meas tran pha_inp   find v(xdut.INP)   at=5.99u > /dev/null
-meas tran pha_inn   find v(xdut.INN)   at=5.99u > /dev/null
-meas tran pha_vctrl find v(xdut.VCTRL) at=5.99u > /dev/null
-meas tran phr_inp   find v(xdut.INP)   at=5.59u > /dev/null
-meas tran phr_inn   find v(xdut.INN)   at=5.59u > /dev/null
-meas tran phr_vctrl find v(xdut.VCTRL) at=5.59u > /dev/null
+tran 2n 7u
+meas tran pha_inp   find v(xdut.INP)   at=6.99u > /dev/null
+meas tran pha_inn   find v(xdut.INN)   at=6.99u > /dev/null
+meas tran pha_vctrl find v(xdut.VCTRL) at=6.99u > /dev/null
+meas tran phr_inp   find v(xdut.INP)   at=6.59u > /dev/null
+meas tran phr_inn   find v(xdut.INN)   at=6.59u > /dev/null
+meas tran phr_vctrl find v(xdut.VCTRL) at=6.59u > /dev/null
 set pha_inp   = "$&pha_inp"
 set pha_inn   = "$&pha_inn"
 set pha_vctrl = "$&pha_vctrl"

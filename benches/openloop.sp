@@ -12,17 +12,17 @@
 .param vctrl_held = 1.0
 .param rdrive = 1k
 
-* supplies
-Vdda VDDA 0 {vdd}
-Vddo VDDO 0 {vdd}
-Vddd VDDD 0 {vddd}
+* supplies, ramped from 0 V in the clocked run, EN at 1 us
+Vdda VDDA 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddo VDDO 0 PWL(0 {(1-run)*vdd}  100n {vdd})
+Vddd VDDD 0 PWL(0 {(1-run)*vddd} 100n {vddd})
 Vss  VSS  0 0
 
 * controls
 * With run = 0 the row clock is held high (PHA), EN high and INIT low.
 Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)
-Ven_run   en_run   0 PWL(0 0 1n {vddd})
-Vinit_run init_run 0 PWL(0 {vddd} 2.001u {vddd} 2.002u 0)
+Ven_run   en_run   0 PWL(0 0 1u 0 1.001u {vddd})
+Vinit_run init_run 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
 Brow  row_src  0 V = {run}*v(row_run) + {(1-run)*vddd}
 Ben   en_src   0 V = {run}*v(en_run) + {(1-run)*vddd}
 Binit init_src 0 V = {run}*v(init_run)
@@ -40,8 +40,8 @@ Rcol col_src COL 1k
 Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
 + INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP IBPC IBST VCM
 + zap_support
-Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA VDDO
-+ VSS ota
+Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
++ VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
@@ -65,9 +65,9 @@ set wr_singlescale
 
 * steady state with the clock running
 save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL)
-tran 2n 6u
-meas tran vctrl_end find v(VCTRL) at=5.99u > /dev/null
-meas tran inp_end   find v(INP)   at=5.99u > /dev/null
+tran 2n 7u
+meas tran vctrl_end find v(VCTRL) at=6.99u > /dev/null
+meas tran inp_end   find v(INP)   at=6.99u > /dev/null
 set vctrl_end = "$&vctrl_end"
 echo "held VCTRL $vctrl_end V, INP $&inp_end V"
 

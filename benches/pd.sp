@@ -7,10 +7,10 @@
 
 .param rdrive = 1k
 
-* supplies
-Vdda VDDA 0 {vdd}
-Vddo VDDO 0 {vdd}
-Vddd VDDD 0 {vddd}
+* supplies, ramped from 0 V
+Vdda VDDA 0 PWL(0 0 100n {vdd})
+Vddo VDDO 0 PWL(0 0 100n {vdd})
+Vddd VDDD 0 PWL(0 0 100n {vddd})
 Vss  VSS  0 0
 
 * EN low, INIT asserted as in power-down, clock running

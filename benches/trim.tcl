@@ -5,14 +5,14 @@
 source [file join [file dirname [info script]] trim_measure.tcl]
 
 # output stage
-# Nominal IQ is both output stages at IB,nom = 4 uA, m = 4 and n = 8, that is
-# 2 m n IB / (n - m). COPY_RATIO is n.
+# Nominal IQ is the design point of both output stages at IB,nom = 4 uA,
+# 32 uA per side. COPY_RATIO is n, output PMOS to its copy.
 set IQ_NOMINAL  64e-6
-set COPY_RATIO  8
+set COPY_RATIO  10
 set CODES       {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set RESET_CODE  8
 set STEP        0.3e-6
-set FIRST_STEP  2.5e-6
+set FIRST_STEP  3.5e-6
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -37,13 +37,13 @@ proc write_deck {path codes vdd celsius} {
     puts $deck ".include $root/spice/zap_core.spice"
     puts $deck ".temp $celsius"
     puts $deck ".param vdd=$vdd"
-    puts $deck "Vdda VDDA 0 {vdd}"
-    puts $deck "Vddo VDDO 0 {vdd}"
-    puts $deck "Vddd VDDD 0 {vddd}"
+    puts $deck "Vdda VDDA 0 PWL(0 0 100n {vdd})"
+    puts $deck "Vddo VDDO 0 PWL(0 0 100n {vdd})"
+    puts $deck "Vddd VDDD 0 PWL(0 0 100n {vddd})"
     puts $deck "Rrow 0 ROWCLK 1k"
-    puts $deck "Ven en_src 0 PWL(0 0 1n {vddd})"
+    puts $deck "Ven en_src 0 PWL(0 0 1u 0 1.001u {vddd})"
     puts $deck "Ren en_src EN 1k"
-    puts $deck "Vinit init_src 0 PWL(0 {vddd} 2.001u {vddd} 2.002u 0)"
+    puts $deck "Vinit init_src 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)"
     puts $deck "Rinit init_src INIT 1k"
     foreach bit {0 1 2 3} {
         set points [list 0 0]

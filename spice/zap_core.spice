@@ -57,9 +57,12 @@ Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
 + zap_support
 
 * signal path
+* The OTA is enabled by INIT low, not by EN. While INIT is asserted its output
+* stage would overpower the VCM buffer through the precharge gates, and INIT is
+* always asserted while EN is low.
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS cds_sw
-Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA VDDO
-+ VSS ota
+Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
++ VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
 
 * output routing

@@ -11,6 +11,7 @@ PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
 SYMBOLS = {
     "rppd":  "sg13g2_pr/rppd.sym",
     "cmim":  "sg13g2_pr/cap_cmim.sym",
+    "cpara": "sg13g2_pr/cap_cpara.sym",
 }
 
 LABELS = itertools.count(1)
@@ -48,6 +49,7 @@ GROUPS = [
         ("n", "MD4",  "w=1u l=0.45u ng=1", "VCD ENB_H VSS",  "parks the follower gate"),
         ("p", "MD5",  "w=1u l=0.45u ng=1", "VCE EN_H VDDA",  "parks the CTAT mirror gates"),
         ("n", "MD6",  "w=1u l=0.45u ng=1", "VCM ENB_H VSS",  "drops VCM while off"),
+        ("n", "MD7",  "w=1u l=0.45u ng=1", "VVB ENB_H VSS",  "parks the boost gate"),
     ]),
     ("bias outputs", [
         ("p", "MON1", "w=10u l=4u ng=10", "IBN VPG VDDA",  "2x core, 5 uA"),
@@ -66,7 +68,7 @@ GROUPS = [
     ("IB reference  MR4 and MK1 take their gate from VCD, one VGS above R2, so they need no bias branch", [
         ("p", "MR1",  "w=0.58u l=4u ng=1", "VIR VPG VDDA", "PTAT share, 0.3 uA"),
         ("p", "MR2",  "w=1.65u l=4u ng=1", "VIR VCE VDDA", "CTAT share, 0.5 uA"),
-        ("n", "MR4",  "w=1.2u l=4u ng=1", "VIR VCD VBR",   "cascode, 1/5 of MK1 for equal VDS"),
+        ("n", "MR4",  "w=0.3u l=1u ng=1",  "VIR VCD VBR",   "cascode, 1/5 of MK1 for equal VDS"),
         ("n", "MR3",  "w=7.5u l=2u ng=15", "VBR VIR VSS",  "15 DAC units, 0.8 uA"),
     ]),
     ("IB DAC", [
@@ -80,18 +82,27 @@ GROUPS = [
         ("n", "MT2",  "w=2u l=0.45u ng=1",  "VBS TRIM1 VB2", "bit switch"),
         ("n", "MT3",  "w=2u l=0.45u ng=1",  "VBS TRIM2 VB3", "bit switch"),
         ("n", "MT4",  "w=2u l=0.45u ng=1",  "VBS TRIM3 VB4", "bit switch"),
-        ("n", "MK1",  "w=6u l=4u ng=2",     "IBST VCD VBS",  "shared cascode, holds the DAC VDS"),
+        ("n", "MK1",  "w=1.5u l=1u ng=1",   "IBST VCD VBS",  "shared cascode, small gate for a fast VCD"),
     ]),
-    ("VCM divider and buffer", [
-        ("rppd", "R3", "w=0.5e-6 l=160e-6 b=9", "VDDA VMID", "upper half, 2 uA"),
-        ("rppd", "R4", "w=0.5e-6 l=160e-6 b=9", "VMID VBOT", "lower half"),
-        ("n", "MV0",  "w=4u l=0.45u ng=1",  "VBOT EN_H VSS", "wide so its drop stays small"),
-        ("n", "MV1",  "w=4u l=2u ng=2",     "VVX VMID VVT",  "input pair, long for low offset"),
-        ("n", "MV2",  "w=4u l=2u ng=2",     "VCM VCM VVT",   "input pair, long for low offset"),
-        ("p", "MV3",  "w=2u l=4u ng=2",     "VVX VVX VDDA",  "load, high VSG to cut offset"),
-        ("p", "MV4",  "w=2u l=4u ng=2",     "VCM VVX VDDA",  "load, high VSG to cut offset"),
-        ("n", "MV5",  "w=2u l=4u ng=2",     "VVT VNG VSS",   "2.5 uA tail"),
-        ("cmim", "CV", "w=26e-6 l=26e-6",   "VCM VSS",       "1 pF reservoir"),
+    ("VCM divider and buffer  the divider switch sits at the top, so VMID rises from VSS and VCM never chases it from above. MV8 sources only while MV6 outruns MV7, for errors beyond about 75 mV", [
+        ("p", "MV0",  "w=8u l=0.4u ng=2",   "VTOP ENB_H VDDA", "wide so its drop stays small"),
+        ("rppd", "R3", "w=0.5e-6 l=160e-6 b=9", "VTOP VMID", "upper half, 2 uA"),
+        ("rppd", "R4", "w=0.5e-6 l=160e-6 b=9", "VMID VSS", "lower half"),
+        ("n", "MV1",  "w=20u l=1u ng=4",    "VVX VMID VVT",  "input pair, weak inversion for gm"),
+        ("n", "MV2",  "w=20u l=1u ng=4",    "VCM VCM VVT",   "input pair, weak inversion for gm"),
+        ("p", "MV3",  "w=4u l=2u ng=2",     "VVX VVX VDDA",  "load, short for a fast mirror pole"),
+        ("p", "MV4",  "w=4u l=2u ng=2",     "VCM VVX VDDA",  "load, short for a fast mirror pole"),
+        ("n", "MV5",  "w=4u l=4u ng=4",     "VVT VNG VSS",   "5 uA tail sets gm for 7 pF"),
+        ("p", "MV6",  "w=1u l=2u ng=1",     "VVB VVX VDDA",  "quarter of MV3 senses the drive"),
+        ("n", "MV7",  "w=0.9u l=4u ng=1",   "VVB VNG VSS",   "0.9 of that quarter, dead zone"),
+        ("n", "MV8",  "w=2u l=0.45u ng=1",  "VDDA VVB VCM",  "boost follower, off near balance"),
+        ("cmim", "CV", "w=26e-6 l=26e-6",   "VCM VSS",       "1 pF reservoir for kicks"),
+    ]),
+    ("wire loads", [
+        ("cpara", "CW1", "C=20f", "VPG VSS", "PMOS gate line across the cell"),
+        ("cpara", "CW2", "C=20f", "VNG VSS", "NMOS gate line across the cell"),
+        ("cpara", "CW3", "C=10f", "VIR VSS", "DAC gate line"),
+        ("cpara", "CW4", "C=10f", "VCD VSS", "cascode gate line"),
     ]),
 ]
 
@@ -109,6 +120,9 @@ def place(kind, name, size, pins, reason, x, y):
         points = [(-20, 0, gate), (20, -30, top), (20, 30, bottom), (20, 0, body)]
     elif kind == "rppd":
         out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} {size} model={kind} body=VSS spiceprefix=X m=1}}")
+        points = [(0, -30, nets[0]), (0, 30, nets[1])]
+    elif kind == "cpara":
+        out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} model=cparasitic {size} spiceprefix=X}}")
         points = [(0, -30, nets[0]), (0, 30, nets[1])]
     else:
         out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} model=cap_cmim {size} m=1 spiceprefix=X}}")

@@ -107,8 +107,8 @@ wire CBOUTN 1600  -60 OUTN  25f "1 unit at 25 fF"
 
 # Autozero switches
 note 0 100 "Autozero gates, 500 ohm at ss cold mid-rail"
-gate AZN 0 200 PAZ PAZB INN OUTP 8u 16u 4 8 "sized for 500 ohm at 1.5 V, ss cold"
-gate AZP 0 320 PAZ PAZB INP OUTN 8u 16u 4 8 "matches AZN"
+gate AZN 0 200 PAZ PAZB INN OUTP 10u 20u 4 8 "under 500 ohm at 1.5 V in both ss corners"
+gate AZP 0 320 PAZ PAZB INP OUTN 10u 20u 4 8 "matches AZN"
 
 # Precharge switches
 note 0 440 "Precharge gates to VCM"

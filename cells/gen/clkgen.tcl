@@ -154,6 +154,8 @@ proc shifter {name in high low} {
         lassign $nets gate top bottom bulk
         mos $type $device$name [expr {$x + $dx}] [expr {$y + $dy}] $gate $top $bottom $bulk $w $l $ng $reason
     }
+
+    # Reserve the width of the shifter
     place
     place
     place
@@ -196,30 +198,30 @@ inv  CKB  CK CKB 0.5u 1.0u "feeds NOR and NAND3"
 
 # Cross-coupled phase gates
 section "Cross-coupled phase gates"
-nor2 R CK  AFB RN 0.5u 2.0u "series PMOS 4x for rise"
-nor2 A CKB RFB AN 0.5u 2.0u "matches R gate"
+nor2 R CK  AFB RN 0.4u 1.2u "series PMOS 3x for rise"
+nor2 A CKB RFB AN 0.4u 1.2u "matches R gate"
 
 # Reset phase path
 section "Reset phase path, delayed so PAZ falls first"
-delay LEAD RN RNL 100e-6 3.6e-6 "about 26 kohm, sets PAZ lead"
-inv  RL  RNL R1  0.3u 0.6u "minimum, slow input edge"
-inv  PHR R1  PHR 1.0u 2.0u "100 fF load, edge under 2 ns"
-inv  R2  R1  R2  0.3u 0.6u "complement pre-driver"
-inv  PHRB R2 PHRB 1.0u 2.0u "100 fF load, edge under 2 ns"
+delay LEAD RN RNL 130e-6 3.6e-6 "about 70 kohm with 20 fF, sets PAZ lead"
+inv  RL  RNL R1  0.4u 0.8u "long L limits crossover on the ramp" 0.8u
+inv  PHR R1  PHR 0.8u 1.6u "100 fF load, edge under 2 ns"
+inv  R2  R1  R2  0.4u 0.8u "complement pre-driver"
+inv  PHRB R2 PHRB 0.8u 1.6u "100 fF load, edge under 2 ns"
 
 # Amplify phase path
 section "Amplify phase path"
-inv  A1  AN  A1  0.3u 0.6u "pre-driver"
-inv  PHA A1  PHA 1.0u 2.0u "100 fF load, edge under 2 ns"
-inv  A2  A1  A2  0.3u 0.6u "complement pre-driver"
-inv  PHAB A2 PHAB 1.0u 2.0u "100 fF load, edge under 2 ns"
+inv  A1  AN  A1  0.4u 0.8u "pre-driver, sharp edge for low crossover"
+inv  PHA A1  PHA 0.8u 1.6u "100 fF load, edge under 2 ns"
+inv  A2  A1  A2  0.4u 0.8u "complement pre-driver"
+inv  PHAB A2 PHAB 0.8u 1.6u "100 fF load, edge under 2 ns"
 
 # Non-overlap delays
 section "Non-overlap delays from the late output of each phase"
-delay AOFF PHAB AD 250e-6 5.8e-6 "about 130 kohm with 50 fF"
-inv  AFB AD AFB 0.3u 0.6u "minimum, slow input edge"
-delay ROFF PHRB RD 250e-6 5.8e-6 "about 130 kohm with 50 fF"
-inv  RFB RD RFB 0.3u 0.6u "minimum, slow input edge"
+delay AOFF PHAB AD 190e-6 4.1e-6 "about 100 kohm, shorter as the reset path adds the lead"
+inv  AFB AD AFB 0.3u 0.6u "long L limits crossover on the slow ramp" 2u
+delay ROFF PHRB RD 300e-6 4.1e-6 "about 160 kohm with 25 fF, low switched charge"
+inv  RFB RD RFB 0.3u 0.6u "long L limits crossover on the slow ramp" 2u
 
 # Autozero phase
 section "Autozero phase, inside the reset phase"

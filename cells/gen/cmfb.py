@@ -54,9 +54,9 @@ def cpar(name, net, value, note):
             f"model=cparasitic C={value} spiceprefix=X", note)
 
 
-def gate(prefix, left, right, phase, phase_bar, note):
+def gate(prefix, left, right, phase, phase_bar, note, nw=SWITCH_NW):
     return [
-        nmos(prefix + "N", left, phase, right, SWITCH_NW, 0.45, 1, note),
+        nmos(prefix + "N", left, phase, right, nw, 0.45, 1, note),
         pmos(prefix + "P", left, phase_bar, right, SWITCH_PW, 0.4, 1, note, b="VDDA"),
     ]
 
@@ -75,20 +75,22 @@ def devices():
         ])
 
         # Refresh switches
+        # The refresh caps join the outputs in PHA and recharge in PHR. Opening the VCTRL-side
+        # switch injects charge that shifts the output CM by Q/2Cs, so that error lands in PHR.
         rows.append(
-            gate("MAO" + side, plate_out, "VCM", "PHA", "PHAB", "TG minimum, low injection")
-            + gate("MAC" + side, plate_ctrl, "VCMREF", "PHA", "PHAB", "TG minimum, low injection")
-            + gate("MRO" + side, plate_out, out, "PHR", "PHRB", "TG minimum, low injection")
+            gate("MAO" + side, plate_out, "VCM", "PHR", "PHRB", "TG minimum, low injection")
+            + gate("MAC" + side, plate_ctrl, "VCMREF", "PHR", "PHRB", "TG, NMOS at 0.3u for low injection", nw=0.3)
+            + gate("MRO" + side, plate_out, out, "PHA", "PHAB", "TG minimum, low injection")
         )
         rows.append(
-            gate("MRC" + side, plate_ctrl, "VCTRL", "PHR", "PHRB", "TG minimum, low injection")
+            gate("MRC" + side, plate_ctrl, "VCTRL", "PHA", "PHAB", "TG, NMOS at 0.3u for low injection", nw=0.3)
             + gate("MIO" + side, plate_out, "VCM", "INIT", "INITB", "wake precharge TG")
             + gate("MIC" + side, plate_ctrl, "VCMREF", "INIT", "INITB", "wake precharge TG")
         )
 
     # Wake precharge of the control node
     rows.append(
-        gate("MIV", "VCTRL", "VCMREF", "INIT", "INITB", "wake precharge TG")
+        gate("MIV", "VCTRL", "VCMREF", "INIT", "INITB", "wake TG, NMOS at 0.3u for low injection", nw=0.3)
         + [cpar("CWV", "VCTRL", "10f", "VCTRL route to ota")]
     )
     return rows

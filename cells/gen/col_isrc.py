@@ -7,10 +7,7 @@ import itertools
 import sys
 
 NMOS = "sg13g2_pr/sg13_hv_nmos.sym"
-PMOS = "sg13g2_pr/sg13_hv_pmos.sym"
-SYMBOLS = {
-    "rppd":  "sg13g2_pr/rppd.sym",
-}
+RPPD = "sg13g2_pr/rppd.sym"
 
 LABELS = itertools.count(1)
 
@@ -23,7 +20,7 @@ PORTS = [
 # Each row gives kind, name, size, the pins (drain gate source, or the two
 # ends top first) and the sizing reason.
 GROUPS = [
-    ("input side  R1 sets the cascode gates 0.25 V above the mirror gates, so MN1 and MN2 sit near 0.23 V", [
+    ("input side  R1 sets the cascode gates 0.25 V above the mirror gates, so MN1 and MN2 sit near 0.2 V", [
         ("rppd", "R1", "w=0.5e-6 l=49e-6 b=4", "IBCOL VMG", "125 kohm, 0.25 V at 2 uA"),
         ("n", "MN3",  "w=8u l=1u ng=2",    "VMG IBCOL VMX",  "input cascode, long for output resistance"),
         ("n", "MN1",  "w=8u l=1u ng=2",    "VMX VMG VSS",    "input diode, moderate inversion"),
@@ -42,19 +39,12 @@ GROUPS = [
 def place(kind, name, size, pins, reason, x, y):
     nets = pins.split()
     out = []
-    if kind in ("n", "p"):
-        symbol = NMOS if kind == "n" else PMOS
-        model = "sg13_hv_nmos" if kind == "n" else "sg13_hv_pmos"
-        body = "VSS" if kind == "n" else "VDDA"
+    if kind == "n":
         drain, gate, source = nets
-        out.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={name} {size} m=1 model={model} spiceprefix=X}}")
-        top, bottom = (drain, source) if kind == "n" else (source, drain)
-        points = [(-20, 0, gate), (20, -30, top), (20, 30, bottom), (20, 0, body)]
-    elif kind == "rppd":
-        out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} {size} model={kind} body=VSS spiceprefix=X m=1}}")
-        points = [(0, -30, nets[0]), (0, 30, nets[1])]
+        out.append(f"C {{{NMOS}}} {x} {y} 0 0 {{name={name} {size} m=1 model=sg13_hv_nmos spiceprefix=X}}")
+        points = [(-20, 0, gate), (20, -30, drain), (20, 30, source), (20, 0, "VSS")]
     else:
-        out.append(f"C {{{SYMBOLS[kind]}}} {x} {y} 0 0 {{name={name} model=cap_cmim {size} m=1 spiceprefix=X}}")
+        out.append(f"C {{{RPPD}}} {x} {y} 0 0 {{name={name} {size} model=rppd body=VSS spiceprefix=X m=1}}")
         points = [(0, -30, nets[0]), (0, 30, nets[1])]
     for dx, dy, net in points:
         flip = 0 if dx < 0 else 1

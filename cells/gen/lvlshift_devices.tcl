@@ -10,8 +10,8 @@ set shifter_devices {
     {MLN2 sg13_lv_nmos  400 -100 AB AD   VSS VSS  0.5u 0.13u 1 "matches MLN1"}
     {MN1  sg13_hv_nmos    0  200 AD X1   VSS VSS  2.0u 0.45u 2 "strong, 1.08 V gate at ss cold"}
     {MN2  sg13_hv_nmos  400  200 AB X2   VSS VSS  2.0u 0.45u 2 "matches MN1"}
-    {MP1  sg13_hv_pmos    0  100 X2 VDDA X1  VDDA 0.3u 1.0u  1 "weak load, long L against MN1"}
-    {MP2  sg13_hv_pmos  400  100 X1 VDDA X2  VDDA 0.3u 1.0u  1 "matches MP1"}
+    {MP1  sg13_hv_pmos    0  100 X2 VDDA X1  VDDA 0.3u 2.0u  1 "weak load, long L, MN1 wins 3x at ss cold"}
+    {MP2  sg13_hv_pmos  400  100 X1 VDDA X2  VDDA 0.3u 2.0u  1 "matches MP1"}
     {MK1  sg13_hv_nmos    0  300 X2 X1   VSS VSS  0.3u 2.0u  1 "keeper, holds state with VDDD at 0"}
     {MK2  sg13_hv_nmos  400  300 X1 X2   VSS VSS  0.3u 2.0u  1 "matches MK1"}
     {MBP1 sg13_hv_pmos  800  100 X1 VDDA Y   VDDA 1.2u 0.40u 1 "Y buffer, 2x NMOS for symmetry"}

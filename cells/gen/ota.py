@@ -72,6 +72,14 @@ def devices():
         nmos("MINN", "FOLDN", "INN", "TAIL", 20, 0.5, 4, "input, 17.5 uA near weak inversion"),
     ])
 
+    # Low-input escape
+    # With both inputs near VSS (unity feedback at power-up) the pair is off and GATEP/GATEN stick
+    # high. These take the tail current instead. Gated at IBN, they stay off above 1.05 V of input CM.
+    rows.append([
+        nmos("MESP", "FOLDP", "IBN", "TAIL", 20, 0.5, 4, "escape half, wide for a low VGS"),
+        nmos("MESN", "FOLDN", "IBN", "TAIL", 20, 0.5, 4, "escape half, wide for a low VGS"),
+    ])
+
     # Folding sources and cascodes
     rows.append([
         pmos("MFSP", "FOLDP", "IBP", "VDDA", 13 * PUNIT_W, PUNIT_L, 13, "folding source 32.5 uA, 13 units"),
@@ -89,32 +97,36 @@ def devices():
     ])
 
     # Common-mode control and replica
+    # MREP is 11 % wider than one MCTL finger. That moves VCMREF down 9 mV to cancel the mean
+    # mirror error of the folding sums, so the output CM lands within 6 mV of VCM at the corners.
     rows.append([
         nmos("MCTL", "CMD", "VCTRL", "VSS", 12.0, 2.0, 2, "CMFB control 5 uA, 2 fingers"),
         pmos("MCMD", "CMD", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "CMFB mirror diode, 2 units"),
         pmos("MCMP", "FOLDP", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "adds control current to FOLDP"),
         pmos("MCMN", "FOLDN", "CMD", "VDDA", 2 * PUNIT_W, PUNIT_L, 2, "adds control current to FOLDN"),
-        nmos("MREP", "VCMREF", "VCMREF", "VSS", 6.0, 2.0, 1, "replica of one MCTL finger"),
+        nmos("MREP", "VCMREF", "VCMREF", "VSS", 6.7, 2.0, 1, "one MCTL finger, 11 % wider"),
         pmos("MRPS", "VCMREF", "IBP", "VDDA", PUNIT_W, PUNIT_L, 1, "replica feed 2.5 uA, 1 unit"),
     ])
 
     # Output stage, OUTP side
+    # Mb sits 0.2 V above VDSsat and n = 10 rather than 8. With Mb deeper in triode the boosted m
+    # reaches n, and a second operating point near 2 mA a side holds at ff_hot and at IB 5.6 uA.
     rows.append([
-        pmos("MOPP", "OUTP", "GATEP", "VDDO", 20, 0.6, 8, "output PMOS 32 uA, 8 fingers"),
-        pmos("MCPP", "XN", "GATEP", "VDDO", 2.5, 0.6, 1, "1:8 copy into opposite FVF"),
-        nmos("MONP", "OUTP", "YP", "VSS", 8, 1.0, 4, "output NMOS, m = 4 to MBP"),
-        nmos("MBP", "XP", "YP", "VSS", 2.36, 1.0, 1, "FVF bias device near triode"),
-        nmos("MFP", "YP", "IBNC", "XP", 1, 0.65, 1, "FVF follower, sets X near 0.3 V"),
+        pmos("MOPP", "OUTP", "GATEP", "VDDO", 14, 0.6, 8, "output PMOS 32 uA, 8 fingers, GATE near 2.3 V"),
+        pmos("MCPP", "XN", "GATEP", "VDDO", 1.4, 0.6, 1, "1:10 copy into opposite FVF, n = 10"),
+        nmos("MONP", "OUTP", "YP", "VSS", 8, 1.0, 4, "output NMOS, 4 fingers of 2u"),
+        nmos("MBP", "XP", "YP", "VSS", 2.1, 1.0, 1, "FVF bias, m = 3.8, sets IQ 32 uA"),
+        nmos("MFP", "YP", "IBNC", "XP", 1.6, 0.5, 1, "FVF follower, X near 0.44 V"),
         pmos("MIBP", "YP", "IBST", "VDDA", 4.0, 1.0, 2, "IB into YP, copy of IBST"),
     ])
 
     # Output stage, OUTN side
     rows.append([
-        pmos("MOPN", "OUTN", "GATEN", "VDDO", 20, 0.6, 8, "output PMOS 32 uA, 8 fingers"),
-        pmos("MCPN", "XP", "GATEN", "VDDO", 2.5, 0.6, 1, "1:8 copy into opposite FVF"),
-        nmos("MONN", "OUTN", "YN", "VSS", 8, 1.0, 4, "output NMOS, m = 4 to MBN"),
-        nmos("MBN", "XN", "YN", "VSS", 2.36, 1.0, 1, "FVF bias device near triode"),
-        nmos("MFN", "YN", "IBNC", "XN", 1, 0.65, 1, "FVF follower, sets X near 0.3 V"),
+        pmos("MOPN", "OUTN", "GATEN", "VDDO", 14, 0.6, 8, "output PMOS 32 uA, 8 fingers, GATE near 2.3 V"),
+        pmos("MCPN", "XP", "GATEN", "VDDO", 1.4, 0.6, 1, "1:10 copy into opposite FVF, n = 10"),
+        nmos("MONN", "OUTN", "YN", "VSS", 8, 1.0, 4, "output NMOS, 4 fingers of 2u"),
+        nmos("MBN", "XN", "YN", "VSS", 2.1, 1.0, 1, "FVF bias, m = 3.8, sets IQ 32 uA"),
+        nmos("MFN", "YN", "IBNC", "XN", 1.6, 0.5, 1, "FVF follower, X near 0.44 V"),
         pmos("MIBN", "YN", "IBST", "VDDA", 4.0, 1.0, 2, "IB into YN, copy of IBST"),
     ])
 
