@@ -1,29 +1,47 @@
 * ==============================================================================
-* core_probe.spice: zap_core with loop probes and node holds
+* core_probe.spice: analog path of zap_core with probes and holds
 * ==============================================================================
 
-* The blocks and nets of zap_core, except that the OTA outputs reach OUTP and
-* OUTN through zero-volt probe sources, and the floating switched-capacitor
-* nodes are held through 1 Tohm bench resistors at parameter values.
+* The analog blocks and nets of zap_core with the phases, EN and INIT driven
+* by the bench, because the level shifters and clkgen are latches that leave
+* ngspice's DC solution without a unique start. The OTA outputs reach OUTP and
+* OUTN through zero-volt probe sources. The trim code is 8.
 
-.include ../spice/zap_core.spice
+* Floating-node holds
+* A 1 Tohm hold loses against ngspice's gmin of 1e-12 S on every junction and
+* cannot be settled by a transient operating point, so each floating node is
+* held through a 1 TH inductor instead: exact at DC, above 60 Tohm from 10 Hz.
+* The OTA inputs follow OUTN and OUTP plus the offsets of the clocked run, and
+* VCTRL follows the output common mode plus hold_vctrl. In the clocked run
+* 1 Tohm in series isolates the inductors, which otherwise stall the
+* transient, and a small-signal run sets 1 mohm where it holds. The reset
+* phase needs no input hold, since the autozero gates tie the inputs to the
+* outputs, and a second DC path beside them stalls the operating point.
 
 .param vinj_dm = 0  vinj_cm = 0  iinj_dm = 0  iinj_cm = 0  cmstep = 0
-.param hold_inp = 1.65  hold_inn = 1.65  hold_vctrl = 1.0
+.param off_p = 0  off_n = 0  hold_vctrl = 0  rhold_in = 1e12  rhold_c = 1e12
 
-.subckt core_probe VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1
-+ TRIM2 TRIM3
+.subckt core_probe VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA
++ PHAB PHR PHRB PAZ PAZB INP INN VCTRL VCM
 
-Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
-+ INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP IBPC IBST VCM
-+ zap_support
-
+Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN IBNC IBP IBPC IBST IBCOL VCM
++ bias
+Xcol_isrc COL IBCOL EN_H ENB_H VDDA VSS col_isrc
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS cds_sw
 Xota INP INN OTAP OTAN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
-Xwire_outp OUTP VSS cparasitic C=50f
-Xwire_outn OUTN VSS cparasitic C=50f
+
+* wire loads as in zap_core
+Xwire_vcm   VCM  VSS cparasitic C=60f
+Xwire_pha   PHA  VSS cparasitic C=20f
+Xwire_phab  PHAB VSS cparasitic C=20f
+Xwire_phr   PHR  VSS cparasitic C=20f
+Xwire_phrb  PHRB VSS cparasitic C=20f
+Xwire_paz   PAZ  VSS cparasitic C=20f
+Xwire_pazb  PAZB VSS cparasitic C=20f
+Xwire_outp  OUTP VSS cparasitic C=50f
+Xwire_outn  OUTN VSS cparasitic C=50f
 
 * loop probes
 * Differential injection is split half and half between the sides, so each
@@ -37,12 +55,15 @@ Vprobe_n OUTN OTAN DC 0 AC {vinj_cm - vinj_dm/2}
 Iprobe_p VSS  OUTP DC 0 AC {iinj_cm + iinj_dm/2}
 Iprobe_n VSS  OUTN DC 0 AC {iinj_cm - iinj_dm/2}
 
-* floating-node holds
-Rhold_inp   INP    hold_p 1e12 noisy=0
-Rhold_inn   INN    hold_n 1e12 noisy=0
-Rhold_vctrl VCTRL  hold_c 1e12 noisy=0
-Vhold_inp   hold_p VSS    {hold_inp}
-Vhold_inn   hold_n VSS    {hold_inn}
-Vhold_vctrl hold_c VSS    {hold_vctrl}
+* holds
+Vhold_p  hold_p   OUTN  {off_p}
+Vhold_n  hold_n   OUTP  {off_n}
+Bhold_c  hold_c   VSS V = (v(OUTP) + v(OUTN))/2 + {hold_vctrl}
+Lhold_p  INP      hl_p   1e12
+Lhold_n  INN      hl_n   1e12
+Lhold_c  VCTRL    hl_c   1e12
+Rhold_p  hl_p     hold_p {rhold_in} noisy=0
+Rhold_n  hl_n     hold_n {rhold_in} noisy=0
+Rhold_c  hl_c     hold_c {rhold_c}  noisy=0
 
 .ends core_probe

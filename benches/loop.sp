@@ -4,40 +4,19 @@
 * ==============================================================================
 
 .include core_probe.spice
+.include phases.spice
 
-.param run     = 1
-.param rowhold = 0
-.param rdrive  = 1k
-
-* supplies, ramped from 0 V in the clocked run, EN at 1 us
-Vdda VDDA 0 PWL(0 {(1-run)*vdd}  100n {vdd})
-Vddo VDDO 0 PWL(0 {(1-run)*vdd}  100n {vdd})
-Vddd VDDD 0 PWL(0 {(1-run)*vddd} 100n {vddd})
+* supplies, ramped from 0 V in the clocked run
+Vdda VDDA 0 PWL(0 {(1-run)*vdd} 100n {vdd})
+Vddo VDDO 0 PWL(0 {(1-run)*vdd} 100n {vdd})
 Vss  VSS  0 0
 
-* controls
-* With run = 0 the row clock is held at rowhold, EN high and INIT low, for the
-* small-signal runs.
-Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)
-Ven_run   en_run   0 PWL(0 0 1u 0 1.001u {vddd})
-Vinit_run init_run 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
-Brow  row_src  0 V = {run}*v(row_run) + {(1-run)*rowhold*vddd}
-Ben   en_src   0 V = {run}*v(en_run) + {(1-run)*vddd}
-Binit init_src 0 V = {run}*v(init_run)
-Rrow  row_src  ROWCLK {rdrive}
-Ren   en_src   EN     {rdrive}
-Rinit init_src INIT   {rdrive}
-Rtrim0 0 TRIM0 {rdrive}
-Rtrim1 0 TRIM1 {rdrive}
-Rtrim2 0 TRIM2 {rdrive}
-Rtrim3 VDDD TRIM3 {rdrive}
-
 * column at its reset level, through the source impedance of a pixel
-Vcol col_src 0 {vdd-1.4}
+Vcol col_src 0 PWL(0 {(1-run)*(vdd-1.4)} 100n {vdd-1.4})
 Rcol col_src COL 1k
 
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ core_probe
+Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
++ PAZ PAZB INP INN VCTRL VCM core_probe
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
@@ -47,22 +26,24 @@ Xadc_n OUTN VSS cparasitic C=1p
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(xdut.INP) v(xdut.INN) v(xdut.VCTRL) v(xdut.VCM)
+save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) i(Vddo)
 tran 2n 7u
-meas tran pha_inp   find v(xdut.INP)   at=6.99u > /dev/null
-meas tran pha_inn   find v(xdut.INN)   at=6.99u > /dev/null
-meas tran pha_vctrl find v(xdut.VCTRL) at=6.99u > /dev/null
-meas tran phr_inp   find v(xdut.INP)   at=6.59u > /dev/null
-meas tran phr_inn   find v(xdut.INN)   at=6.59u > /dev/null
-meas tran phr_vctrl find v(xdut.VCTRL) at=6.59u > /dev/null
+let out_cm    = (v(OUTP) + v(OUTN))/2
+let inp_off   = v(INP) - v(OUTN)
+let inn_off   = v(INN) - v(OUTP)
+let vctrl_off = v(VCTRL) - out_cm
+meas tran pha_inp   find inp_off   at=6.99u > /dev/null
+meas tran pha_inn   find inn_off   at=6.99u > /dev/null
+meas tran pha_vctrl find vctrl_off at=6.99u > /dev/null
+meas tran phr_vctrl find vctrl_off at=6.59u > /dev/null
+meas tran iq_pha    avg i(Vddo) from=6.9u to=6.99u > /dev/null
 set pha_inp   = "$&pha_inp"
 set pha_inn   = "$&pha_inn"
 set pha_vctrl = "$&pha_vctrl"
-set phr_inp   = "$&phr_inp"
-set phr_inn   = "$&phr_inn"
 set phr_vctrl = "$&phr_vctrl"
-echo "held in PHA: INP $pha_inp V, INN $pha_inn V, VCTRL $pha_vctrl V"
-echo "held in PHR: INP $phr_inp V, INN $phr_inn V, VCTRL $phr_vctrl V"
+let iq_ua = -iq_pha*1e6
+echo "held in PHA: INP - OUTN $pha_inp V, INN - OUTP $pha_inn V, VCTRL - output CM $pha_vctrl V, I(VDDO) $&iq_ua uA"
+echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by the autozero gates"
 
 * small-signal runs
 * Cases 1 and 2 hold PHA, cases 3 and 4 hold PHR with the autozero gates in the
@@ -70,16 +51,17 @@ echo "held in PHR: INP $phr_inp V, INN $phr_inn V, VCTRL $phr_vctrl V"
 * one voltage and one current injection (Middlebrook).
 save all
 alterparam run=0
+alterparam rhold_c=1e-3
 foreach case 1 2 3 4
   if $case <= 2
     alterparam rowhold=1
-    alterparam hold_inp=$pha_inp
-    alterparam hold_inn=$pha_inn
+    alterparam rhold_in=1e-3
+    alterparam off_p=$pha_inp
+    alterparam off_n=$pha_inn
     alterparam hold_vctrl=$pha_vctrl
   else
     alterparam rowhold=0
-    alterparam hold_inp=$phr_inp
-    alterparam hold_inn=$phr_inn
+    alterparam rhold_in=1e15
     alterparam hold_vctrl=$phr_vctrl
   end
   set dm = 1
@@ -111,7 +93,7 @@ foreach case 1 2 3 4
   alterparam iinj_cm=$cm
   reset
   ac dec 20 10 10g
-  let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))
+  let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))/(1 + $cm)
   let ti = -il/(il + 1)
   let tvv = {$voltage_plot}.tv
   let t = (tvv*ti - 1)/(tvv + ti + 2)
@@ -139,9 +121,11 @@ end
 * PHA and removed 200 ns into the next PHR. A CMFB of the wrong sign runs the
 * output common mode to a rail instead of returning it.
 alterparam run=1
-alterparam hold_inp=1.65
-alterparam hold_inn=1.65
-alterparam hold_vctrl=1.0
+alterparam rhold_in=1e12
+alterparam rhold_c=1e12
+alterparam off_p=0
+alterparam off_n=0
+alterparam hold_vctrl=0
 alterparam vinj_dm=0
 alterparam vinj_cm=0
 alterparam iinj_dm=0

@@ -47,28 +47,32 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
 
 * steady state with the clock running
-save v(xdut.INP) v(xdut.INN) v(xdut.VCTRL) v(temp_c)
+save v(OUTP) v(OUTN) v(xdut.INP) v(xdut.INN) v(xdut.VCTRL) v(temp_c)
 tran 2n 7u
-meas tran pha_inp   find v(xdut.INP)   at=6.99u > /dev/null
-meas tran pha_inn   find v(xdut.INN)   at=6.99u > /dev/null
-meas tran pha_vctrl find v(xdut.VCTRL) at=6.99u > /dev/null
-meas tran phr_inp   find v(xdut.INP)   at=6.59u > /dev/null
-meas tran phr_inn   find v(xdut.INN)   at=6.59u > /dev/null
-meas tran phr_vctrl find v(xdut.VCTRL) at=6.59u > /dev/null
+let out_cm = (v(OUTP) + v(OUTN))/2
+let inp_off   = v(xdut.INP) - v(OUTN)
+let inn_off   = v(xdut.INN) - v(OUTP)
+let vctrl_off = v(xdut.VCTRL) - out_cm
+meas tran pha_inp   find inp_off   at=6.99u > /dev/null
+meas tran pha_inn   find inn_off   at=6.99u > /dev/null
+meas tran pha_vctrl find vctrl_off at=6.99u > /dev/null
+meas tran phr_inp   find inp_off   at=6.59u > /dev/null
+meas tran phr_inn   find inn_off   at=6.59u > /dev/null
+meas tran phr_vctrl find vctrl_off at=6.59u > /dev/null
 set pha_inp   = "$&pha_inp"
 set pha_inn   = "$&pha_inn"
 set pha_vctrl = "$&pha_vctrl"
 set phr_inp   = "$&phr_inp"
 set phr_inn   = "$&phr_inn"
 set phr_vctrl = "$&phr_vctrl"
-echo "held in PHA: INP $pha_inp V, INN $pha_inn V, VCTRL $pha_vctrl V"
-echo "held in PHR: INP $phr_inp V, INN $phr_inn V, VCTRL $phr_vctrl V"
+echo "held in PHA: INP - OUTN $pha_inp V, INN - OUTP $pha_inn V, VCTRL - output CM $pha_vctrl V"
+echo "held in PHR: INP - OUTN $phr_inp V, INN - OUTP $phr_inn V, VCTRL - output CM $phr_vctrl V"
 op
 let kelvin = v(temp_c) + 273.15
 set kelvin = "$&kelvin"

@@ -9,7 +9,7 @@
 .param rdc    = 1e6
 .param cin    = 1p
 .param vstep  = 0
-.param vctrl_held = 1.0
+.param vctrl_held = -1.0
 .param rdrive = 1k
 
 * supplies, ramped from 0 V in the clocked run, EN at 1 us
@@ -55,10 +55,13 @@ Cin_p src_p INP {cin}
 Cin_n src_n INN {cin}
 Rdc_p OUTN  INP {rdc} noisy=0
 Rdc_n OUTP  INN {rdc} noisy=0
-Rhold_vctrl VCTRL hold_c 1e12 noisy=0
-Vhold_vctrl hold_c 0 {vctrl_held}
+* VCTRL follows the output common mode through 1 Tohm with the offset of the
+* clocked run, so the DC solution is not a knife edge.
+Rsense_p    OUTP  cm_sense 1e12 noisy=0
+Rsense_n    OUTN  cm_sense 1e12 noisy=0
+Vhold_vctrl VCTRL cm_sense {vctrl_held}
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set wr_singlescale
@@ -66,10 +69,11 @@ set wr_singlescale
 * steady state with the clock running
 save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL)
 tran 2n 7u
-meas tran vctrl_end find v(VCTRL) at=6.99u > /dev/null
-meas tran inp_end   find v(INP)   at=6.99u > /dev/null
+let vctrl_off = v(VCTRL) - (v(OUTP) + v(OUTN))/2
+meas tran vctrl_end find vctrl_off at=6.99u > /dev/null
+meas tran inp_end   find v(INP)    at=6.99u > /dev/null
 set vctrl_end = "$&vctrl_end"
-echo "held VCTRL $vctrl_end V, INP $&inp_end V"
+echo "held VCTRL - output CM $vctrl_end V, INP $&inp_end V"
 
 * gain
 alterparam run=0

@@ -50,6 +50,12 @@ GROUPS = [
         ("p", "MD5",  "w=1u l=0.45u ng=1", "VCE EN_H VDDA",  "parks the CTAT mirror gates"),
         ("n", "MD6",  "w=1u l=0.45u ng=1", "VCM ENB_H VSS",  "drops VCM while off"),
         ("n", "MD7",  "w=1u l=0.45u ng=1", "VVB ENB_H VSS",  "parks the boost gate"),
+        ("n", "MD8",  "w=0.5u l=0.45u ng=1", "IBN ENB_H VSS",  "parks the OTA tail and sink gates"),
+        ("n", "MD9",  "w=0.5u l=0.45u ng=1", "IBNC ENB_H VSS", "parks the OTA cascode gates"),
+        ("p", "MD10", "w=0.5u l=0.4u ng=1",  "IBP EN_H VDDA",  "parks the OTA source gates"),
+        ("p", "MD11", "w=0.5u l=0.4u ng=1",  "IBPC EN_H VDDA", "parks the OTA cascode gates"),
+        ("p", "MD12", "w=0.5u l=0.4u ng=1",  "IBST EN_H VDDA", "parks the OTA boost bias gates"),
+        ("n", "MD13", "w=0.5u l=0.45u ng=1", "IBCOL ENB_H VSS", "parks the column sink gates"),
     ]),
     ("bias outputs", [
         ("p", "MON1", "w=10u l=4u ng=10", "IBN VPG VDDA",  "2x core, 5 uA"),

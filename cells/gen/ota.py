@@ -144,12 +144,13 @@ def devices():
         cpar("CWON", "OUTN", "20f", "OUTN route"),
     ])
 
-    # Power-down parking
+    # Output-stage parking
+    # EN_H low parks only the output devices, so the first stage and the
+    # VCMREF replica keep running while INIT holds the outputs at VCM. Power
+    # down comes from the bias cell, whose currents feed every other branch.
     off = []
-    for index, net in enumerate(["IBN", "IBNC", "YP", "YN", "VCTRL", "VCMREF"]):
+    for index, net in enumerate(["YP", "YN"]):
         off.append(nmos(f"MOFFN{index}", net, "ENB_H", "VSS", 0.5, 0.45, 1, "gate park, minimum"))
-    for index, net in enumerate(["IBP", "IBPC", "IBST", "CMD"]):
-        off.append(pmos(f"MOFFP{index}", net, "EN_H", "VDDA", 0.5, 0.4, 1, "gate park, minimum"))
     for index, net in enumerate(["GATEP", "GATEN"]):
         off.append(pmos(f"MOFFO{index}", net, "EN_H", "VDDO", 0.5, 0.4, 1, "output gate park to VDDO"))
     rows.append(off)
