@@ -11,7 +11,7 @@
 * A 1 Tohm hold loses against ngspice's gmin of 1e-12 S on every junction and
 * cannot be settled by a transient operating point, so each floating node is
 * held through a 1 TH inductor instead: exact at DC, above 60 Tohm from 10 Hz.
-* The OTA inputs follow OUTN and OUTP plus the offsets of the clocked run, and
+* Both OTA inputs sit at hold_in, the input level of the clocked run, and
 * VCTRL follows the output common mode plus hold_vctrl. In the clocked run
 * 1 Tohm in series isolates the inductors, which otherwise stall the
 * transient, and a small-signal run sets 1 mohm where it holds. The reset
@@ -19,7 +19,7 @@
 * outputs, and a second DC path beside them stalls the operating point.
 
 .param vinj_dm = 0  vinj_cm = 0  iinj_dm = 0  iinj_cm = 0  cmstep = 0
-.param off_p = 0  off_n = 0  hold_vctrl = 0  rhold_in = 1e12  rhold_c = 1e12
+.param hold_in = 0  hold_vctrl = 0  rhold_in = 1e12  rhold_c = 1e12
 
 .subckt core_probe VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA
 + PHAB PHR PHRB PAZ PAZB INP INN VCTRL VCM
@@ -56,14 +56,13 @@ Iprobe_p VSS  OUTP DC 0 AC {iinj_cm + iinj_dm/2}
 Iprobe_n VSS  OUTN DC 0 AC {iinj_cm - iinj_dm/2}
 
 * holds
-Vhold_p  hold_p   OUTN  {off_p}
-Vhold_n  hold_n   OUTP  {off_n}
+Vhold_in hold_in  VSS   {hold_in}
 Bhold_c  hold_c   VSS V = (v(OUTP) + v(OUTN))/2 + {hold_vctrl}
 Lhold_p  INP      hl_p   1e12
 Lhold_n  INN      hl_n   1e12
 Lhold_c  VCTRL    hl_c   1e12
-Rhold_p  hl_p     hold_p {rhold_in} noisy=0
-Rhold_n  hl_n     hold_n {rhold_in} noisy=0
+Rhold_p  hl_p     hold_in {rhold_in} noisy=0
+Rhold_n  hl_n     hold_in {rhold_in} noisy=0
 Rhold_c  hl_c     hold_c {rhold_c}  noisy=0
 
 .ends core_probe

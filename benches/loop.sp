@@ -20,7 +20,7 @@ Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale
@@ -29,35 +29,33 @@ set wr_singlescale
 save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) i(Vddo)
 tran 2n 7u
 let out_cm    = (v(OUTP) + v(OUTN))/2
-let inp_off   = v(INP) - v(OUTN)
-let inn_off   = v(INN) - v(OUTP)
+let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - out_cm
-meas tran pha_inp   find inp_off   at=6.99u > /dev/null
-meas tran pha_inn   find inn_off   at=6.99u > /dev/null
+meas tran pha_in    find in_cm     at=6.99u > /dev/null
 meas tran pha_vctrl find vctrl_off at=6.99u > /dev/null
 meas tran phr_vctrl find vctrl_off at=6.59u > /dev/null
 meas tran iq_pha    avg i(Vddo) from=6.9u to=6.99u > /dev/null
-set pha_inp   = "$&pha_inp"
-set pha_inn   = "$&pha_inn"
+set pha_in    = "$&pha_in"
 set pha_vctrl = "$&pha_vctrl"
 set phr_vctrl = "$&phr_vctrl"
 let iq_ua = -iq_pha*1e6
-echo "held in PHA: INP - OUTN $pha_inp V, INN - OUTP $pha_inn V, VCTRL - output CM $pha_vctrl V, I(VDDO) $&iq_ua uA"
+echo "held in PHA: inputs $pha_in V, VCTRL - output CM $pha_vctrl V, I(VDDO) $&iq_ua uA"
 echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by the autozero gates"
 
 * small-signal runs
 * Cases 1 and 2 hold PHA, cases 3 and 4 hold PHR with the autozero gates in the
 * loop. Odd cases inject differentially, even ones in common mode. Each case is
-* one voltage and one current injection (Middlebrook).
+* one voltage and one current injection (Middlebrook). The reset-phase cases
+* run first, because their operating point does not converge when started
+* from an amplify-phase solution.
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
-foreach case 1 2 3 4
+foreach case 3 4 1 2
   if $case <= 2
     alterparam rowhold=1
     alterparam rhold_in=1e-3
-    alterparam off_p=$pha_inp
-    alterparam off_n=$pha_inn
+    alterparam hold_in=$pha_in
     alterparam hold_vctrl=$pha_vctrl
   else
     alterparam rowhold=0
@@ -123,8 +121,7 @@ end
 alterparam run=1
 alterparam rhold_in=1e12
 alterparam rhold_c=1e12
-alterparam off_p=0
-alterparam off_n=0
+alterparam hold_in=0
 alterparam hold_vctrl=0
 alterparam vinj_dm=0
 alterparam vinj_cm=0

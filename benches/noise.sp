@@ -47,7 +47,7 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale

@@ -61,7 +61,7 @@ Rsense_p    OUTP  cm_sense 1e12 noisy=0
 Rsense_n    OUTN  cm_sense 1e12 noisy=0
 Vhold_vctrl VCTRL cm_sense {vctrl_held}
 
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale
