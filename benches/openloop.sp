@@ -3,63 +3,44 @@
 * openloop.sp: OTA with its CMFB, loop closed at DC only
 * ==============================================================================
 
-.include ../spice/zap_core.spice
+.include phases.spice
 
-.param run    = 1
-.param rdc    = 1e6
-.param cin    = 1p
-.param vstep  = 0
-.param vctrl_held = -1.0
-.param rdrive = 1k
+.param rdc = 1e6  cin = 1p  rhold = 1e12  hold_in = 0  hold_vctrl = 0  vstep = 0
 
-* supplies, ramped from 0 V in the clocked run, EN at 1 us
-Vdda VDDA 0 PWL(0 {(1-run)*vdd}  100n {vdd})
-Vddo VDDO 0 PWL(0 {(1-run)*vdd}  100n {vdd})
-Vddd VDDD 0 PWL(0 {(1-run)*vddd} 100n {vddd})
+* supplies, ramped from 0 V in the clocked run
+Vdda VDDA 0 PWL(0 {(1-run)*vdd} 100n {vdd})
+Vddo VDDO 0 PWL(0 {(1-run)*vdd} 100n {vdd})
 Vss  VSS  0 0
 
-* controls
-* With run = 0 the row clock is held high (PHA), EN high and INIT low.
-Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)
-Ven_run   en_run   0 PWL(0 0 1u 0 1.001u {vddd})
-Vinit_run init_run 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
-Brow  row_src  0 V = {run}*v(row_run) + {(1-run)*vddd}
-Ben   en_src   0 V = {run}*v(en_run) + {(1-run)*vddd}
-Binit init_src 0 V = {run}*v(init_run)
-Rrow  row_src  ROWCLK {rdrive}
-Ren   en_src   EN     {rdrive}
-Rinit init_src INIT   {rdrive}
-Rtrim0 0    TRIM0 {rdrive}
-Rtrim1 0    TRIM1 {rdrive}
-Rtrim2 0    TRIM2 {rdrive}
-Rtrim3 VDDD TRIM3 {rdrive}
-Vcol col_src 0 {vdd-1.4}
-Rcol col_src COL 1k
-
-* amplifier and its CMFB
-Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
-+ INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP IBPC IBST VCM
-+ zap_support
+* amplifier, CMFB and bias
+Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN IBNC IBP IBPC IBST IBCOL VCM
++ bias
 Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
+Rcol_load VDDA IBCOL 100k
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
-* input drive, DC feedback and control hold
-* rdc and cin close the differential loop below 160 kHz while the clock runs,
-* and below 1e-7 Hz for the gain and slew runs.
-Vin_p src_p 0 DC {vdd/2} AC  0.5 PWL(0 {vdd/2} 20n {vdd/2} 20.1n {vdd/2+vstep/2})
-Vin_n src_n 0 DC {vdd/2} AC -0.5 PWL(0 {vdd/2} 20n {vdd/2} 20.1n {vdd/2-vstep/2})
+* input drive and holds
+* In the clocked run rdc and cin close the differential loop below 160 kHz.
+* For the gain and slew runs both inputs are held at the clocked level through
+* 1 TH inductors, above 60 Tohm from 10 Hz, and the input source reaches them
+* through 1 F. VCTRL follows the output common mode with the clocked offset.
+Vin_p src_p 0 DC 0 AC  0.5 PWL(0 0 20n 0 20.1n {vstep/2})
+Vin_n src_n 0 DC 0 AC -0.5 PWL(0 0 20n 0 20.1n {-vstep/2})
 Cin_p src_p INP {cin}
 Cin_n src_n INN {cin}
 Rdc_p OUTN  INP {rdc} noisy=0
 Rdc_n OUTP  INN {rdc} noisy=0
-* VCTRL follows the output common mode through 1 Tohm with the offset of the
-* clocked run, so the DC solution is not a knife edge.
-Rsense_p    OUTP  cm_sense 1e12 noisy=0
-Rsense_n    OUTN  cm_sense 1e12 noisy=0
-Vhold_vctrl VCTRL cm_sense {vctrl_held}
+Vhold_in hold_in VSS {hold_in}
+Lhold_p  INP  hl_p 1e12
+Lhold_n  INN  hl_n 1e12
+Rhold_p  hl_p hold_in {rhold} noisy=0
+Rhold_n  hl_n hold_in {rhold} noisy=0
+Bhold_c  hold_c VSS V = (v(OUTP) + v(OUTN))/2 + {hold_vctrl}
+Lhold_c  VCTRL  hl_c 1e12
+Rhold_c  hl_c   hold_c {rhold} noisy=0
 
 .option method=gear reltol=1e-4 rshunt=1e14
 
@@ -69,17 +50,22 @@ set wr_singlescale
 * steady state with the clock running
 save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL)
 tran 2n 7u
+let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - (v(OUTP) + v(OUTN))/2
+meas tran in_end    find in_cm     at=6.99u > /dev/null
 meas tran vctrl_end find vctrl_off at=6.99u > /dev/null
-meas tran inp_end   find v(INP)    at=6.99u > /dev/null
+set in_end    = "$&in_end"
 set vctrl_end = "$&vctrl_end"
-echo "held VCTRL - output CM $vctrl_end V, INP $&inp_end V"
+echo "held inputs $in_end V, VCTRL - output CM $vctrl_end V"
 
 * gain
 alterparam run=0
-alterparam rdc=1e12
+alterparam rowhold=1
+alterparam rdc=1e15
 alterparam cin=1
-alterparam vctrl_held=$vctrl_end
+alterparam rhold=1e-3
+alterparam hold_in=$in_end
+alterparam hold_vctrl=$vctrl_end
 save all
 reset
 ac dec 10 10 1g
