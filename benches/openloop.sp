@@ -27,8 +27,8 @@ Xadc_n OUTN VSS cparasitic C=1p
 * For the gain and slew runs both inputs are held at the clocked level through
 * 1 TH inductors, above 60 Tohm from 10 Hz, and the input source reaches them
 * through 1 F. VCTRL follows the output common mode with the clocked offset.
-Vin_p src_p 0 DC 0 AC  0.5 PWL(0 0 20n 0 20.1n {vstep/2})
-Vin_n src_n 0 DC 0 AC -0.5 PWL(0 0 20n 0 20.1n {-vstep/2})
+Vin_p src_p 0 DC 0 AC  0.5 PWL(0 0 20n 0 21n {vstep/2})
+Vin_n src_n 0 DC 0 AC -0.5 PWL(0 0 20n 0 21n {-vstep/2})
 Cin_p src_p INP {cin}
 Cin_n src_n INN {cin}
 Rdc_p OUTN  INP {rdc} noisy=0
@@ -81,7 +81,7 @@ echo "unity-gain frequency $&gbw_mhz MHz"
 alterparam vstep=1
 save v(OUTP) v(OUTN)
 reset
-tran 0.1n 220n
+tran 0.2n 220n
 foreach out OUTP OUTN
   meas tran v_start find v($out) at=19n  > /dev/null
   meas tran v_final find v($out) at=219n > /dev/null
