@@ -32,13 +32,13 @@ Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper
 
 * operating-point guess
-* Newton's start for the held runs is the clocked state at the held phase's
-* end, because from zero or from the other phase it often fails.
-.param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0  ns_gate_p = 0
-.param ns_gate_n = 0  ns_tail = 0  ns_fold_p = 0  ns_fold_n = 0  ns_y_p = 0  ns_y_n = 0
+* Newton's start for the held runs is the clocked state of the outputs,
+* inputs and VCTRL at the held phase's end. From zero or from the other
+* phase it often fails, and a guess for the OTA's inner nodes as well makes
+* it fail at ss_hot.
+.param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
 .nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
-+ v(VCTRL)={ns_ctrl} v(xdut.xota.gatep)={ns_gate_p} v(xdut.xota.gaten)={ns_gate_n} v(xdut.xota.tail)={ns_tail}
-+ v(xdut.xota.foldp)={ns_fold_p} v(xdut.xota.foldn)={ns_fold_n} v(xdut.xota.yp)={ns_y_p} v(xdut.xota.yn)={ns_y_n}
++ v(VCTRL)={ns_ctrl}
 
 .option method=gear reltol=1e-4
 
@@ -46,7 +46,7 @@ Btemp temp_c 0 V = temper
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(xdut.xota.gatep) v(xdut.xota.gaten) v(xdut.xota.tail) v(xdut.xota.foldp) v(xdut.xota.foldn) v(xdut.xota.yp) v(xdut.xota.yn) v(temp_c)
+save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(temp_c)
 tran 2n 7u
 meas tran pha_out_p find v(OUTP) at=6.99u > /dev/null
 set pha_out_p = "$&pha_out_p"
@@ -58,20 +58,6 @@ meas tran pha_in_n find v(INN) at=6.99u > /dev/null
 set pha_in_n = "$&pha_in_n"
 meas tran pha_ctrl find v(VCTRL) at=6.99u > /dev/null
 set pha_ctrl = "$&pha_ctrl"
-meas tran pha_gate_p find v(xdut.xota.gatep) at=6.99u > /dev/null
-set pha_gate_p = "$&pha_gate_p"
-meas tran pha_gate_n find v(xdut.xota.gaten) at=6.99u > /dev/null
-set pha_gate_n = "$&pha_gate_n"
-meas tran pha_tail find v(xdut.xota.tail) at=6.99u > /dev/null
-set pha_tail = "$&pha_tail"
-meas tran pha_fold_p find v(xdut.xota.foldp) at=6.99u > /dev/null
-set pha_fold_p = "$&pha_fold_p"
-meas tran pha_fold_n find v(xdut.xota.foldn) at=6.99u > /dev/null
-set pha_fold_n = "$&pha_fold_n"
-meas tran pha_y_p find v(xdut.xota.yp) at=6.99u > /dev/null
-set pha_y_p = "$&pha_y_p"
-meas tran pha_y_n find v(xdut.xota.yn) at=6.99u > /dev/null
-set pha_y_n = "$&pha_y_n"
 meas tran phr_out_p find v(OUTP) at=6.59u > /dev/null
 set phr_out_p = "$&phr_out_p"
 meas tran phr_out_n find v(OUTN) at=6.59u > /dev/null
@@ -82,20 +68,6 @@ meas tran phr_in_n find v(INN) at=6.59u > /dev/null
 set phr_in_n = "$&phr_in_n"
 meas tran phr_ctrl find v(VCTRL) at=6.59u > /dev/null
 set phr_ctrl = "$&phr_ctrl"
-meas tran phr_gate_p find v(xdut.xota.gatep) at=6.59u > /dev/null
-set phr_gate_p = "$&phr_gate_p"
-meas tran phr_gate_n find v(xdut.xota.gaten) at=6.59u > /dev/null
-set phr_gate_n = "$&phr_gate_n"
-meas tran phr_tail find v(xdut.xota.tail) at=6.59u > /dev/null
-set phr_tail = "$&phr_tail"
-meas tran phr_fold_p find v(xdut.xota.foldp) at=6.59u > /dev/null
-set phr_fold_p = "$&phr_fold_p"
-meas tran phr_fold_n find v(xdut.xota.foldn) at=6.59u > /dev/null
-set phr_fold_n = "$&phr_fold_n"
-meas tran phr_y_p find v(xdut.xota.yp) at=6.59u > /dev/null
-set phr_y_p = "$&phr_y_p"
-meas tran phr_y_n find v(xdut.xota.yn) at=6.59u > /dev/null
-set phr_y_n = "$&phr_y_n"
 let out_cm    = (v(OUTP) + v(OUTN))/2
 let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - out_cm
@@ -122,13 +94,6 @@ alterparam ns_out_n=$phr_out_n
 alterparam ns_in_p=$phr_in_p
 alterparam ns_in_n=$phr_in_n
 alterparam ns_ctrl=$phr_ctrl
-alterparam ns_gate_p=$phr_gate_p
-alterparam ns_gate_n=$phr_gate_n
-alterparam ns_tail=$phr_tail
-alterparam ns_fold_p=$phr_fold_p
-alterparam ns_fold_n=$phr_fold_n
-alterparam ns_y_p=$phr_y_p
-alterparam ns_y_n=$phr_y_n
 alterparam hold_vctrl=$phr_vctrl
 reset
 noise v(INP,INN) Vcol dec 20 100k 1g
@@ -143,13 +108,6 @@ alterparam ns_out_n=$pha_out_n
 alterparam ns_in_p=$pha_in_p
 alterparam ns_in_n=$pha_in_n
 alterparam ns_ctrl=$pha_ctrl
-alterparam ns_gate_p=$pha_gate_p
-alterparam ns_gate_n=$pha_gate_n
-alterparam ns_tail=$pha_tail
-alterparam ns_fold_p=$pha_fold_p
-alterparam ns_fold_n=$pha_fold_n
-alterparam ns_y_p=$pha_y_p
-alterparam ns_y_n=$pha_y_n
 alterparam hold_in=$pha_in
 alterparam hold_vctrl=$pha_vctrl
 reset

@@ -61,7 +61,9 @@ severity, the fix in the design, and the test or run that covers it.
        singular or rails the outputs
      - medium
      - each small-signal bench runs the clock to steady state and holds the
-       floating nodes through 1 Tohm resistors at the values it reached
+       floating nodes at the values it reached, through 1 TH inductors that
+       are above 60 Tohm from 10 Hz (a 1 Tohm resistor loses against
+       ngspice's junction gmin)
      - openloop, loop and noise benches, each printing its held voltages, and
        IQ from a transient in the trim bench
    * - R7
@@ -69,7 +71,7 @@ severity, the fix in the design, and the test or run that covers it.
      - medium
      - one transient per sample in PHR with INIT precharge and the code
        stepped every 0.3 us
-     - trim bench, CPU time of the sign-off run
+     - trim bench, and the time of the whole sign-off run in the README
    * - R8
      - autozero-phase noise set by Cc was left out of the noise budget
      - medium
