@@ -110,7 +110,7 @@ severity, the fix in the design, and the test or run that covers it.
 ============================
 
 Three further cases were found by reading the plan. Each held for the plan
-and is listed below with its treatment.
+and is listed below with its treatment and the run that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,9 @@ and is listed below with its treatment.
      - high
      - the PMOS copies share VDDO with the output devices, and the trim
        reads the output share n / (n + 1) of I(VDDO)
-     - trim bench (output share of I(VDDO)), and the trim procedure, which
-       is listed as pending until built
+     - trim bench (output share of I(VDDO)); a run of the trim judge deck at
+       tt with VDDO 20 mV below VDDA moved I(VDDO) by 0.006 %; the trim
+       procedure is listed as pending until built
    * - the column is never run with its own controller, so a late INIT or a
        reversed TRIM order escapes every bench
      - high
@@ -138,4 +139,6 @@ and is listed below with its treatment.
      - high
      - Vrst and Vsig are taken from a second run with PHA held for 2.4 us per
        signal level, so the line's own settling error counts
-     - column.cds_err_mv
+     - column.cds_err_mv; a column run at tt with the sink halved to 4 uA
+       read -15.4 mV on full-scale rows this way, against -8.5 mV with Vsig
+       taken on the same line

@@ -28,31 +28,33 @@ a phase generator and level shifters complete the core. The macro runs from
 ## Results
 
 The table below gives the figures of the last whole sign-off run
-(`signoff run signoff/zap_column.toml`, run 2026-12-25), all from the
-schematic netlists with estimated wire loads, as the worst value over the
-corners tt, ss_cold, ss_hot and ff_hot unless a corner is named. No layout has
-been drawn yet.
+(`signoff run signoff/zap_column.toml` on 2026-12-25, verdict SIGNOFF OPEN),
+all from the schematic netlists with estimated wire loads. Each is the worst
+value over the corners tt, ss_cold, ss_hot and ff_hot, or over the 80 trim
+samples, unless a corner is named. No layout has been drawn yet, and the
+noise figure is an estimate from .noise plus sampled kT/C.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| CDS error, tt | within 16 mV | RESULT_CDS_TT | schematic |
-| CDS error, every corner | within 16 mV | RESULT_CDS | schematic |
-| Wake-up error 3 us after EN | within 1.5 mV | RESULT_WAKE | schematic |
-| Enabled supply current, tt | at most 300 uA | RESULT_IDD | schematic |
-| Power-down current, ff_hot | at most 200 nA | RESULT_IPD | schematic |
-| Settling error at 300 ns | within 1.5 mV | RESULT_SETTLE | schematic |
-| Open-loop DC gain | at least 60 dB | RESULT_GAIN | schematic |
-| Amplify-phase phase margin | at least 55 deg | RESULT_PM | schematic |
-| Autozero-loop phase margin | at least 45 deg | RESULT_AZ | schematic |
-| CMFB phase margin | at least 45 deg | RESULT_CM | schematic |
-| Bias start-up | at most 1.0 us | RESULT_START | schematic |
-| IQ after trim, 20 samples | within 15 % | RESULT_TRIM | schematic |
-| IQ at the reset code, 20 samples | reported | RESULT_PRETRIM | schematic |
-| Slew rate (stretch) | at least 200 V/us | RESULT_SLEW | schematic |
-| Input noise estimate (stretch) | at most 150 uV | RESULT_NOISE | schematic, .noise estimate |
+| CDS error, tt | within 16 mV | -1.81 mV | schematic |
+| CDS error, every corner | within 16 mV | -3.09 mV (ff_hot) | schematic |
+| Wake-up error 3 us after EN | within 1.5 mV | 0.021 mV (tt) | schematic |
+| Enabled supply current, tt | at most 300 uA | 214 uA | schematic |
+| Power-down current, ff_hot | at most 200 nA | 57 nA | schematic |
+| Settling error at 300 ns | within 1.5 mV | -0.05 mV (ss_hot) | schematic |
+| Open-loop DC gain | at least 60 dB | 98.8 dB (ff_hot) | schematic |
+| Amplify-phase phase margin | at least 55 deg | 87.4 deg (ff_hot) | schematic |
+| Autozero-loop phase margin | at least 45 deg | 61.3 deg (ff_hot) | schematic |
+| CMFB phase margin | at least 45 deg | 73.8 deg (ff_hot) | schematic |
+| Bias start-up | at most 1.0 us | 0.36 us (ss_cold) | schematic |
+| IQ after trim, 20 samples | within 15 % | -9.9 to +6.5 % | schematic |
+| IQ at the reset code, 20 samples | reported | -20.1 to +19.8 % | schematic |
+| Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | schematic |
+| Input noise estimate (stretch) | at most 150 uV | 21.5 mV (ff_hot), unmet and not trusted | schematic, .noise estimate |
 
 The model, the controller and its flow are not built yet, so their rows stand
-in `signoff/pending` with every other open item.
+in `signoff/pending` with every other open item. The whole sign-off run,
+planted fault included, took about 7 minutes on 8 cores.
 
 ## Commands
 
