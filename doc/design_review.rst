@@ -37,8 +37,9 @@ severity, the fix in the design, and the test or run that covers it.
    * - R3
      - OTA wakes with its inputs at 0 V and its outputs stay at VSS
      - high
-     - INIT opens the autozero gates and precharges OUTP, OUTN and both OTA
-       inputs to VCM until the second falling ROWCLK edge after EN
+     - INIT opens the autozero gates, parks the OTA output devices and
+       precharges OUTP, OUTN and both OTA inputs to VCM until the second
+       falling ROWCLK edge after EN
      - column.wake_err_mv, the output common mode printed at 2.0 us, and the
        100 ns EN-low pulse case of the column bench
    * - R4

@@ -218,7 +218,7 @@ inv  PHAB A2 PHAB 0.8u 1.6u "100 fF load, edge under 2 ns"
 
 # Non-overlap delays
 section "Non-overlap delays from the late output of each phase"
-delay AOFF PHAB AD 190e-6 4.1e-6 "about 100 kohm, shorter as the reset path adds the lead"
+delay AOFF PHAB AD 190e-6 4.1e-6 "about 100 kohm, shorter as the reset path adds the PAZ advance"
 inv  AFB AD AFB 0.3u 0.6u "long L limits crossover on the slow ramp" 2u
 delay ROFF PHRB RD 300e-6 4.1e-6 "about 160 kohm with 25 fF, low switched charge"
 inv  RFB RD RFB 0.3u 0.6u "long L limits crossover on the slow ramp" 2u
