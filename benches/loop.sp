@@ -23,8 +23,8 @@ Xadc_n OUTN VSS cparasitic C=1p
 * operating-point guess
 * Newton's start for the held runs is the clocked state of the outputs,
 * inputs and VCTRL at the held phase's end. From zero or from the other
-* phase it often fails, and a guess for the OTA's inner nodes as well makes
-* it fail at ss_hot.
+* phase it often fails, and with a guess for the OTA's inner nodes as well
+* it failed or found another state at ss_hot.
 .param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
 .nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
 + v(VCTRL)={ns_ctrl}

@@ -8,8 +8,8 @@
 * amplify-phase output noise over 100 kHz to 1 GHz divided by the gain of 4, the
 * noise on the OTA inputs frozen when the autozero gates open, taken from
 * .noise in PHR and referred to the column through (Cs + Cf + Cp) / Cs, and
-* kT/C of the autozero sample on each side. The deck sets no rshunt, since
-* its resistors would add kT/C to every node. The spectra start at 100 kHz,
+* kT/C of the autozero sample on each side. The deck sets no rshunt, so that
+* no added resistor makes noise. The spectra start at 100 kHz,
 * because the autozero and the double sampling at the 1 MHz row rate remove
 * slower noise, 1/f included.
 
@@ -34,8 +34,8 @@ Btemp temp_c 0 V = temper
 * operating-point guess
 * Newton's start for the held runs is the clocked state of the outputs,
 * inputs and VCTRL at the held phase's end. From zero or from the other
-* phase it often fails, and a guess for the OTA's inner nodes as well makes
-* it fail at ss_hot.
+* phase it often fails, and with a guess for the OTA's inner nodes as well
+* it failed or found another state at ss_hot.
 .param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
 .nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
 + v(VCTRL)={ns_ctrl}

@@ -168,7 +168,32 @@ to the values of the clocked run, and set rshunt = 1e14 ohm. The reset-phase
 operating point still fails when Newton starts from an amplify-phase
 solution, so the loop bench runs its reset-phase cases first.
 
-4.3 Trim reader accepted a NaN current
+4.3 Common-mode injection counted once
+--------------------------------------
+
+The first common-mode case of the loop bench divided the returned current by
+a unit injection, while the common-mode injection puts 1 A into each output,
+2 A in all, so the current ratio was wrong and the first run read a
+loop gain of 2 at 10 Hz. The current is
+now averaged over the two sides before the ratio is taken.
+
+4.4 Open-loop slew run stopped at ss_hot
+----------------------------------------
+
+The 1 V input step with a 0.1 ns edge stopped the transient at ss_hot with
+"timestep too small", which voided the DC gain of that corner as well. The
+step has a 1 ns edge and the run a 0.2 ns step.
+
+4.5 A false reset-phase state at ss_hot
+---------------------------------------
+
+With operating-point guesses for the OTA's inner nodes, the reset-phase run
+at ss_hot settled in another state, with a common-mode loop gain of 3.4 at
+10 Hz and a printed margin of 263 degrees. The guesses now cover only the
+outputs, the inputs and VCTRL, and each case prints its loop gain at 10 Hz
+so that such a state shows.
+
+4.6 Trim reader accepted a NaN current
 --------------------------------------
 
 The trim reader's garbled-input test failed on its first run, because Tcl's

@@ -64,8 +64,8 @@ make test       # netlists, measurement-code tests and the whole sign-off
 ```
 
 `make column` runs `signoff sim signoff/zap_column.toml column --corner tt`.
-`make test` is what `.ci/run` runs, and it prints `signoff/pending` at the
-end.
+`make test` is what `.ci/run` runs, and `.ci/run` then prints
+`signoff/pending`.
 
 ## Tools
 
