@@ -9,7 +9,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 XHOME     := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist column test unit signoff clean schematics
+.PHONY: all netlist column test unit signoff clean
 
 all: netlist
 
@@ -37,13 +37,3 @@ test: netlist unit signoff
 
 clean:
 	rm -rf build
-
-# schematics typed out by their generators
-schematics:
-	cd cells && python3 gen/bias.py bias.sch && python3 gen/col_isrc.py col_isrc.sch
-	python3 cells/gen/ota.py
-	python3 cells/gen/cmfb.py
-	tclsh cells/gen/cds_sw.tcl
-	tclsh cells/gen/clkgen.tcl
-	tclsh cells/gen/lvlshift.tcl
-	rm -rf cells/gen/__pycache__

@@ -21,7 +21,7 @@ Ren  en_src EN {rdrive}
 * bias and its loads
 Xshift_en EN VDDD VDDA VSS EN_H ENB_H lvlshift
 Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN_B IBNC IBP IBPC IBST_B IBCOL
-+ VCM bias
++ VCM VCM bias
 Vsense    IBN_B IBN    0
 Vsense_ib IBST  IBST_B 0
 Xota VCM VCM OUTP OUTN VCMREF VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA

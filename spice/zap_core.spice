@@ -23,7 +23,7 @@ Xclkgen ROWCLK EN INIT_H VDDD VDDA VSS PHA PHAB PHR PHRB PAZ PAZB clkgen
 
 * bias and column sink
 Xbias EN_H ENB_H TRIM0_H TRIM1_H TRIM2_H TRIM3_H VDDA VSS IBN IBNC IBP IBPC
-+ IBST IBCOL VCM bias
++ IBST IBCOL VCM VCM bias
 Xcol_isrc COL IBCOL EN_H ENB_H VDDA VSS col_isrc
 
 * wire loads

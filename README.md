@@ -70,7 +70,7 @@ make test       # netlists, measurement-code tests and the whole sign-off
 ## Tools
 
 The flow needs xschem with the PDK's xschemrc (netlisting), ngspice 45 with the
-PDK's OSDI models, Tcl 8.6, Python 3 (schematic generators), GNU make and the
+PDK's OSDI models, Tcl 8.6, GNU make and the
 IHP SG13G2 PDK under `$PDK_ROOT`. Sign-off is the installed `signoff` command.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. A run that
 ends in SIGNOFF OPEN has every failure on the pending list.
@@ -79,7 +79,7 @@ ends in SIGNOFF OPEN has every failure on the pending list.
 
 | Path | Contents |
 |---|---|
-| `cells/` | leaf schematics, typed out by the generators in `cells/gen/` (`make schematics`) |
+| `cells/` | leaf schematics, edited as the sources |
 | `spice/zap_core.spice` | hand-written core that wires the leaves |
 | `benches/` | ngspice decks, the trim command bench and its measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
