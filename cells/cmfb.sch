@@ -20,22 +20,22 @@ C {ipin.sym} -400 60 0 0 {name=p10 lab=INIT}
 C {ipin.sym} -400 100 0 0 {name=p11 lab=INITB}
 C {iopin.sym} -400 140 0 0 {name=p12 lab=VDDA}
 C {iopin.sym} -400 180 0 0 {name=p13 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSP model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CSP1 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=OUTP}
-T {sense 50 fF, bottom plate on driven output} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=CRP model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+T {sense unit 24 fF, half of the 49 fF sense cap} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 0 0 0 {name=CRP1 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 -30 0 1 {name=l3 lab=RCP}
 C {lab_pin.sym} 360 30 0 1 {name=l4 lab=ROP}
-T {refresh 50 fF, 1/3 of error a row} 300 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 0 0 0 {name=CBSP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l5 lab=OUTP}
-C {lab_pin.sym} 720 30 0 1 {name=l6 lab=VSS}
-T {sense bottom plate, 10 %} 660 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 0 0 0 {name=CBRP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 -30 0 1 {name=l7 lab=ROP}
-C {lab_pin.sym} 1080 30 0 1 {name=l8 lab=VSS}
-T {refresh bottom plate, 10 %} 1020 50 0 0 0.2 0.2 {}
+T {refresh unit 24 fF, half of the 49 fF refresh cap} 300 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 0 0 0 {name=CSP2 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l501 lab=VCTRL}
+C {lab_pin.sym} 720 30 0 1 {name=l502 lab=OUTP}
+T {sense unit 24 fF, half of the 49 fF sense cap} 660 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=CRP2 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 -30 0 1 {name=l503 lab=RCP}
+C {lab_pin.sym} 1080 30 0 1 {name=l504 lab=ROP}
+T {refresh unit 24 fF, half of the 49 fF refresh cap} 1020 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MAOPN l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l9 lab=PHR}
 C {lab_pin.sym} 20 270 0 1 {name=l10 lab=ROP}
@@ -108,22 +108,22 @@ C {lab_pin.sym} 1820 570 0 1 {name=l54 lab=VCMREF}
 C {lab_pin.sym} 1820 630 0 1 {name=l55 lab=RCP}
 C {lab_pin.sym} 1820 600 0 1 {name=l56 lab=VDDA}
 T {wake precharge TG} 1740 650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CSN model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CSN1 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 1 {name=l57 lab=VCTRL}
 C {lab_pin.sym} 0 930 0 1 {name=l58 lab=OUTN}
-T {sense 50 fF, bottom plate on driven output} -60 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 900 0 0 {name=CRN model=cap_cmim w=5.7e-6 l=5.7e-6 m=1 spiceprefix=X}
+T {sense unit 24 fF, half of the 49 fF sense cap} -60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 900 0 0 {name=CRN1 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 870 0 1 {name=l59 lab=RCN}
 C {lab_pin.sym} 360 930 0 1 {name=l60 lab=RON}
-T {refresh 50 fF, 1/3 of error a row} 300 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 900 0 0 {name=CBSN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 870 0 1 {name=l61 lab=OUTN}
-C {lab_pin.sym} 720 930 0 1 {name=l62 lab=VSS}
-T {sense bottom plate, 10 %} 660 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 900 0 0 {name=CBRN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1080 870 0 1 {name=l63 lab=RON}
-C {lab_pin.sym} 1080 930 0 1 {name=l64 lab=VSS}
-T {refresh bottom plate, 10 %} 1020 950 0 0 0.2 0.2 {}
+T {refresh unit 24 fF, half of the 49 fF refresh cap} 300 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 900 0 0 {name=CSN2 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 720 870 0 1 {name=l557 lab=VCTRL}
+C {lab_pin.sym} 720 930 0 1 {name=l558 lab=OUTN}
+T {sense unit 24 fF, half of the 49 fF sense cap} 660 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 900 0 0 {name=CRN2 model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1080 870 0 1 {name=l559 lab=RCN}
+C {lab_pin.sym} 1080 930 0 1 {name=l560 lab=RON}
+T {refresh unit 24 fF, half of the 49 fF refresh cap} 1020 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MAONN l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1200 0 0 {name=l65 lab=PHR}
 C {lab_pin.sym} 20 1170 0 1 {name=l66 lab=RON}
@@ -208,7 +208,3 @@ C {lab_pin.sym} 380 1770 0 1 {name=l118 lab=VCMREF}
 C {lab_pin.sym} 380 1830 0 1 {name=l119 lab=VCTRL}
 C {lab_pin.sym} 380 1800 0 1 {name=l120 lab=VDDA}
 T {wake TG, NMOS at 0.3u for low injection} 300 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 1800 0 0 {name=CWV model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 720 1770 0 1 {name=l121 lab=VCTRL}
-C {lab_pin.sym} 720 1830 0 1 {name=l122 lab=VSS}
-T {VCTRL route to ota} 660 1850 0 0 0.2 0.2 {}
