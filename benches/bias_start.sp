@@ -9,13 +9,15 @@
 .param rdrive = 1k
 
 * supplies
-* ramp = 0: VDDA present, EN rises at 1 us. ramp = 1: EN high, VDDA rises
-* from 0 over 10 us.
-Vdda_src vdda_src 0 PWL(0 {(1-ramp)*vdd} 10u {vdd})
+* ramp = 0: supplies ramped in 100 ns, EN rises at 1 us. ramp = 1: EN high,
+* VDDA rises from 0 over 10 us. Both start from 0 V everywhere, since an
+* operating point of the powered-down cell converged only through ngspice's
+* transient fallback.
+Vdda_src vdda_src 0 PWL(0 0 {100n + ramp*9.9u} {vdd})
 Rdda     vdda_src VDDA 1
-Vddd VDDD 0 {vddd}
+Vddd VDDD 0 PWL(0 0 100n {vddd})
 Vss  VSS  0 0
-Ven  en_src 0 PWL(0 {ramp*vddd} 1u {ramp*vddd} 1.001u {vddd})
+Ven  en_src 0 PWL(0 0 100n {ramp*vddd} 1u {ramp*vddd} 1.001u {vddd})
 Ren  en_src EN {rdrive}
 
 * bias and its loads
@@ -53,10 +55,11 @@ foreach case 0 1
 end
 
 * boost bias at both ends of the temperature range, code 8
+* A reset would restore the deck's .temp, so the temperature is set after it.
 alterparam ramp=0
+reset
 foreach celsius -20 85
   option temp=$celsius
-  reset
   tran 5n 5u
   meas tran i_boost avg i(Vsense_ib) from=4u to=5u > /dev/null
   let ib_ua = i_boost*1e6

@@ -4,14 +4,13 @@
 * ==============================================================================
 
 * This is an estimate, because ngspice has no periodic noise analysis and its
-* devices are silent in transient. Three terms are added in power: the
-* amplify-phase output noise over 100 kHz to 1 GHz divided by the gain of 4, the
-* noise on the OTA inputs frozen when the autozero gates open, taken from
-* .noise in PHR and referred to the column through (Cs + Cf + Cp) / Cs, and
-* kT/C of the autozero sample on each side. The deck sets no rshunt, so that
-* no added resistor makes noise. The spectra start at 100 kHz,
-* because the autozero and the double sampling at the 1 MHz row rate remove
-* slower noise, 1/f included.
+* devices are silent in transient. The deck prints the integrated output noise
+* of the amplify phase (OUTP - OUTN) and of the reset phase (INP - INN), both
+* over 100 kHz to 1 GHz, and benches/noise_estimate.tcl refers them to the
+* column and adds the sampled kT/C. The deck sets no rshunt, so that no added
+* resistor makes noise. The spectra start at 100 kHz, because the autozero and
+* the double sampling at the 1 MHz row rate remove slower noise, 1/f
+* included.
 
 .include core_probe.spice
 .include phases.spice
@@ -97,8 +96,7 @@ alterparam ns_ctrl=$phr_ctrl
 alterparam hold_vctrl=$phr_vctrl
 reset
 noise v(INP,INN) Vcol dec 20 100k 1g
-let az_uv = sqrt(onoise_total)*1.35e-12/1.0e-12*1e6
-set az_uv = "$&az_uv"
+echo "noise autozero: $&onoise_total"
 
 * amplify phase
 alterparam rowhold=1
@@ -112,13 +110,7 @@ alterparam hold_in=$pha_in
 alterparam hold_vctrl=$pha_vctrl
 reset
 noise v(OUTP,OUTN) Vcol dec 20 100k 1g
-let amp_uv = sqrt(onoise_total)/4*1e6
-set amp_uv = "$&amp_uv"
-
-* sampled kT/C, both sides, referred to the column
-let ktc_uv = sqrt(2*boltz*$kelvin/1.35e-12)*1.35e-12/1.0e-12*1e6
-let in_uv = sqrt($amp_uv^2 + $az_uv^2 + ktc_uv^2)
-echo "in_uv = $&in_uv"
-echo "estimate: amplify phase $amp_uv uV, autozero sample $az_uv uV, kT/C $&ktc_uv uV"
+echo "noise amplify: $&onoise_total"
+echo "noise kelvin: $kelvin"
 .endc
 .end
