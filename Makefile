@@ -8,10 +8,12 @@ CONFIG    := signoff/zap_column.toml
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 XHOME     := $(CURDIR)/build/xschem_home
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS   := build/layout/ota.gds build/layout/cmfb.gds
 
-.PHONY: all netlist column test unit signoff clean
+.PHONY: all netlist layout column test unit signoff clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(NETLISTS)
 
@@ -24,16 +26,25 @@ build/cells/%.spice: cells/%.sch
 	    -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
 
-column: netlist
+# both drawn cells come from one run of the layout script
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/draw.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > build/layout.log 2>&1 \
+	    || { tail -20 build/layout.log; exit 1; }
+	@for cell in $(LAYOUTS); do test -s $$cell || { echo "no layout $$cell"; exit 1; }; done
+
+column: netlist layout
 	signoff sim $(CONFIG) column --corner tt
 
 unit:
 	tclsh tests/run_tests.tcl
 
-signoff: netlist
-	signoff run $(CONFIG)
+signoff: netlist layout
+	signoff run $(CONFIG); column=$$?; signoff run signoff/zap_ota.toml && exit $$column
 
-test: netlist unit signoff
+test: netlist layout unit signoff
 
 clean:
 	rm -rf build

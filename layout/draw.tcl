@@ -63,6 +63,21 @@ proc unit_top {unit} {
     return [expr {$w + 0.48}]
 }
 
+proc row_width {units} {
+    global GAP TIE_GAP
+    set width 0.0
+    set previous ""
+    foreach unit $units {
+        set kind [lindex $unit 1]
+        if {$previous ne ""} {
+            set width [expr {$width + ($previous eq "tie" || $kind eq "tie" ? $TIE_GAP : $GAP)}]
+        }
+        set previous $kind
+        set width [expr {$width + [unit_width $unit]}]
+    }
+    return $width
+}
+
 # place one row; returns its pins as {net x1 x2 y side}, side down or up
 proc place_row {units x0 y0 well} {
     global GAP TIE_GAP NWELL_X NWELL_Y
@@ -119,6 +134,17 @@ proc place_row {units x0 y0 well} {
 # Cell
 # ------------------------------------------------------------------------------
 
+# a channel holds a net twice when it reaches it from below and from above
+proc track_y {tracks channel net side} {
+    foreach track $tracks {
+        if {[lindex $track 0] == $channel && [lindex $track 1] eq $net
+            && [lindex $track 3] eq $side} {
+            return [lindex $track 2]
+        }
+    }
+    error "no track for $net in channel $channel from $side"
+}
+
 # rows: list of {kind well units}, bottom first; kind n or p, well the NWell
 # net of a p row. caps: list of {name side top bottom} above the last row.
 # ports: nets to label, in the schematic's order.
@@ -158,11 +184,21 @@ proc draw_cell {cell rows caps ports} {
         }
     }
 
-    # rows and channels, bottom up
+    # width of the widest row or of the capacitor row
+    set right 0.0
+    foreach row $rows {
+        set right [expr {max($right, [row_width [lindex $row 2]])}]
+    }
+    set cap_width [expr {-$CAP_GAP}]
+    foreach cap $caps {
+        set cap_width [expr {$cap_width + [lindex $cap 1] + 1.2 + $CAP_GAP}]
+    }
+    set right [expr {max($right, $cap_width)}]
+
+    # rows and channels, bottom up, each row centred
     set y 0.0
     set all_pins {}
     set tracks {}
-    set right 0.0
     for {set index 0} {$index <= $count} {incr index} {
         set base [expr {$y + $CLEAR}]
         set position 0
@@ -182,12 +218,13 @@ proc draw_cell {cell rows caps ports} {
 
         lassign [lindex $rows $index] kind well units
         if {$kind eq "p"} { set y [expr {$y + $NWELL_Y}] }
-        lassign [place_row $units 0.0 $y $well] pins row_right
-        set right [expr {max($right, $row_right)}]
+        set x0 [expr {($right - [row_width $units]) / 2.0}]
+        lassign [place_row $units $x0 $y $well] pins row_right
+        puts [format "row %d of %s at x %.2f y %.2f, %d units" $index $cell $x0 $y [llength $units]]
         set top 0.0
         foreach unit $units { set top [expr {max($top, [unit_top $unit])}] }
         if {$kind eq "p"} {
-            rect nwell [expr {-$NWELL_X}] [expr {$y - $NWELL_Y}] \
+            rect nwell [expr {$x0 - $NWELL_X}] [expr {$y - $NWELL_Y}] \
                 [expr {$row_right + $NWELL_X}] [expr {$y + $top + 0.32}]
             set top [expr {$top + 0.32}]
         }
@@ -195,11 +232,6 @@ proc draw_cell {cell rows caps ports} {
         set y [expr {$y + $top}]
     }
     set cap_base [expr {$y + $CAP_GAP}]
-    set cap_right 0.0
-    foreach cap $caps {
-        set cap_right [expr {$cap_right + [lindex $cap 1] + 1.2 + $CAP_GAP}]
-    }
-    set right [expr {max($right, $cap_right)}]
 
     # nets that need a riser
     set reach [dict create]
@@ -221,19 +253,18 @@ proc draw_cell {cell rows caps ports} {
     foreach pin $all_pins {
         lassign $pin row net x1 x2 y_pin side
         set channel [expr {$side eq "down" ? $row : $row + 1}]
-        set match [lsearch -inline -index 1 [lsearch -all -inline -index 0 $tracks $channel] $net]
-        set y_track [lindex $match 2]
+        set y_track [track_y $tracks $channel $net $side]
         if {$side eq "down"} {
             rect metal1 $x1 [expr {$y_track - $TRACK / 2}] $x2 $y_pin
         } else {
             rect metal1 $x1 [expr {$y_pin}] $x2 [expr {$y_track + $TRACK / 2}]
         }
         rect via1 $x1 [expr {$y_track - $TRACK / 2}] $x2 [expr {$y_track + $TRACK / 2}]
-        dict lappend extent "$channel $net" $x1 $x2
+        dict lappend extent "$channel $net $side" $x1 $x2
     }
 
     # caps above the last channel
-    set x 0.0
+    set x [expr {($right - $cap_width) / 2.0}]
     set cap_pins {}
     foreach cap $caps {
         lassign $cap name side top bottom
@@ -247,8 +278,7 @@ proc draw_cell {cell rows caps ports} {
     }
     foreach pin $cap_pins {
         lassign $pin net plate x_cap size
-        set match [lsearch -inline -index 1 [lsearch -all -inline -index 0 $tracks $count] $net]
-        set y_track [lindex $match 2]
+        set y_track [track_y $tracks $count $net down]
         if {$plate eq "bottom"} {
             set x_via [expr {$x_cap + 0.8}]
             rect metal5 [expr {$x_via - 0.25}] [expr {$y_track - 0.25}] \
@@ -268,13 +298,13 @@ proc draw_cell {cell rows caps ports} {
         centred via3 $x_via $y_track 0.30 0.30
         centred metal3 $x_via $y_track 0.50 0.50
         centred via2 $x_via $y_track 0.30 0.30
-        dict lappend extent "$count $net" [expr {$x_via - 0.15}] [expr {$x_via + 0.15}]
+        dict lappend extent "$count $net down" [expr {$x_via - 0.15}] [expr {$x_via + 0.15}]
     }
 
     # tracks, and risers in the right column
     foreach track $tracks {
-        lassign $track channel net y_track
-        set xs [dict get $extent "$channel $net"]
+        lassign $track channel net y_track side
+        set xs [dict get $extent "$channel $net $side"]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $risers $net]} {
@@ -329,18 +359,18 @@ proc draw_cell {cell rows caps ports} {
 
 # device NAME KIND W L DRAIN GATE SOURCE gives one unit finger; a row order
 # names devices once per finger, with tie and dummy for substrate or well ties
-# and for dummy fingers of the neighbouring unit's size.
+# and for dummy fingers of the neighbouring unit's size. A trailing slash
+# puts the drain on the right, for the mirrored half of a row.
 proc device {name kind w l drain gate source} {
     global devices
     dict set devices $name [list $kind $w $l $drain $gate $source]
 }
 
-# tie and dummy names run on through the cell, since the generator edits an
-# existing instance of the same name instead of adding one
+# unit, tie and dummy names run on through the cell, since the generator
+# edits an existing instance of the same name instead of adding one
 proc row {kind well rail order} {
-    global devices spare
+    global devices spare count
     set units {}
-    set count [dict create]
     set length [llength $order]
     for {set index 0} {$index < $length} {incr index} {
         set token [lindex $order $index]
@@ -350,12 +380,15 @@ proc row {kind well rail order} {
         }
         if {$token eq "dummy"} {
             set step [expr {$index == 0 || [lindex $order [expr {$index - 1}]] eq "tie" ? 1 : -1}]
-            set neighbour [lindex $order [expr {$index + $step}]]
+            set neighbour [string trimright [lindex $order [expr {$index + $step}]] /]
             lassign [dict get $devices $neighbour] type w l
             lappend units [list D[incr spare] $type $w $l $rail $rail $rail]
             continue
         }
+        set flip [string match */ $token]
+        set token [string trimright $token /]
         lassign [dict get $devices $token] type w l drain gate source
+        if {$flip} { lassign [list $source $drain] drain source }
         dict incr count $token
         lappend units [list ${token}_[dict get $count $token] $type $w $l $drain $gate $source]
     }
@@ -367,6 +400,7 @@ proc row {kind well rail order} {
 # ------------------------------------------------------------------------------
 
 set devices [dict create]
+set count [dict create]
 set spare 0
 foreach side {P N} {
     device MAO${side}N n 0.6 0.45 RO$side PHR   VCM
@@ -405,5 +439,118 @@ set cmfb_caps {
 }
 draw_cell cmfb $cmfb_rows $cmfb_caps \
     {OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT INITB VDDA VSS}
+
+# ------------------------------------------------------------------------------
+# ota
+# ------------------------------------------------------------------------------
+
+set devices [dict create]
+set count [dict create]
+
+# bias diodes
+device MNB   n 3.0 2.0 IBN   IBN   VSS
+device MNCB  n 0.5 2.6 IBNC  IBNC  VSS
+device MPB   p 2.0 1.0 IBP   IBP   VDDA
+device MPCB  p 0.6 1.1 IBPC  IBPC  VDDA
+device MSTB  p 2.0 1.0 IBST  IBST  VDDA
+
+# input pair, escape pair and tail
+device MTAIL n 3.0 2.0 TAIL  IBN   VSS
+device MINP  n 5.0 0.5 FOLDP INP   TAIL
+device MINN  n 5.0 0.5 FOLDN INN   TAIL
+device MESP  n 5.0 0.5 FOLDP IBN   TAIL
+device MESN  n 5.0 0.5 FOLDN IBN   TAIL
+
+# folding sources, cascodes and sinks
+device MFSP  p 2.0 1.0 FOLDP IBP   VDDA
+device MFSN  p 2.0 1.0 FOLDN IBP   VDDA
+device MPCP  p 5.0 0.5 GATEP IBPC  FOLDP
+device MPCN  p 5.0 0.5 GATEN IBPC  FOLDN
+device MNCP  n 5.0 0.5 GATEP IBNC  SINKP
+device MNCN  n 5.0 0.5 GATEN IBNC  SINKN
+device MNSP  n 3.0 2.0 SINKP IBN   VSS
+device MNSN  n 3.0 2.0 SINKN IBN   VSS
+
+# common-mode control and replica
+device MCTL  n 6.0 2.0 CMD    VCTRL  VSS
+device MREP  n 6.7 2.0 VCMREF VCMREF VSS
+device MCMD  p 2.0 1.0 CMD    CMD    VDDA
+device MCMP  p 2.0 1.0 FOLDP  CMD    VDDA
+device MCMN  p 2.0 1.0 FOLDN  CMD    VDDA
+device MRPS  p 2.0 1.0 VCMREF IBP    VDDA
+
+# output stages
+set out_nmos_w 0.7
+foreach {side other} {P N N P} {
+    device MOP$side p 1.4 0.6 OUT$side GATE$side VDDO
+    device MCP$side p 1.4 0.6 X$other  GATE$side VDDO
+    device MON$side n $out_nmos_w 1.0 OUT$side Y$side VSS
+    device MB$side  n $out_nmos_w 1.0 X$side   Y$side VSS
+    device MF$side  n 1.6 0.5 Y$side   IBNC  X$side
+    device MIB$side p 2.0 1.0 Y$side   IBST  VDDA
+}
+device MOFFN0 n 0.5 0.45 YP    ENB_H VSS
+device MOFFN1 n 0.5 0.45 YN    ENB_H VSS
+device MOFFO0 p 0.5 0.40 GATEP EN_H  VDDO
+device MOFFO1 p 0.5 0.40 GATEN EN_H  VDDO
+
+proc repeat {count args} {
+    set tokens {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend tokens {*}$args
+    }
+    return $tokens
+}
+
+# NMOS bias row: tail on the outside, sinks interdigitated about the diode
+set bias_row [concat tie dummy [repeat 7 MTAIL] tie \
+    [repeat 4 MNSP MNSN] MNB MNB/ [repeat 4 MNSN/ MNSP/] \
+    tie [repeat 7 MTAIL/] dummy tie]
+
+# input pair in common centroid, ABBA over BAAB, escape pair beside it
+set input_low  {tie dummy MESP MESN MINP MINN MINN/ MINP/ MESN/ MESP/ dummy tie}
+set input_high {tie dummy MESN MESP MINN MINP MINP/ MINN/ MESP/ MESN/ dummy tie}
+
+# NMOS cascodes interdigitated, control device around its replica
+set cascode_n [concat tie dummy MFP MOFFN0 [repeat 3 MNCP MNCN] \
+    [repeat 3 MNCN/ MNCP/] MOFFN1/ MFN/ dummy tie \
+    dummy MNCB dummy tie dummy MCTL MREP MCTL/ dummy tie]
+
+# output NMOS of each side with its FVF device in the middle, sides mirrored
+set output_n [concat tie dummy [repeat 4 MONP] MBP MONP MBP MONP MBP [repeat 4 MONP] \
+    tie [repeat 4 MONN/] MBN/ MONN/ MBN/ MONN/ MBN/ [repeat 4 MONN/] dummy tie]
+
+# PMOS sources: folding sources in common centroid about their diode, CMFB
+# adders and FVF bias sources split symmetrically about the centre
+set sources [concat tie dummy MCMP MCMN MCMD MIBP MSTB MIBN tie \
+    [repeat 6 MFSP MFSN] MFSP tie MPB MRPS MPB/ tie MFSN/ [repeat 6 MFSP/ MFSN/] \
+    tie MIBN/ MSTB/ MIBP/ MCMD/ MCMN/ MCMP/ dummy tie]
+
+# PMOS cascodes interdigitated about their bias diode
+set cascode_p [concat tie dummy [repeat 6 MPCP MPCN] tie MPCB tie [repeat 6 MPCN/ MPCP/] dummy tie]
+
+# output PMOS of each side with its copy in the middle, sides mirrored
+set output_p [concat tie dummy MOFFO0 [repeat 5 MOPP] MCPP [repeat 5 MOPP] \
+    tie [repeat 5 MOPN/] MCPN/ [repeat 5 MOPN/] MOFFO1/ dummy tie]
+
+set ota_rows [list \
+    [row n ""   VSS  $bias_row] \
+    [row n ""   VSS  $input_low] \
+    [row n ""   VSS  $input_high] \
+    [row n ""   VSS  $cascode_n] \
+    [row n ""   VSS  $output_n] \
+    [row p VDDA VDDA $sources] \
+    [row p VDDA VDDA $cascode_p] \
+    [row p VDDO VDDO $output_p]]
+
+# compensation capacitors, mirrored
+set ota_caps {
+    {CCFP 20.7 FOLDP OUTP}
+    {CCSP 20.7 SINKP OUTP}
+    {CCSN 20.7 SINKN OUTN}
+    {CCFN 20.7 FOLDN OUTN}
+}
+draw_cell ota $ota_rows $ota_caps \
+    {INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA VDDO VSS}
 
 quit -noprompt
