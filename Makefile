@@ -7,9 +7,11 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/zap_column.toml
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
+DRAWN     := ota cmfb
+RECTS     := $(DRAWN:%=build/rules/%.rects)
 XHOME     := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist column test unit signoff clean
+.PHONY: all netlist column test unit rules signoff clean
 
 all: netlist
 
@@ -29,11 +31,21 @@ column: netlist
 
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/rule_tests.tcl
+
+# The project's own LU.b and wide-metal check on the drawn cells. The GDS files
+# are made by the layout target.
+$(RECTS): build/rules/%.rects: build/layout/%.gds layout/gds_rects.tcl layout/rule_check.tcl
+	@mkdir -p build/rules
+	tclsh layout/gds_rects.tcl $< $* $@
+
+rules: $(RECTS)
+	tclsh layout/rule_check.tcl $(RECTS)
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-test: netlist unit signoff
+test: netlist unit signoff rules
 
 clean:
 	rm -rf build
