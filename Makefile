@@ -7,11 +7,13 @@ XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG    := signoff/zap_column.toml
 CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
+DRAWN     := ota cmfb
+RECTS     := $(DRAWN:%=build/rules/%.rects)
 XHOME     := $(CURDIR)/build/xschem_home
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS   := build/layout/ota.gds build/layout/cmfb.gds
+LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlist layout column test unit signoff clean
+.PHONY: all netlist layout column test unit rules signoff clean
 
 all: netlist layout
 
@@ -40,11 +42,21 @@ column: netlist layout
 
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/rule_tests.tcl
+
+# The project's own LU.b and wide-metal check on the drawn cells. The GDS files
+# are made by the layout target.
+$(RECTS): build/rules/%.rects: build/layout/%.gds layout/gds_rects.tcl layout/rule_check.tcl
+	@mkdir -p build/rules
+	tclsh layout/gds_rects.tcl $< $* $@
+
+rules: $(RECTS)
+	tclsh layout/rule_check.tcl $(RECTS)
 
 signoff: netlist layout
 	signoff run $(CONFIG); column=$$?; signoff run signoff/zap_ota.toml && exit $$column
 
-test: netlist layout unit signoff
+test: netlist layout unit rules signoff
 
 clean:
 	rm -rf build
