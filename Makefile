@@ -13,7 +13,7 @@ XHOME     := $(CURDIR)/build/xschem_home
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlist layout column test unit rules signoff clean
+.PHONY: all netlist layout column test unit rules signoff plots clean
 
 all: netlist layout
 
@@ -57,6 +57,14 @@ signoff: netlist layout
 	signoff run $(CONFIG); column=$$?; signoff run signoff/zap_ota.toml && exit $$column
 
 test: netlist layout unit rules signoff
+
+# small PNGs for the documents, committed
+plots: doc/core_layout.png
+
+doc/core_layout.png: $(LAYOUTS) layout/plot_core.tcl
+	@mkdir -p build/plots
+	tclsh layout/plot_core.tcl $(LAYOUTS) build/plots/core_layout.png
+	cp build/plots/core_layout.png $@
 
 clean:
 	rm -rf build

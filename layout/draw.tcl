@@ -480,7 +480,7 @@ device MCMN  p 2.0 1.0 FOLDN  CMD    VDDA
 device MRPS  p 2.0 1.0 VCMREF IBP    VDDA
 
 # output stages
-set out_nmos_w 0.7
+set out_nmos_w 0.525
 foreach {side other} {P N N P} {
     device MOP$side p 1.4 0.6 OUT$side GATE$side VDDO
     device MCP$side p 1.4 0.6 X$other  GATE$side VDDO
@@ -517,8 +517,8 @@ set cascode_n [concat tie dummy MFP MOFFN0 [repeat 3 MNCP MNCN] \
     dummy MNCB dummy tie dummy MCTL MREP MCTL/ dummy tie]
 
 # output NMOS of each side with its FVF device in the middle, sides mirrored
-set output_n [concat tie dummy [repeat 4 MONP] MBP MONP MBP MONP MBP [repeat 4 MONP] \
-    tie [repeat 4 MONN/] MBN/ MONN/ MBN/ MONN/ MBN/ [repeat 4 MONN/] dummy tie]
+set output_n [concat tie dummy [repeat 6 MONP] [repeat 3 MBP MONP] MBP [repeat 6 MONP] \
+    tie [repeat 6 MONN/] MBN/ [repeat 3 MONN/ MBN/] [repeat 6 MONN/] dummy tie]
 
 # PMOS sources: folding sources in common centroid about their diode, CMFB
 # adders and FVF bias sources split symmetrically about the centre
