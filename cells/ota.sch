@@ -167,30 +167,30 @@ C {lab_pin.sym} 1820 1470 0 1 {name=l94 lab=VDDA}
 C {lab_pin.sym} 1820 1530 0 1 {name=l95 lab=VCMREF}
 C {lab_pin.sym} 1820 1500 0 1 {name=l96 lab=VDDA}
 T {replica feed 2.5 uA, 1 unit} 1740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MOPP l=0.6u w=14u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MOPP l=0.6u w=14u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l97 lab=GATEP}
 C {lab_pin.sym} 20 1770 0 1 {name=l98 lab=VDDO}
 C {lab_pin.sym} 20 1830 0 1 {name=l99 lab=OUTP}
 C {lab_pin.sym} 20 1800 0 1 {name=l100 lab=VDDO}
-T {output PMOS 32 uA, 8 fingers, GATE near 2.3 V} -60 1850 0 0 0.2 0.2 {}
+T {output PMOS 32 uA, 10 units of 1.4u, gate near 2.3 V} -60 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1800 0 0 {name=MCPP l=0.6u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1800 0 0 {name=l101 lab=GATEP}
 C {lab_pin.sym} 380 1770 0 1 {name=l102 lab=VDDO}
 C {lab_pin.sym} 380 1830 0 1 {name=l103 lab=XN}
 C {lab_pin.sym} 380 1800 0 1 {name=l104 lab=VDDO}
-T {1:10 copy into opposite FVF, n = 10} 300 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=MONP l=1.0u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy, 1 unit, n = 10 into opposite FVF} 300 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=MONP l=1.0u w=7.875u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1800 0 0 {name=l105 lab=YP}
 C {lab_pin.sym} 740 1770 0 1 {name=l106 lab=OUTP}
 C {lab_pin.sym} 740 1830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 740 1800 0 1 {name=l108 lab=VSS}
-T {output NMOS, 4 fingers of 2u} 660 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.525u} 660 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1800 0 0 {name=l109 lab=YP}
 C {lab_pin.sym} 1100 1770 0 1 {name=l110 lab=XP}
 C {lab_pin.sym} 1100 1830 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1100 1800 0 1 {name=l112 lab=VSS}
-T {FVF bias, m = 3.8, sets IQ 32 uA} 1020 1850 0 0 0.2 0.2 {}
+T {FVF bias, 4 units, m = 3.75 sets IQ} 1020 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1800 0 0 {name=MFP l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1800 0 0 {name=l113 lab=IBNC}
 C {lab_pin.sym} 1460 1770 0 1 {name=l114 lab=YP}
@@ -203,30 +203,30 @@ C {lab_pin.sym} 1820 1770 0 1 {name=l118 lab=VDDA}
 C {lab_pin.sym} 1820 1830 0 1 {name=l119 lab=YP}
 C {lab_pin.sym} 1820 1800 0 1 {name=l120 lab=VDDA}
 T {IB into YP, copy of IBST} 1740 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MOPN l=0.6u w=14u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MOPN l=0.6u w=14u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2100 0 0 {name=l121 lab=GATEN}
 C {lab_pin.sym} 20 2070 0 1 {name=l122 lab=VDDO}
 C {lab_pin.sym} 20 2130 0 1 {name=l123 lab=OUTN}
 C {lab_pin.sym} 20 2100 0 1 {name=l124 lab=VDDO}
-T {output PMOS 32 uA, 8 fingers, GATE near 2.3 V} -60 2150 0 0 0.2 0.2 {}
+T {output PMOS 32 uA, 10 units of 1.4u, gate near 2.3 V} -60 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 2100 0 0 {name=MCPN l=0.6u w=1.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 2100 0 0 {name=l125 lab=GATEN}
 C {lab_pin.sym} 380 2070 0 1 {name=l126 lab=VDDO}
 C {lab_pin.sym} 380 2130 0 1 {name=l127 lab=XP}
 C {lab_pin.sym} 380 2100 0 1 {name=l128 lab=VDDO}
-T {1:10 copy into opposite FVF, n = 10} 300 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2100 0 0 {name=MONN l=1.0u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {copy, 1 unit, n = 10 into opposite FVF} 300 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2100 0 0 {name=MONN l=1.0u w=7.875u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2100 0 0 {name=l129 lab=YN}
 C {lab_pin.sym} 740 2070 0 1 {name=l130 lab=OUTN}
 C {lab_pin.sym} 740 2130 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 740 2100 0 1 {name=l132 lab=VSS}
-T {output NMOS, 4 fingers of 2u} 660 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.525u} 660 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2100 0 0 {name=l133 lab=YN}
 C {lab_pin.sym} 1100 2070 0 1 {name=l134 lab=XN}
 C {lab_pin.sym} 1100 2130 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1100 2100 0 1 {name=l136 lab=VSS}
-T {FVF bias, m = 3.8, sets IQ 32 uA} 1020 2150 0 0 0.2 0.2 {}
+T {FVF bias, 4 units, m = 3.75 sets IQ} 1020 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2100 0 0 {name=MFN l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2100 0 0 {name=l137 lab=IBNC}
 C {lab_pin.sym} 1460 2070 0 1 {name=l138 lab=YN}
