@@ -9,7 +9,7 @@ CELLS     := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS  := $(CELLS:%=build/cells/%.spice)
 XHOME     := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist column test unit signoff clean
+.PHONY: all netlist column plot test unit signoff clean
 
 all: netlist
 
@@ -26,6 +26,12 @@ build/cells/%.spice: cells/%.sch
 
 column: netlist
 	signoff sim $(CONFIG) column --corner tt
+
+# output-stage transfer plot, from the openloop bench at tt
+plot: netlist
+	signoff sim $(CONFIG) openloop --corner tt --out build/plot
+	gnuplot -e "data='build/plot/spec/openloop/tt/ota_transfer.dat'" \
+	    doc/ota_transfer.gp
 
 unit:
 	tclsh tests/run_tests.tcl

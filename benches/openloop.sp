@@ -1,4 +1,4 @@
-* openloop: differential DC gain and open-loop slew
+* openloop: differential DC gain, open-loop slew and output-stage transfer
 * ==============================================================================
 * openloop.sp: OTA with its CMFB, loop closed at DC only
 * ==============================================================================
@@ -6,6 +6,7 @@
 .include phases.spice
 
 .param rdc = 1e6  cin = 1p  rhold = 1e12  hold_in = 0  hold_vctrl = 0  vstep = 0
+.param rforce = 1e15  vforce = 0  kservo = 0  gate_cm = 0
 
 * supplies, ramped from 0 V in the clocked run
 Vdda VDDA 0 PWL(0 {(1-run)*vdd} 100n {vdd})
@@ -34,13 +35,28 @@ Cin_n src_n INN {cin}
 Rdc_p OUTN  INP {rdc} noisy=0
 Rdc_n OUTP  INN {rdc} noisy=0
 Vhold_in hold_in VSS {hold_in}
+Vdiff    dm_in   VSS 0
+Edm_p    hold_p  hold_in dm_in VSS  0.5
+Edm_n    hold_n  hold_in dm_in VSS -0.5
 Lhold_p  INP  hl_p 1e12
 Lhold_n  INN  hl_n 1e12
-Rhold_p  hl_p hold_in {rhold} noisy=0
-Rhold_n  hl_n hold_in {rhold} noisy=0
+Rhold_p  hl_p hold_p {rhold} noisy=0
+Rhold_n  hl_n hold_n {rhold} noisy=0
 Bhold_c  hold_c VSS V = (v(OUTP) + v(OUTN))/2 + {hold_vctrl}
++ - {kservo}*((v(xota.gatep) + v(xota.gaten))/2 - {gate_cm})
 Lhold_c  VCTRL  hl_c 1e12
 Rhold_c  hl_c   hold_c {rhold} noisy=0
+
+* output holds for the transfer run
+* Open (1e15 ohm) except in the transfer run, where both outputs sit at VCM
+* and the bench sources read the output currents. The first stage's common
+* mode then has no loop, and a millivolt on VCTRL pins both gates at a rail,
+* so one operating point first servoes VCTRL (kservo) until the gates' common
+* mode is that of the gain run, and the sweep keeps that VCTRL.
+Rforce_p OUTP force_p {rforce} noisy=0
+Rforce_n OUTN force_n {rforce} noisy=0
+Vforce_p force_p VSS {vforce}
+Vforce_n force_n VSS {vforce}
 
 .option method=gear reltol=1e-4 rshunt=1e14
 
@@ -48,14 +64,16 @@ Rhold_c  hl_c   hold_c {rhold} noisy=0
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL)
+save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(VCM)
 tran 2n 7u
 let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - (v(OUTP) + v(OUTN))/2
 meas tran in_end    find in_cm     at=6.99u > /dev/null
 meas tran vctrl_end find vctrl_off at=6.99u > /dev/null
+meas tran vcm_end   find v(VCM)    at=6.99u > /dev/null
 set in_end    = "$&in_end"
 set vctrl_end = "$&vctrl_end"
+set vcm_end   = "$&vcm_end"
 echo "held inputs $in_end V, VCTRL - output CM $vctrl_end V"
 
 * gain
@@ -68,6 +86,16 @@ alterparam hold_in=$in_end
 alterparam hold_vctrl=$vctrl_end
 save all
 reset
+
+* quiescent point
+* I(VDDO) also carries the copies, one n-th of each output PMOS with n = 10,
+* so one side's quiescent current is 10/11 of half of it.
+op
+let iq_side = -i(Vddo)*10/11/2
+let gate_q  = (v(xota.gatep) + v(xota.gaten))/2
+set iq_side = "$&iq_side"
+set gate_q  = "$&gate_q"
+
 ac dec 10 10 1g
 let gain = mag((v(OUTP) - v(OUTN))/(v(INP) - v(INN)))
 let gain_db = db(gain)
@@ -92,5 +120,57 @@ foreach out OUTP OUTN
   let slew_vus = abs(v80 - v20)/(t80 - t20)/1e6
   echo "slew_vus = $&slew_vus"
 end
+
+* output-stage transfer
+* Both outputs are held at VCM and the differential input is swept over the
+* full range, for the largest currents. The plotted run repeats the sweep in
+* fine steps about the balance point, where the gates move.
+alterparam rforce=1e-3
+alterparam vforce=$vcm_end
+alterparam kservo=1
+alterparam gate_cm=$gate_q
+save all
+reset
+op
+let vctrl_q = v(VCTRL) - $vcm_end
+set vctrl_q = "$&vctrl_q"
+
+alterparam kservo=0
+alterparam hold_vctrl=$vctrl_q
+save v(xota.gatep) v(xota.gaten) i(Vforce_p) i(Vforce_n)
+reset
+dc Vdiff -0.5 0.5 1m
+let ratio_p   = i(Vforce_p)/$iq_side
+let ratio_n   = i(Vforce_n)/$iq_side
+let imbalance = ratio_p - ratio_n
+meas dc vid_zero when imbalance=0 cross=1 > /dev/null
+set vid_zero = "$&vid_zero"
+let iq_ua      = $iq_side*1e6
+let push_p_max = vecmax(ratio_p)
+let pull_p_max = -vecmin(ratio_p)
+let push_n_max = vecmax(ratio_n)
+let pull_n_max = -vecmin(ratio_n)
+let gp_low  = vecmin(v(xota.gatep))
+let gp_high = vecmax(v(xota.gatep))
+let gn_low  = vecmin(v(xota.gaten))
+let gn_high = vecmax(v(xota.gaten))
+echo "output stage held at VCM $vcm_end V, quiescent $&iq_ua uA per side"
+echo "OUTP largest push $&push_p_max IQ, largest pull $&pull_p_max IQ"
+echo "OUTN largest push $&push_n_max IQ, largest pull $&pull_n_max IQ"
+echo "input -0.5 to 0.5 V: GATEP $&gp_low to $&gp_high V, GATEN $&gn_low to $&gn_high V"
+
+let vid_lo = $vid_zero - 3m
+let vid_hi = $vid_zero + 3m
+dc Vdiff $&vid_lo $&vid_hi 3u
+let vid_uv  = (v(dm_in) - $vid_zero)*1e6
+let ratio_p = i(Vforce_p)/$iq_side
+let ratio_n = i(Vforce_n)/$iq_side
+let gp_low  = vecmin(v(xota.gatep))
+let gp_high = vecmax(v(xota.gatep))
+let vid_zero_uv = $vid_zero*1e6
+echo "balance at $&vid_zero_uv uV, GATEP $&gp_low to $&gp_high V within 3 mV of it"
+
+* plot data for doc/ota_transfer.gp
+wrdata ota_transfer.dat vid_uv ratio_p ratio_n v(xota.gatep) v(xota.gaten)
 .endc
 .end
