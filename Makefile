@@ -58,8 +58,12 @@ signoff: netlist layout
 
 test: netlist layout unit rules signoff
 
-# small PNGs for the documents, committed
+# small PNGs for the documents, committed: the drawn core, and the output
+# stage's transfer from the openloop bench at tt
 plots: doc/core_layout.png
+	signoff sim $(CONFIG) openloop --corner tt --out build/plot
+	gnuplot -e "data='build/plot/spec/openloop/tt/ota_transfer.dat'" \
+	    doc/ota_transfer.gp
 
 doc/core_layout.png: $(LAYOUTS) layout/plot_core.tcl
 	@mkdir -p build/plots
