@@ -255,30 +255,6 @@ C {sg13g2_pr/cap_cmim.sym} 1080 2400 0 0 {name=CCSN model=cap_cmim w=20.7e-6 l=2
 C {lab_pin.sym} 1080 2370 0 1 {name=l151 lab=SINKN}
 C {lab_pin.sym} 1080 2430 0 1 {name=l152 lab=OUTN}
 T {Cc half 0.65 pF into NMOS cascode} 1020 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 2400 0 0 {name=CBOP model=cparasitic C=130f spiceprefix=X}
-C {lab_pin.sym} 1440 2370 0 1 {name=l153 lab=OUTP}
-C {lab_pin.sym} 1440 2430 0 1 {name=l154 lab=VSS}
-T {Cc bottom plates, 10 %} 1380 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 2400 0 0 {name=CBON model=cparasitic C=130f spiceprefix=X}
-C {lab_pin.sym} 1800 2370 0 1 {name=l155 lab=OUTN}
-C {lab_pin.sym} 1800 2430 0 1 {name=l156 lab=VSS}
-T {Cc bottom plates, 10 %} 1740 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2160 2400 0 0 {name=CWGP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2160 2370 0 1 {name=l157 lab=GATEP}
-C {lab_pin.sym} 2160 2430 0 1 {name=l158 lab=VSS}
-T {GATEP route to output stage} 2100 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2520 2400 0 0 {name=CWGN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 2520 2370 0 1 {name=l159 lab=GATEN}
-C {lab_pin.sym} 2520 2430 0 1 {name=l160 lab=VSS}
-T {GATEN route to output stage} 2460 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2880 2400 0 0 {name=CWOP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2880 2370 0 1 {name=l161 lab=OUTP}
-C {lab_pin.sym} 2880 2430 0 1 {name=l162 lab=VSS}
-T {OUTP route} 2820 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3240 2400 0 0 {name=CWON model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3240 2370 0 1 {name=l163 lab=OUTN}
-C {lab_pin.sym} 3240 2430 0 1 {name=l164 lab=VSS}
-T {OUTN route} 3180 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MOFFN0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2700 0 0 {name=l165 lab=ENB_H}
 C {lab_pin.sym} 20 2670 0 1 {name=l166 lab=YP}
