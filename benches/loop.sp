@@ -21,13 +21,22 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
 * operating-point guess
-* Newton's start for the held runs is the clocked state of the outputs,
-* inputs and VCTRL at the held phase's end. From zero or from the other
-* phase it often fails, and with a guess for the OTA's inner nodes as well
-* it failed or found another state at ss_hot.
+* Newton's start for the held runs is the clocked state at the held phase's
+* end, outputs, inputs, VCTRL and the OTA's inner nodes alike. With the outer
+* nodes alone the reset-phase point of the extracted OTA was found only by
+* ngspice's transient fallback, in a state with a loop gain of 2 at 10 Hz.
 .param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
+.param ns_foldp = 0  ns_foldn = 0  ns_gatep = 0  ns_gaten = 0  ns_sinkp = 0
++ ns_sinkn = 0  ns_tail = 0  ns_xp = 0  ns_xn = 0  ns_yp = 0  ns_yn = 0
++ ns_cmd = 0  ns_vcmref = 0
 .nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
 + v(VCTRL)={ns_ctrl}
++ v(xdut.xota.foldp)={ns_foldp} v(xdut.xota.foldn)={ns_foldn}
++ v(xdut.xota.gatep)={ns_gatep} v(xdut.xota.gaten)={ns_gaten}
++ v(xdut.xota.sinkp)={ns_sinkp} v(xdut.xota.sinkn)={ns_sinkn}
++ v(xdut.xota.tail)={ns_tail} v(xdut.xota.xp)={ns_xp} v(xdut.xota.xn)={ns_xn}
++ v(xdut.xota.yp)={ns_yp} v(xdut.xota.yn)={ns_yn} v(xdut.xota.cmd)={ns_cmd}
++ v(xdut.VCMREF)={ns_vcmref}
 
 .option method=gear reltol=1e-4 rshunt=1e14
 
@@ -36,7 +45,12 @@ set wr_singlescale
 
 * steady state with the clock running
 save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) i(Vddo)
+save v(xdut.xota.foldp) v(xdut.xota.foldn) v(xdut.xota.gatep) v(xdut.xota.gaten)
+save v(xdut.xota.sinkp) v(xdut.xota.sinkn) v(xdut.xota.tail) v(xdut.xota.xp)
+save v(xdut.xota.xn) v(xdut.xota.yp) v(xdut.xota.yn) v(xdut.xota.cmd)
+save v(xdut.VCMREF)
 tran 2n 7u
+set clocked = $curplot
 meas tran pha_out_p find v(OUTP) at=6.99u > /dev/null
 set pha_out_p = "$&pha_out_p"
 meas tran pha_out_n find v(OUTN) at=6.99u > /dev/null
@@ -101,6 +115,20 @@ foreach case 3 4 1 2
     alterparam ns_ctrl=$phr_ctrl
     alterparam hold_vctrl=$phr_vctrl
   end
+  set t_held = 6.59u
+  if $case <= 2
+    set t_held = 6.99u
+  end
+  set held_plot = $curplot
+  setplot $clocked
+  foreach node foldp foldn gatep gaten sinkp sinkn tail xp xn yp yn cmd
+    meas tran guess find v(xdut.xota.$node) at=$t_held > /dev/null
+    alterparam ns_$node=$&guess
+  end
+  meas tran guess find v(xdut.VCMREF) at=$t_held > /dev/null
+  alterparam ns_vcmref=$&guess
+  setplot $held_plot
+
   set dm = 1
   set cm = 0
   set sign = 1
@@ -163,6 +191,9 @@ alterparam ns_out_n=0
 alterparam ns_in_p=0
 alterparam ns_in_n=0
 alterparam ns_ctrl=0
+foreach node foldp foldn gatep gaten sinkp sinkn tail xp xn yp yn cmd vcmref
+  alterparam ns_$node=0
+end
 alterparam rhold_in=1e12
 alterparam rhold_c=1e12
 alterparam hold_in=0

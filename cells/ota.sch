@@ -179,13 +179,13 @@ C {lab_pin.sym} 380 1770 0 1 {name=l102 lab=VDDO}
 C {lab_pin.sym} 380 1830 0 1 {name=l103 lab=XN}
 C {lab_pin.sym} 380 1800 0 1 {name=l104 lab=VDDO}
 T {copy, 1 unit, n = 10 into opposite FVF} 300 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=MONP l=1.0u w=7.875u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1800 0 0 {name=MONP l=1.0u w=7.95u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1800 0 0 {name=l105 lab=YP}
 C {lab_pin.sym} 740 1770 0 1 {name=l106 lab=OUTP}
 C {lab_pin.sym} 740 1830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 740 1800 0 1 {name=l108 lab=VSS}
-T {output NMOS, 15 units of 0.525u} 660 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.53u} 660 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1800 0 0 {name=l109 lab=YP}
 C {lab_pin.sym} 1100 1770 0 1 {name=l110 lab=XP}
 C {lab_pin.sym} 1100 1830 0 1 {name=l111 lab=VSS}
@@ -215,13 +215,13 @@ C {lab_pin.sym} 380 2070 0 1 {name=l126 lab=VDDO}
 C {lab_pin.sym} 380 2130 0 1 {name=l127 lab=XP}
 C {lab_pin.sym} 380 2100 0 1 {name=l128 lab=VDDO}
 T {copy, 1 unit, n = 10 into opposite FVF} 300 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2100 0 0 {name=MONN l=1.0u w=7.875u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2100 0 0 {name=MONN l=1.0u w=7.95u ng=15 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2100 0 0 {name=l129 lab=YN}
 C {lab_pin.sym} 740 2070 0 1 {name=l130 lab=OUTN}
 C {lab_pin.sym} 740 2130 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 740 2100 0 1 {name=l132 lab=VSS}
-T {output NMOS, 15 units of 0.525u} 660 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.1u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.53u} 660 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2100 0 0 {name=l133 lab=YN}
 C {lab_pin.sym} 1100 2070 0 1 {name=l134 lab=XN}
 C {lab_pin.sym} 1100 2130 0 1 {name=l135 lab=VSS}

@@ -480,7 +480,7 @@ device MCMN  p 2.0 1.0 FOLDN  CMD    VDDA
 device MRPS  p 2.0 1.0 VCMREF IBP    VDDA
 
 # output stages
-set out_nmos_w 0.525
+set out_nmos_w 0.53
 foreach {side other} {P N N P} {
     device MOP$side p 1.4 0.6 OUT$side GATE$side VDDO
     device MCP$side p 1.4 0.6 X$other  GATE$side VDDO
