@@ -351,19 +351,19 @@ C {lab_pin.sym} 1940 2070 0 1 {name=l208 lab=VDDA}
 C {lab_pin.sym} 1940 2130 0 1 {name=l209 lab=VCM}
 C {lab_pin.sym} 1940 2100 0 1 {name=l210 lab=VDDA}
 T {MV4 load, short for a fast mirror pole} 1880 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2240 2100 0 0 {name=MV5 w=4u l=4u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2240 2100 0 0 {name=MV5 w=6u l=2u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 2100 0 0 {name=l211 lab=VNG}
 C {lab_pin.sym} 2260 2070 0 1 {name=l212 lab=VVT}
 C {lab_pin.sym} 2260 2130 0 1 {name=l213 lab=VSS}
 C {lab_pin.sym} 2260 2100 0 1 {name=l214 lab=VSS}
-T {MV5 5 uA tail sets gm for 7 pF} 2200 2170 0 0 0.2 0.2 {}
+T {MV5 15 uA tail slews 7 pF alone, short to spare the VNG line} 2200 2170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2560 2100 0 0 {name=MV6 w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 2100 0 0 {name=l215 lab=VVX}
 C {lab_pin.sym} 2580 2070 0 1 {name=l216 lab=VDDA}
 C {lab_pin.sym} 2580 2130 0 1 {name=l217 lab=VVB}
 C {lab_pin.sym} 2580 2100 0 1 {name=l218 lab=VDDA}
 T {MV6 quarter of MV3 senses the drive} 2520 2170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2880 2100 0 0 {name=MV7 w=0.9u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2880 2100 0 0 {name=MV7 w=1.35u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 2100 0 0 {name=l219 lab=VNG}
 C {lab_pin.sym} 2900 2070 0 1 {name=l220 lab=VVB}
 C {lab_pin.sym} 2900 2130 0 1 {name=l221 lab=VSS}
@@ -379,6 +379,10 @@ C {sg13g2_pr/cap_cmim.sym} 3520 2100 0 0 {name=CV model=cap_cmim w=26e-6 l=26e-6
 C {lab_pin.sym} 3520 2070 0 1 {name=l227 lab=VCM}
 C {lab_pin.sym} 3520 2130 0 1 {name=l228 lab=VSS}
 T {CV 1 pF reservoir for kicks} 3480 2170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3840 2100 0 0 {name=CB model=cap_cmim w=18.3e-6 l=18.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3840 2070 0 1 {name=l237 lab=VVB}
+C {lab_pin.sym} 3840 2130 0 1 {name=l238 lab=VSS}
+T {CB 0.5 pF keeps the boost loop slower than the VCM pole} 3800 2170 0 0 0.2 0.2 {}
 T {wire loads} 0 2320 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2400 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 1 {name=l229 lab=VPG}
