@@ -92,10 +92,7 @@ meas tran col_rst   find v(COL) at=3.6u   > /dev/null
 meas tran col_low   find v(COL) at=5.99u  > /dev/null
 meas tran col_mid   find v(COL) at=8.49u  > /dev/null
 meas tran col_full  find v(COL) at=10.99u > /dev/null
-set col_rst  = "$&col_rst"
-set col_low  = "$&col_low"
-set col_mid  = "$&col_mid"
-set col_full = "$&col_full"
+set held_plot = $curplot
 
 * rows
 alterparam held=0
@@ -115,9 +112,10 @@ let level[7]  = 1
 let level[8]  = 3
 let level[11] = 3
 let col_sig = vector(4)
-let col_sig[1] = $col_low
-let col_sig[2] = $col_mid
-let col_sig[3] = $col_full
+let col_ref = {$held_plot}.col_rst
+let col_sig[1] = {$held_plot}.col_low
+let col_sig[2] = {$held_plot}.col_mid
+let col_sig[3] = {$held_plot}.col_full
 
 * steady rows
 let row = 2
@@ -127,11 +125,17 @@ while row <= 8
   meas tran out_end find vdiff at=$&t_end > /dev/null
   meas tran vcm_end find v(xdut.VCM)  at=$&t_end > /dev/null
   meas tran vcm_smp find v(xdut.VCM)  at=$&t_smp > /dev/null
-  let ideal  = 4*($col_rst - col_sig[level[row]])
+  meas tran col_end find v(COL) at=$&t_end > /dev/null
+  meas tran col_smp find v(COL) at=$&t_smp > /dev/null
+  let ideal  = 4*(col_ref - col_sig[level[row]])
   let err_mv = (out_end - ideal)*1000
   let kick_mv = (vcm_end - vcm_smp)*1000
+  let residual_uv = (col_end - col_sig[level[row]])*1e6
+  let reset_uv = (col_smp - col_ref)*1e6
   echo "cds_err_mv = $&err_mv"
   echo "row $&row: output $&out_end V, ideal $&ideal V, VCM change between sampling instants $&kick_mv mV"
+  echo "col_residual_uv = $&residual_uv"
+  echo "row $&row: column line $&reset_uv uV from the held reset level at the sampling instant"
   let row = row + 1
 end
 

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {--------------------------------------------------------------} 0 -360 0 0 0.4 0.4 {}
-T {col_isrc.sch  cascoded 8 uA column current sink} 0 -320 0 0 0.4 0.4 {}
+T {col_isrc.sch  cascoded 12 uA column current sink} 0 -320 0 0 0.4 0.4 {}
 T {--------------------------------------------------------------} 0 -280 0 0 0.4 0.4 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=COL}
 C {ipin.sym} -400 40 0 0 {name=p2 lab=IBCOL}
@@ -31,18 +31,18 @@ C {lab_pin.sym} 660 30 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 660 0 0 1 {name=l10 lab=VSS}
 T {MN1 input diode, moderate inversion} 600 70 0 0 0.2 0.2 {}
 T {output side} 0 220 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN4 w=32u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MN4 w=48u l=1u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 300 0 0 {name=l11 lab=IBCOL}
 C {lab_pin.sym} 20 270 0 1 {name=l12 lab=COL}
 C {lab_pin.sym} 20 330 0 1 {name=l13 lab=VOX}
 C {lab_pin.sym} 20 300 0 1 {name=l14 lab=VSS}
-T {MN4 4x MN3} -40 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 300 0 0 {name=MN2 w=32u l=1u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {MN4 6x MN3} -40 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 300 0 0 {name=MN2 w=48u l=1u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 300 300 0 0 {name=l15 lab=VMG}
 C {lab_pin.sym} 340 270 0 1 {name=l16 lab=VOX}
 C {lab_pin.sym} 340 330 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 340 300 0 1 {name=l18 lab=VSS}
-T {MN2 4x MN1, 8 uA} 280 370 0 0 0.2 0.2 {}
+T {MN2 6x MN1, 12 uA settles the line by the end of PHA} 280 370 0 0 0.2 0.2 {}
 T {power-down} 0 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MD1 w=1u l=0.45u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l19 lab=ENB_H}
