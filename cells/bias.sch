@@ -312,7 +312,7 @@ C {lab_pin.sym} 3220 1770 0 1 {name=l184 lab=IBST}
 C {lab_pin.sym} 3220 1830 0 1 {name=l185 lab=VBS}
 C {lab_pin.sym} 3220 1800 0 1 {name=l186 lab=VSS}
 T {MK1 shared cascode, small gate for a fast VCD} 3160 1870 0 0 0.2 0.2 {}
-T {VCM divider and buffer  the divider switch sits at the top, so VMID rises from VSS and VCM never chases it from above. MV8 sources only while MV6 outruns MV7, for errors beyond about 75 mV} 0 2020 0 0 0.3 0.3 {}
+T {VCM divider and buffer  the divider switch sits at the top, so VMID rises from VSS and VCM never chases it from above. MV8 sources only while MV6 outruns MV7, for errors beyond about 0.12 V} 0 2020 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MV0 w=8u l=0.4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2100 0 0 {name=l187 lab=ENB_H}
 C {lab_pin.sym} 20 2070 0 1 {name=l188 lab=VDDA}
