@@ -66,3 +66,17 @@ Rhold_n  hl_n     hold_in {rhold_in} noisy=0
 Rhold_c  hl_c     hold_c {rhold_c}  noisy=0
 
 .ends core_probe
+
+* ------------------------------------------------------------------------------
+* Operating-point guess
+* ------------------------------------------------------------------------------
+
+* Newton's start for a held run is the clocked state of the outputs, inputs,
+* VCTRL and VCM at the held phase's end. From zero or from the other phase it
+* often fails, and with guesses for the inner nodes of the OTA and the bias
+* cell as well it failed at more corners than without them. guess = 0 leaves
+* the clocked runs, which start from 0 V, without a guess.
+.param guess = 0
+.param ns_outp = 0  ns_outn = 0  ns_inp = 0  ns_inn = 0  ns_vctrl = 0  ns_vcm = 0
+.nodeset v(outp)={guess*ns_outp} v(outn)={guess*ns_outn} v(inp)={guess*ns_inp}
++ v(inn)={guess*ns_inn} v(vctrl)={guess*ns_vctrl} v(vcm)={guess*ns_vcm}

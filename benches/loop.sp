@@ -20,57 +20,15 @@ Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
-* operating-point guess
-* Newton's start for the held runs is the clocked state at the held phase's
-* end, outputs, inputs, VCTRL and the OTA's inner nodes alike. With the outer
-* nodes alone the reset-phase point of the extracted OTA was found only by
-* ngspice's transient fallback, in a state with a loop gain of 2 at 10 Hz.
-.param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
-.param ns_foldp = 0  ns_foldn = 0  ns_gatep = 0  ns_gaten = 0  ns_sinkp = 0
-+ ns_sinkn = 0  ns_tail = 0  ns_xp = 0  ns_xn = 0  ns_yp = 0  ns_yn = 0
-+ ns_cmd = 0  ns_vcmref = 0
-.nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
-+ v(VCTRL)={ns_ctrl}
-+ v(xdut.xota.foldp)={ns_foldp} v(xdut.xota.foldn)={ns_foldn}
-+ v(xdut.xota.gatep)={ns_gatep} v(xdut.xota.gaten)={ns_gaten}
-+ v(xdut.xota.sinkp)={ns_sinkp} v(xdut.xota.sinkn)={ns_sinkn}
-+ v(xdut.xota.tail)={ns_tail} v(xdut.xota.xp)={ns_xp} v(xdut.xota.xn)={ns_xn}
-+ v(xdut.xota.yp)={ns_yp} v(xdut.xota.yn)={ns_yn} v(xdut.xota.cmd)={ns_cmd}
-+ v(xdut.VCMREF)={ns_vcmref}
-
 .option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) i(Vddo)
-save v(xdut.xota.foldp) v(xdut.xota.foldn) v(xdut.xota.gatep) v(xdut.xota.gaten)
-save v(xdut.xota.sinkp) v(xdut.xota.sinkn) v(xdut.xota.tail) v(xdut.xota.xp)
-save v(xdut.xota.xn) v(xdut.xota.yp) v(xdut.xota.yn) v(xdut.xota.cmd)
-save v(xdut.VCMREF)
+save all
 tran 2n 7u
 set clocked = $curplot
-meas tran pha_out_p find v(OUTP) at=6.99u > /dev/null
-set pha_out_p = "$&pha_out_p"
-meas tran pha_out_n find v(OUTN) at=6.99u > /dev/null
-set pha_out_n = "$&pha_out_n"
-meas tran pha_in_p find v(INP) at=6.99u > /dev/null
-set pha_in_p = "$&pha_in_p"
-meas tran pha_in_n find v(INN) at=6.99u > /dev/null
-set pha_in_n = "$&pha_in_n"
-meas tran pha_ctrl find v(VCTRL) at=6.99u > /dev/null
-set pha_ctrl = "$&pha_ctrl"
-meas tran phr_out_p find v(OUTP) at=6.59u > /dev/null
-set phr_out_p = "$&phr_out_p"
-meas tran phr_out_n find v(OUTN) at=6.59u > /dev/null
-set phr_out_n = "$&phr_out_n"
-meas tran phr_in_p find v(INP) at=6.59u > /dev/null
-set phr_in_p = "$&phr_in_p"
-meas tran phr_in_n find v(INN) at=6.59u > /dev/null
-set phr_in_n = "$&phr_in_n"
-meas tran phr_ctrl find v(VCTRL) at=6.59u > /dev/null
-set phr_ctrl = "$&phr_ctrl"
 let out_cm    = (v(OUTP) + v(OUTN))/2
 let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - out_cm
@@ -94,39 +52,32 @@ echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
+alterparam guess=1
 foreach case 3 4 1 2
   if $case <= 2
     alterparam rowhold=1
     alterparam rhold_in=1e-3
-    alterparam ns_out_p=$pha_out_p
-    alterparam ns_out_n=$pha_out_n
-    alterparam ns_in_p=$pha_in_p
-    alterparam ns_in_n=$pha_in_n
-    alterparam ns_ctrl=$pha_ctrl
     alterparam hold_in=$pha_in
     alterparam hold_vctrl=$pha_vctrl
+    set t_held = 6.99u
   else
     alterparam rowhold=0
     alterparam rhold_in=1e15
-    alterparam ns_out_p=$phr_out_p
-    alterparam ns_out_n=$phr_out_n
-    alterparam ns_in_p=$phr_in_p
-    alterparam ns_in_n=$phr_in_n
-    alterparam ns_ctrl=$phr_ctrl
     alterparam hold_vctrl=$phr_vctrl
+    set t_held = 6.59u
   end
-  set t_held = 6.59u
-  if $case <= 2
-    set t_held = 6.99u
-  end
+
+  * guesses from the clocked run
   set held_plot = $curplot
   setplot $clocked
-  foreach node foldp foldn gatep gaten sinkp sinkn tail xp xn yp yn cmd
-    meas tran guess find v(xdut.xota.$node) at=$t_held > /dev/null
-    alterparam ns_$node=$&guess
+  foreach node outp outn inp inn vctrl vcm
+    meas tran value find v($node) at=$t_held > /dev/null
+    alterparam ns_$node=$&value
   end
-  meas tran guess find v(xdut.VCMREF) at=$t_held > /dev/null
-  alterparam ns_vcmref=$&guess
+  meas tran ns_value_outp find v(outp) at=$t_held > /dev/null
+  meas tran ns_value_outn find v(outn) at=$t_held > /dev/null
+  set ns_value_outp = "$&ns_value_outp"
+  set ns_value_outn = "$&ns_value_outn"
   setplot $held_plot
 
   set dm = 1
@@ -143,42 +94,79 @@ foreach case 3 4 1 2
     set sign = -1
   end
 
-  alterparam vinj_dm=$dm
-  alterparam vinj_cm=$cm
-  alterparam iinj_dm=0
-  alterparam iinj_cm=0
-  reset
-  ac dec 20 10 10g
-  let tv = -(v(xdut.otap) - $sign*v(xdut.otan))/(v(outp) - $sign*v(outn))
-  set voltage_plot = $curplot
+  * solver settings, tried in turn
+  * ngspice finds some held points only with 1000 Newton steps instead of the
+  * default 100. A point reached through the transient fallback, where the
+  * inductor holds do not act, lies away from the clocked state, so the next
+  * setting is tried.
+  set t_dc_ok = 0
+  foreach solver 1 2
+    if $t_dc_ok eq 0
+      set settings = ( itl1=100 )
+      if $solver eq 2
+        set settings = ( itl1=1000 )
+      end
 
-  alterparam vinj_dm=0
-  alterparam vinj_cm=0
-  alterparam iinj_dm=$dm
-  alterparam iinj_cm=$cm
-  reset
-  ac dec 20 10 10g
-  let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))/(1 + $cm)
-  let ti = -il/(il + 1)
-  let tvv = {$voltage_plot}.tv
-  let t = (tvv*ti - 1)/(tvv + ti + 2)
-  let tmag = mag(t)
-  let tph = cph(t)*180/pi
+      alterparam vinj_dm=$dm
+      alterparam vinj_cm=$cm
+      alterparam iinj_dm=0
+      alterparam iinj_cm=0
+      reset
+      option $settings
+      ac dec 20 10 10g
+      let tv = -(v(xdut.otap) - $sign*v(xdut.otan))/(v(outp) - $sign*v(outn))
+      set voltage_plot = $curplot
+
+      alterparam vinj_dm=0
+      alterparam vinj_cm=0
+      alterparam iinj_dm=$dm
+      alterparam iinj_cm=$cm
+      reset
+      option $settings
+      ac dec 20 10 10g
+      let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))/(1 + $cm)
+      let ti = -il/(il + 1)
+      let tvv = {$voltage_plot}.tv
+      let t = (tvv*ti - 1)/(tvv + ti + 2)
+      let tmag = mag(t)
+      let tph = cph(t)*180/pi
+      let t_dc = tmag[0]
+      set t_dc_text = "$&t_dc"
+      set ac_plot = $curplot
+
+      * the held point must be the clocked state, outputs within 50 mV in all
+      reset
+      option $settings
+      op
+      let out_error = abs(v(outp) - $ns_value_outp) + abs(v(outn) - $ns_value_outn)
+      if out_error < 0.05
+        set t_dc_ok = 1
+      end
+      echo "case $case, solver setting $solver: loop gain at 10 Hz $t_dc_text, outputs $&out_error V from the clocked state"
+      setplot $ac_plot
+    end
+  end
   meas ac f_cross when tmag=1 fall=1 > /dev/null
   meas ac ph_cross find tph at=f_cross > /dev/null
   let margin = 180 + ph_cross
-  let t_dc = tmag[0]
   let f_mhz = f_cross/1e6
-  if $case eq 1
-    echo "pm_deg = $&margin"
-  end
-  if $case eq 3
-    echo "az_pm_deg = $&margin"
-  end
-  if $cm eq 1
-    echo "cm_pm_deg = $&margin"
-  end
   echo "case $case: loop gain at 10 Hz $&t_dc, crossover $&f_mhz MHz"
+
+  * A held point that no setting found has no meaningful margin, so no
+  * figure is printed and the row fails.
+  if $t_dc_ok eq 0
+    echo "case $case: no held operating point, margin not printed"
+  else
+    if $case eq 1
+      echo "pm_deg = $&margin"
+    end
+    if $case eq 3
+      echo "az_pm_deg = $&margin"
+    end
+    if $cm eq 1
+      echo "cm_pm_deg = $&margin"
+    end
+  end
 end
 
 * common-mode step in both phases
@@ -186,14 +174,7 @@ end
 * PHA and removed 200 ns into the next PHR. A CMFB of the wrong sign runs the
 * output common mode to a rail instead of returning it.
 alterparam run=1
-alterparam ns_out_p=0
-alterparam ns_out_n=0
-alterparam ns_in_p=0
-alterparam ns_in_n=0
-alterparam ns_ctrl=0
-foreach node foldp foldn gatep gaten sinkp sinkn tail xp xn yp yn cmd vcmref
-  alterparam ns_$node=0
-end
+alterparam guess=0
 alterparam rhold_in=1e12
 alterparam rhold_c=1e12
 alterparam hold_in=0
@@ -205,6 +186,7 @@ alterparam iinj_cm=0
 alterparam cmstep=0.05
 save v(OUTP) v(OUTN)
 reset
+option itl1=100
 tran 2n 6.6u
 let cm = (v(OUTP) + v(OUTN))/2
 meas tran cm_before find cm at=5.6u   > /dev/null

@@ -30,43 +30,15 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper
 
-* operating-point guess
-* Newton's start for the held runs is the clocked state of the outputs,
-* inputs and VCTRL at the held phase's end. From zero or from the other
-* phase it often fails, and with a guess for the OTA's inner nodes as well
-* it failed or found another state at ss_hot.
-.param ns_out_p = 0  ns_out_n = 0  ns_in_p = 0  ns_in_n = 0  ns_ctrl = 0
-.nodeset v(OUTP)={ns_out_p} v(OUTN)={ns_out_n} v(INP)={ns_in_p} v(INN)={ns_in_n}
-+ v(VCTRL)={ns_ctrl}
-
 .option method=gear reltol=1e-4
 
 .control
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(temp_c)
+save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(VCM) v(temp_c)
 tran 2n 7u
-meas tran pha_out_p find v(OUTP) at=6.99u > /dev/null
-set pha_out_p = "$&pha_out_p"
-meas tran pha_out_n find v(OUTN) at=6.99u > /dev/null
-set pha_out_n = "$&pha_out_n"
-meas tran pha_in_p find v(INP) at=6.99u > /dev/null
-set pha_in_p = "$&pha_in_p"
-meas tran pha_in_n find v(INN) at=6.99u > /dev/null
-set pha_in_n = "$&pha_in_n"
-meas tran pha_ctrl find v(VCTRL) at=6.99u > /dev/null
-set pha_ctrl = "$&pha_ctrl"
-meas tran phr_out_p find v(OUTP) at=6.59u > /dev/null
-set phr_out_p = "$&phr_out_p"
-meas tran phr_out_n find v(OUTN) at=6.59u > /dev/null
-set phr_out_n = "$&phr_out_n"
-meas tran phr_in_p find v(INP) at=6.59u > /dev/null
-set phr_in_p = "$&phr_in_p"
-meas tran phr_in_n find v(INN) at=6.59u > /dev/null
-set phr_in_n = "$&phr_in_n"
-meas tran phr_ctrl find v(VCTRL) at=6.59u > /dev/null
-set phr_ctrl = "$&phr_ctrl"
+set clocked = $curplot
 let out_cm    = (v(OUTP) + v(OUTN))/2
 let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - out_cm
@@ -82,35 +54,63 @@ set kelvin = "$&kelvin"
 echo "held in PHA: inputs $pha_in V, VCTRL - output CM $pha_vctrl V"
 echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by the autozero gates"
 
-* reset phase, first for its operating point
+* held phases, the reset phase first for its operating point
+* Each held point is checked against the clocked state before its noise is
+* taken, and a second setting with more Newton steps is tried where the first
+* ends in ngspice's transient fallback. KLU is not used, since it breaks
+* .noise. A phase with no held point prints no noise line, and the estimate
+* then fails.
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
-alterparam rowhold=0
-alterparam rhold_in=1e15
-alterparam ns_out_p=$phr_out_p
-alterparam ns_out_n=$phr_out_n
-alterparam ns_in_p=$phr_in_p
-alterparam ns_in_n=$phr_in_n
-alterparam ns_ctrl=$phr_ctrl
-alterparam hold_vctrl=$phr_vctrl
-reset
-noise v(INP,INN) Vcol dec 20 100k 1g
-echo "noise autozero: $&onoise_total"
+alterparam guess=1
+foreach phase 0 1
+  alterparam rowhold=$phase
+  if $phase eq 0
+    alterparam rhold_in=1e15
+    alterparam hold_vctrl=$phr_vctrl
+    set t_held = 6.59u
+  else
+    alterparam rhold_in=1e-3
+    alterparam hold_in=$pha_in
+    alterparam hold_vctrl=$pha_vctrl
+    set t_held = 6.99u
+  end
+  set held_plot = $curplot
+  setplot $clocked
+  foreach node outp outn inp inn vctrl vcm
+    meas tran value find v($node) at=$t_held > /dev/null
+    alterparam ns_$node=$&value
+  end
+  meas tran clocked_outp find v(outp) at=$t_held > /dev/null
+  meas tran clocked_outn find v(outn) at=$t_held > /dev/null
+  set clocked_outp = "$&clocked_outp"
+  set clocked_outn = "$&clocked_outn"
+  setplot $held_plot
 
-* amplify phase
-alterparam rowhold=1
-alterparam rhold_in=1e-3
-alterparam ns_out_p=$pha_out_p
-alterparam ns_out_n=$pha_out_n
-alterparam ns_in_p=$pha_in_p
-alterparam ns_in_n=$pha_in_n
-alterparam ns_ctrl=$pha_ctrl
-alterparam hold_in=$pha_in
-alterparam hold_vctrl=$pha_vctrl
-reset
-noise v(OUTP,OUTN) Vcol dec 20 100k 1g
-echo "noise amplify: $&onoise_total"
+  set held = 0
+  foreach steps 100 1000
+    if $held eq 0
+      reset
+      option itl1=$steps
+      op
+      let out_error = abs(v(outp) - $clocked_outp) + abs(v(outn) - $clocked_outn)
+      echo "phase $phase, $steps Newton steps: outputs $&out_error V from the clocked state"
+      if out_error < 0.05
+        set held = 1
+        reset
+        option itl1=$steps
+        if $phase eq 0
+          noise v(INP,INN) Vcol dec 20 100k 1g
+          echo "noise autozero: $&onoise_total"
+        else
+          noise v(OUTP,OUTN) Vcol dec 20 100k 1g
+          echo "noise amplify: $&onoise_total"
+        end
+      end
+    end
+  end
+end
 echo "noise kelvin: $kelvin"
 .endc
 .end

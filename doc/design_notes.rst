@@ -65,6 +65,36 @@ first stage and the VCMREF replica keep running. Power-down comes from the
 bias cell, which now parks the OTA bias lines itself (without that the
 power-down current at tt was 249 nA, through the first-stage cascodes).
 
+1.8 Output-stage ratios drawn as unit fingers
+---------------------------------------------
+
+The copy ratio and the FVF ratio were not counts of identical fingers, so
+they could not be drawn as matched units. MOPP and MOPN are now 10 fingers of
+1.4 um against one for each copy (n = 10), and MONP and MONN 15 fingers
+against 4 for each FVF bias device (m = 3.75). A first choice of 11 against 3
+fingers of 0.7 um left the loop bench without a reset-phase operating point at
+ff_hot. The unit is 0.53 um, because Magic's generator draws 0.525 um as
+0.53 um. With 15 against 4 fingers of 0.525 um IQ was 33.6 uA per side at tt
+(loop bench, schematic, 2026-12-25), 5 % above the design point, which trim
+absorbs, and a sweep with both gates forced together crossed zero output
+current once at codes 0, 8 and 15 at the four corners, so the second operating
+point of section 1.5 stays excluded.
+
+1.9 Slewing current
+-------------------
+
+Each side of the folded cascode can steer at most half the tail current into
+its Cc, 17.5 uA into 1.29 pF or 13.6 V/us, which matches the open-loop step
+(13.5 V/us at tt). One attempt raised the slewing current without raising the
+quiescent current: a replica input pair on a 2.5 uA tail fed a dead-zone
+rectifier whose output added 20 times the excess to the tail and 10 times to
+each folding node (22 devices, 7.7 uA more at rest). In a run outside the
+project at tt it raised the slew to 24 and 21.6 V/us. With it the openloop
+bench stopped with "timestep too small" at the input step, and the loop bench
+found no reset-phase operating point at tt, so the binding rows could not be
+shown at every corner and the attempt was not adopted. The slew row stays a
+missed stretch row.
+
 2 Bias and VCM
 ==============
 
@@ -105,6 +135,38 @@ only when VCM is more than about 75 mV low now charges the load, and VCM is
 within 1 mV 0.76 to 1.02 us after EN at the four corners. Moving the divider
 switch to the top of the divider removed a 240 mV overshoot that the boost
 first caused.
+
+2.6 VCM boost loop unstable while the boost conducts
+----------------------------------------------------
+
+The boost follower makes the VCM buffer a two-stage loop, and its gate node
+VVB had only parasitic capacitance. Broken at VCMS with a DC sink that turns
+MV8 on, the loop had 18.6 to 30.8 degrees of margin at the four corners (vcm
+bench, schematic). A 0.5 pF capacitor on VVB keeps the boost loop slower than
+the VCM pole. Since that also slows the boost, the buffer tail went from 5 to
+15 uA (MV5 and MV7 at L = 2 um, so the VNG line is not loaded more), and the
+buffer alone now charges the precharge load. The margins are 89.9 to 92.8
+degrees at rest and 74.2 to 80.4 degrees with a 20 uA sink, and VCM is within
+1 mV 0.60 to 0.89 us after EN. The boost engages for errors beyond about
+0.12 V, and the cost is 10 uA.
+
+2.7 Column line residual at ss_cold
+-----------------------------------
+
+The 8 uA sink follows the constant-gm reference and fell to 6.8 uA at
+ss_cold, where the line ended PHA 113 uV from its held level (83 uV at
+ss_hot). The sink mirror went from 4x to 6x, 12.6 uA at tt and 9.9 uA at
+ss_cold, and the residual is at most 14 uV at every corner (column bench,
+schematic).
+
+2.8 Boost bias printed at one temperature
+-----------------------------------------
+
+The bias_start bench set ``option temp`` before ``reset``, which restores the
+deck's ``.temp``, so both of its IB lines read the value at the corner's own
+temperature (4.121 uA twice at tt). The temperature is now set after the
+reset: IB reads 4.114 uA at -20 C and 4.147 uA at 85 C at code 8 (tt,
+schematic).
 
 3 Switches and phases
 =====================
@@ -200,3 +262,110 @@ The trim reader's garbled-input test failed on its first run, because Tcl's
 ``string is double`` accepts ``nan``, so a failed ngspice measure would have
 been read as a current. The reader now accepts only a plain decimal or
 exponent number.
+
+4.7 Noise estimate took the square root of an rms total
+-------------------------------------------------------
+
+ngspice 45 reports the integrated noise of ``.noise`` as an rms value, and the
+noise bench took its square root again, so the estimate read 20.6 mV at tt.
+The totals are now printed as they are and referred to the column by
+benches/noise_measure.tcl, whose known-answer case integrates a 1 kohm, 1 pF
+low-pass to within 2 % of sqrt(kT/C). The estimate is 329 uV at tt on the
+schematic (amplify phase 84 uV, autozero sample 300 uV, kT/C 106 uV).
+
+4.8 Held reset-phase point of the drawn OTA
+-------------------------------------------
+
+With the extracted ota, and with the schematic at 0.53 um output fingers as
+well, Newton found no held reset-phase operating point at several corners,
+and ngspice silently fell back to a transient operating point in which the
+1 TH inductor holds do not act. The loop bench then printed an autozero
+margin of 96 degrees from a state with a loop gain of 2 at 10 Hz. Guesses for
+the inner nodes of the OTA and the bias cell failed at more corners than
+without them, and resistive holds of 1 Gohm gave points 0.5 V away from the
+clocked state, and KLU or a 1 pS shunt on every node found points that were
+as far off. The loop and noise benches now check each held point against the
+clocked state (outputs within 50 mV in all) and try 1000 Newton steps where
+the default 100 miss. A case with no held point prints no figure, so its row
+fails instead of passing on a dead state. At ss_hot every case then held on
+the extracted netlist, while the reset-phase cases at tt, ss_cold and ff_hot
+still found no held point, so the autozero and common-mode margins stand on
+the pending list there.
+
+5 Drawn core
+============
+
+5.1 Units of the same name replaced each other
+----------------------------------------------
+
+Magic's device generator edits an existing instance of the same name instead
+of adding one. Unit names restarted in every row, so the second input row
+replaced the first and LVS read the input pair at half its width. Unit, tie
+and dummy names now run on through the cell.
+
+5.2 A net reached from both sides took one track
+------------------------------------------------
+
+A channel holds a net twice when stubs reach it from the row below and from
+the row above (the VSS of dummies, for example). The first lookup took the
+first track of that net, so stubs crossed and shorted (M1.b). Tracks are now
+looked up by net and by the side the stub comes from.
+
+5.3 Ties in long rows
+---------------------
+
+The 90 um row of PMOS sources had well ties only at its ends, and the kit's
+LU.a found P+ areas more than 20 um from an N tie. Ties now sit between the
+groups of every long row. The first ties, 0.6 um tall, also failed pSD.k
+(pSD area below 0.25 um2) and are now 1.0 um tall.
+
+5.4 GATEP and GATEN wiring took the autozero margin
+---------------------------------------------------
+
+The first floorplan ran every track from its pins to a riser column at the
+right edge of the cell. GATEP and GATEN carried 150 and 123 fF of wiring
+(schematic estimate 10 fF), FOLDP 171 fF and YP 103 fF, and the autozero
+margin at tt fell from 72.6 degrees on the schematic to 41.9 degrees on the
+extracted netlist. With the GATEP and GATEN wiring removed from that netlist
+it read 71.7 degrees, so the gate nodes set it. The rows now face each other
+in pairs, so that the NMOS cascode drains, the PMOS cascode drains and the
+output PMOS gates share adjacent channels, the FVF bias sources sit in the
+PMOS cascode row next to the output stage, and every riser stands near the
+middle of its net's pins. GATEP and GATEN now carry 59 and 63 fF, FOLDP
+92 fF, YP 38 fF and XP 16 fF (signoff extract, capacitance only).
+
+6 Corner crossings
+==================
+
+Each block's shortest bench ran once at the crossings of the specification's
+ranges, outside CI, with ``make crossings`` on the schematic netlists before
+ota and cmfb were drawn (2026-12-25, VDDD 1.08 V at 3.0 V and 1.32 V at
+3.6 V). The table below gives the figures. Every binding row was met at every
+crossing, so no block was mended and no crossing became a row. Only the slew
+stretch row misses. The loop margins were read before the held-point check of
+section 4.8 existed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 26 24
+
+   * - Crossing
+     - column (cds, wake, idd, line residual)
+     - settle, openloop, loop
+     - vcm, bias_start, pd
+   * - ff, 85 C, 3.0 V, bcs passives
+     - -2.04 to -1.95 mV, 0.001 mV, 280.2 uA, 1 uV
+     - 0 mV; 99.0 dB, 17.5 V/us; 87.4, 60.2, 73.6 deg
+     - 75.6 and 91.2 deg; 0.371 us; 44.9 nA
+   * - ff, -20 C, 3.6 V, bcs passives
+     - -3.06 to -3.03 mV, 0.016 mV, 251.8 uA, 1 uV
+     - 0 mV; 110.1 dB, 15.9 V/us; 88.6, 69.6, 76.4 deg
+     - 72.0 and 88.9 deg; 0.329 us; 4.8 nA
+   * - ss, -20 C, 3.0 V, bcs passives
+     - -1.07 to -1.04 mV, 0.029 mV, 258.4 uA, 0 uV
+     - 0 mV; 113.6 dB, 16.0 V/us; 88.6, 68.0, 76.8 deg
+     - 76.0 and 92.0 deg; 0.136 us; 2.4 nA
+   * - ff, 85 C, 3.6 V, wcs passives
+     - -2.31 to -2.11 mV, 0.009 mV, 214.0 uA, 13 uV
+     - -0.034 mV; 104.6 dB, 11.1 V/us; 88.4, 70.1, 77.2 deg
+     - 74.5 and 89.5 deg; 0.365 us; 55.7 nA

@@ -143,3 +143,112 @@ and is listed below with its treatment and the run that shows it.
      - column.cds_err_mv; a column run at tt with the sink halved to 4 uA
        read -15.4 mV on full-scale rows this way, against -8.5 mV with Vsig
        taken on the same line
+
+3 Findings of the first-cut column
+==================================
+
+The first-cut column was read as a design review, and six findings went into
+the second stage. The plan for the second and third stages was then reviewed,
+and two of its four findings (P1 and P4) concern this stage, while P2 and P3
+concern the controller and the model, which are not built yet. The table
+below gives each finding with its fix and the run that covers it. Runs are
+``signoff sim`` runs of 2026-12-25 unless named otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - the noise bench took the square root of ngspice's rms total, so the
+       estimate read 20.6 mV at tt
+     - medium
+     - totals used as rms by benches/noise_measure.tcl
+     - the RC known-answer case in ``make unit`` (within 2 % of
+       sqrt(kT/C)); noise at tt on the schematic, 329 uV
+   * - L2
+     - the output stage stayed at its quiescent current in the open-loop
+       step, so the FVF boost acted in no figure
+     - medium
+     - DC transfer of the output stage in the openloop bench (largest push
+       57.8 IQ, pull 45.9 IQ at tt); one attempt at an adaptive first stage,
+       not adopted (design notes 1.9)
+     - openloop bench at four corners; slew stays a missed stretch row
+   * - L3
+     - the VCM buffer's boost loop had no margin shown, and its feedback gate
+       sat inside the bias cell
+     - medium
+     - sense pin VCMS; 0.5 pF on the boost gate and a 15 uA buffer tail
+       (design notes 2.6)
+     - vcm.pm_deg at rest and with the boost on, every corner (row
+       vcm_margin, schematic, 74.2 degrees or more)
+   * - L4
+     - no mismatch run where the column's offset is set
+     - medium
+     - no m= on any instance; separate draws per capacitor unit and per
+       finger unit checked in a small deck
+     - row cds_mismatch, 10 samples at tt, -10.45 to +8.89 mV (schematic)
+   * - L5
+     - schematics typed out by Python and Tcl generators
+     - low
+     - the .sch files are the sources, the generators are gone
+     - ``make netlist`` from the .sch files; no Python in the project
+   * - L6
+     - the first bias_start case began from an operating point found only by
+       ngspice's transient fallback
+     - low
+     - both cases start from the supply ramp, EN at 1 us
+     - bias_start.time_us at every corner (0.288 us at tt)
+   * - P1
+     - the VCM margin would pass on the follower alone, since the boost
+       follower is off at the quiescent point
+     - medium
+     - the vcm bench holds a second point with a 20 uA sink that turns the
+       boost follower on, under the precharge load
+     - vcm.pm_deg at both points, and VCM's overshoot at EN and INIT release
+       printed by the same bench
+   * - P4
+     - a weak sink at ss_cold leaves the column line settling at the end of
+       PHA
+     - medium
+     - sink mirror 4x to 6x (design notes 2.7)
+     - project row col_settling, column.col_residual_uv within 50 uV at every
+       corner (14 uV worst, schematic)
+
+4 Findings of this stage
+========================
+
+Three more faults were found while closing the corners and drawing the core.
+Each is listed with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 36 26
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - the ratioed output-stage pairs were not whole counts of unit fingers,
+       so they could not be drawn matched
+     - medium
+     - 10 to 1 and 15 to 4 fingers (design notes 1.8)
+     - LVS of ota in zap_ota; the binding rows at four corners
+   * - the loop bench's held reset-phase point was found only through
+       ngspice's transient fallback for the drawn OTA, and the bench printed
+       a margin from a dead state
+     - high
+     - each held point is checked against the clocked state, further solver
+       settings are tried, and no figure is printed without a held point
+       (design notes 4.8)
+     - loop bench run log, one line per case and setting
+   * - the kit's deck flags LU.b only for an N+ shape with no part within
+       20 um of a tie, so a long N+ area with one end near a tie passes it
+     - medium
+     - the project's rule check measures the farthest point of every N+ area
+     - rules_lu_inside and rules_lu_outside in ``make unit``, and
+       ``make rules`` on ota and cmfb

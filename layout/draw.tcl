@@ -21,11 +21,9 @@ cd $out
 
 set GAP        0.30
 set TIE_GAP    0.60
-set PITCH      0.60
+set PITCH      0.80
 set TRACK      0.30
-set STUB       0.26
 set CLEAR      0.60
-set RISER_GAP  1.00
 set NWELL_X    0.62
 set NWELL_Y    0.44
 set CAP_GAP    2.00
@@ -50,17 +48,22 @@ proc centred {layer x y w h} {
 
 # Each entry is {name kind w l drain gate source}, with kind n, p or tie.
 # A unit's core origin is the lower-left corner of the NMOS generator's box,
-# and a PMOS box sits NWELL_X left and NWELL_Y below it.
+# and a PMOS box sits NWELL_X left and NWELL_Y below it. In a row facing down
+# the gate contact is on top, sources and drains leave downwards and gates
+# upwards; a row facing up has the contact below and the opposite exits.
 proc unit_width {unit} {
     lassign $unit name kind w l
     if {$kind eq "tie"} { return 0.46 }
     return [expr {$l + 0.68}]
 }
 
-proc unit_top {unit} {
+# lowest and highest drawn point of a unit above the core origin, well aside
+proc unit_span {unit facing} {
     lassign $unit name kind w l
-    if {$kind eq "tie"} { return [expr {$w + 0.18}] }
-    return [expr {$w + 0.48}]
+    if {$kind eq "tie"} { return [list 0.18 [expr {$w + 0.18}]] }
+    if {$facing eq "down"} { return [list 0.0 [expr {$w + 0.48}]] }
+    if {$kind eq "n"} { return [list 0.07 [expr {$w + 0.55}]] }
+    return [list -0.12 [expr {$w + 0.37}]]
 }
 
 proc row_width {units} {
@@ -78,9 +81,12 @@ proc row_width {units} {
     return $width
 }
 
-# place one row; returns its pins as {net x1 x2 y side}, side down or up
-proc place_row {units x0 y0 well} {
+# place one row; returns its pins as {net x1 x2 y side}, side being the
+# direction in which the stub leaves the pin
+proc place_row {units x0 y0 well facing} {
     global GAP TIE_GAP NWELL_X NWELL_Y
+    set along  [expr {$facing eq "down" ? "down" : "up"}]
+    set across [expr {$facing eq "down" ? "up" : "down"}]
     set pins {}
     set x $x0
     set previous ""
@@ -101,14 +107,15 @@ proc place_row {units x0 y0 well} {
                 [expr {$x + 0.31}] [expr {$y0 + 0.11 + $w}]
             rect metal1 [expr {$x + 0.10}] [expr {$y0 + 0.25}] \
                 [expr {$x + 0.36}] [expr {$y0 + 0.11 + $w}]
-            lappend pins [list $drain [expr {$x + 0.10}] [expr {$x + 0.36}] \
-                [expr {$y0 + 0.25}] down]
+            set y_pin [expr {$along eq "down" ? $y0 + 0.25 : $y0 + 0.11 + $w}]
+            lappend pins [list $drain [expr {$x + 0.10}] [expr {$x + 0.36}] $y_pin $along]
             set x [expr {$x + 0.46}]
             continue
         }
         set model [expr {$kind eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+        set top [expr {$facing eq "down"}]
         set params [dict merge [sg13g2::${model}_defaults] [list w $w l $l \
-            nf 1 guard 0 botc 0 topc 1 viasrc 0 viadrn 0 viagate 0]]
+            nf 1 guard 0 botc [expr {!$top}] topc $top viasrc 0 viadrn 0 viagate 0]]
         if {$kind eq "n"} {
             box [grid $x]um [grid $y0]um [grid $x]um [grid $y0]um
         } else {
@@ -117,14 +124,27 @@ proc place_row {units x0 y0 well} {
         }
         magic::gencell sg13g2::$model $name {*}$params
 
-        # drain stripe on the left, source on the right, gate pad on top
-        lappend pins [list $drain [expr {$x + 0.02}] [expr {$x + 0.28}] \
-            [expr {$y0 + 0.25}] down]
+        # stripes and gate pad, which the generator moves with the contact
+        if {$facing eq "down"} {
+            set y_bottom 0.25
+            set y_top    [expr {$w + 0.11}]
+            set y_gate   [expr {$w + 0.32}]
+        } elseif {$kind eq "n"} {
+            set y_bottom 0.44
+            set y_top    [expr {$w + 0.30}]
+            set y_gate   0.23
+        } else {
+            set y_bottom 0.25
+            set y_top    [expr {$w + 0.11}]
+            set y_gate   0.04
+        }
+        set y_stripe [expr {$y0 + ($facing eq "down" ? $y_bottom : $y_top)}]
+        lappend pins [list $drain [expr {$x + 0.02}] [expr {$x + 0.28}] $y_stripe $along]
         lappend pins [list $source [expr {$x + $l + 0.40}] [expr {$x + $l + 0.66}] \
-            [expr {$y0 + 0.25}] down]
+            $y_stripe $along]
         set centre [expr {$x + 0.34 + $l / 2.0}]
         lappend pins [list $gate [expr {$centre - 0.13}] [expr {$centre + 0.13}] \
-            [expr {$y0 + $w + 0.32}] up]
+            [expr {$y0 + $y_gate}] $across]
         set x [expr {$x + $l + 0.68}]
     }
     return [list $pins $x]
@@ -134,7 +154,8 @@ proc place_row {units x0 y0 well} {
 # Cell
 # ------------------------------------------------------------------------------
 
-# a channel holds a net twice when it reaches it from below and from above
+# a channel holds a net twice when it reaches it from below and from above;
+# side is the direction of the stubs that land on the track
 proc track_y {tracks channel net side} {
     foreach track $tracks {
         if {[lindex $track 0] == $channel && [lindex $track 1] eq $net
@@ -145,15 +166,35 @@ proc track_y {tracks channel net side} {
     error "no track for $net in channel $channel from $side"
 }
 
-# rows: list of {kind well units}, bottom first; kind n or p, well the NWell
-# net of a p row. caps: list of {name side top bottom} above the last row.
-# ports: nets to label, in the schematic's order.
+# first free x for a vertical Metal3 line from y1 to y2, nearest the target
+proc free_x {target y1 y2 taken} {
+    global PITCH
+    for {set step 0} {$step < 400} {incr step} {
+        set offset [expr {($step + 1) / 2 * $PITCH * ($step % 2 ? 1 : -1)}]
+        set x [grid [expr {$target + $offset}]]
+        set clear 1
+        foreach used $taken {
+            lassign $used ux uy1 uy2
+            if {abs($ux - $x) < $PITCH - 0.01 && $y1 < $uy2 + 0.5 && $uy1 < $y2 + 0.5} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} { return $x }
+    }
+    error "no room for a riser near x $target"
+}
+
+# rows: list of {kind well units facing}, bottom first; kind n or p, well the
+# NWell net of a p row. caps: list of {name side top bottom} above the last
+# row. ports: nets to label, in the schematic's order.
 proc draw_cell {cell rows caps ports} {
-    global PITCH TRACK STUB CLEAR RISER_GAP NWELL_X NWELL_Y CAP_GAP
+    global PITCH TRACK CLEAR NWELL_X NWELL_Y CAP_GAP
 
     load $cell -force
 
-    # channel contents, bottom channel 0 below row 0
+    # channel contents: channel i lies below row i; lower tracks take stubs
+    # rising from the row below, upper tracks stubs falling from the row above
     set count [llength $rows]
     for {set index 0} {$index <= $count} {incr index} {
         set lower($index) {}
@@ -161,16 +202,25 @@ proc draw_cell {cell rows caps ports} {
     }
     set index 0
     foreach row $rows {
-        lassign $row kind well units
+        lassign $row kind well units facing
+        set below $index
+        set above [expr {$index + 1}]
         foreach unit $units {
             lassign $unit name type w l drain gate source
-            foreach net [list $drain $source] {
-                if {$net ne "" && [lsearch -exact $upper($index) $net] < 0} {
-                    lappend upper($index) $net
-                }
+            set along [list $drain $source]
+            set across [expr {$type eq "tie" ? {} : [list $gate]}]
+            if {$facing eq "down"} {
+                set falling $along
+                set rising $across
+            } else {
+                set falling $across
+                set rising $along
             }
-            if {$type ne "tie" && [lsearch -exact $lower([expr {$index + 1}]) $gate] < 0} {
-                lappend lower([expr {$index + 1}]) $gate
+            foreach net $falling {
+                if {$net ne "" && $net ni $upper($below)} { lappend upper($below) $net }
+            }
+            foreach net $rising {
+                if {$net ne "" && $net ni $lower($above)} { lappend lower($above) $net }
             }
         }
         incr index
@@ -178,9 +228,7 @@ proc draw_cell {cell rows caps ports} {
     foreach cap $caps {
         lassign $cap name side top bottom
         foreach net [list $top $bottom] {
-            if {[lsearch -exact $upper($count) $net] < 0} {
-                lappend upper($count) $net
-            }
+            if {$net ni $upper($count)} { lappend upper($count) $net }
         }
     }
 
@@ -216,40 +264,37 @@ proc draw_cell {cell rows caps ports} {
         set y [expr {$base + ($position - 1) * $PITCH + $CLEAR + 2 * $TRACK}]
         if {$index == $count} { break }
 
-        lassign [lindex $rows $index] kind well units
-        if {$kind eq "p"} { set y [expr {$y + $NWELL_Y}] }
-        set x0 [expr {($right - [row_width $units]) / 2.0}]
-        lassign [place_row $units $x0 $y $well] pins row_right
-        puts [format "row %d of %s at x %.2f y %.2f, %d units" $index $cell $x0 $y [llength $units]]
+        lassign [lindex $rows $index] kind well units facing
+        set bottom 0.0
         set top 0.0
-        foreach unit $units { set top [expr {max($top, [unit_top $unit])}] }
+        foreach unit $units {
+            lassign [unit_span $unit $facing] low high
+            set bottom [expr {min($bottom, $low)}]
+            set top [expr {max($top, $high)}]
+        }
+        if {$kind eq "p"} {
+            set bottom [expr {min($bottom, -$NWELL_Y)}]
+            set top [expr {$top + 0.32}]
+            foreach unit $units {
+                set top [expr {max($top, [lindex $unit 2] + 0.80)}]
+            }
+        }
+        set y [expr {$y - $bottom}]
+        set x0 [expr {($right - [row_width $units]) / 2.0}]
+        lassign [place_row $units $x0 $y $well $facing] pins row_right
+        puts [format "row %d of %s at x %.2f y %.2f, %d units" $index $cell $x0 $y [llength $units]]
         if {$kind eq "p"} {
             rect nwell [expr {$x0 - $NWELL_X}] [expr {$y - $NWELL_Y}] \
-                [expr {$row_right + $NWELL_X}] [expr {$y + $top + 0.32}]
-            set top [expr {$top + 0.32}]
+                [expr {$row_right + $NWELL_X}] [expr {$y + $top}]
         }
         foreach pin $pins { lappend all_pins [concat $index $pin] }
         set y [expr {$y + $top}]
     }
     set cap_base [expr {$y + $CAP_GAP}]
 
-    # nets that need a riser
-    set reach [dict create]
-    foreach track $tracks {
-        lassign $track channel net
-        dict lappend reach $net $channel
-    }
-    set risers [dict create]
-    set riser_x [expr {$right + $RISER_GAP}]
-    foreach net [dict keys $reach] {
-        if {[llength [dict get $reach $net]] > 1 || [lsearch -exact $ports $net] >= 0} {
-            dict set risers $net $riser_x
-            set riser_x [expr {$riser_x + $PITCH}]
-        }
-    }
-
     # stubs from pins to tracks
     set extent [dict create]
+    set pin_x [dict create]
     foreach pin $all_pins {
         lassign $pin row net x1 x2 y_pin side
         set channel [expr {$side eq "down" ? $row : $row + 1}]
@@ -257,98 +302,109 @@ proc draw_cell {cell rows caps ports} {
         if {$side eq "down"} {
             rect metal1 $x1 [expr {$y_track - $TRACK / 2}] $x2 $y_pin
         } else {
-            rect metal1 $x1 [expr {$y_pin}] $x2 [expr {$y_track + $TRACK / 2}]
+            rect metal1 $x1 $y_pin $x2 [expr {$y_track + $TRACK / 2}]
         }
         rect via1 $x1 [expr {$y_track - $TRACK / 2}] $x2 [expr {$y_track + $TRACK / 2}]
         dict lappend extent "$channel $net $side" $x1 $x2
+        dict lappend pin_x $net [expr {($x1 + $x2) / 2.0}]
     }
 
-    # caps above the last channel
+    # capacitors above the last channel, each joined to its tracks by a stack
+    # of vias at one corner of its plate
     set x [expr {($right - $cap_width) / 2.0}]
-    set cap_pins {}
+    set taken {}
     foreach cap $caps {
         lassign $cap name side top bottom
         set params [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side]]
         box [grid $x]um [grid $cap_base]um [grid $x]um [grid $cap_base]um
         magic::gencell sg13g2::cap_cmim $name {*}$params
         set plate [expr {$side + 1.2}]
-        lappend cap_pins [list $bottom bottom $x $plate]
-        lappend cap_pins [list $top top $x $plate]
+        foreach {net end} [list $bottom bottom $top top] {
+            set y_track [track_y $tracks $count $net down]
+            if {$end eq "bottom"} {
+                set x_via [expr {$x + 0.8}]
+                rect metal5 [expr {$x_via - 0.25}] [expr {$y_track - 0.25}] \
+                    [expr {$x_via + 0.25}] $cap_base
+            } else {
+                set x_via [expr {$x + $plate - 1.2}]
+                set y_top [expr {$y_track + 1.2}]
+                rect metal6 [expr {$x_via - 0.82}] [expr {$y_top - 0.82}] \
+                    [expr {$x_via + 0.82}] [expr {$cap_base + $plate / 2.0}]
+                centred via5 $x_via $y_top 0.62 0.62
+                centred metal5 $x_via $y_top 1.0 1.0
+                rect metal5 [expr {$x_via - 0.25}] [expr {$y_track - 0.25}] \
+                    [expr {$x_via + 0.25}] $y_top
+            }
+            centred via4 $x_via $y_track 0.30 0.30
+            centred metal4 $x_via $y_track 0.50 0.50
+            centred via3 $x_via $y_track 0.30 0.30
+            centred metal3 $x_via $y_track 0.50 0.50
+            centred via2 $x_via $y_track 0.30 0.30
+            dict lappend extent "$count $net down" [expr {$x_via - 0.15}] [expr {$x_via + 0.15}]
+            dict lappend pin_x $net $x_via
+            lappend taken [list $x_via [expr {$y_track - 0.25}] [expr {$y_track + 0.25}]]
+        }
         set x [expr {$x + $plate + $CAP_GAP}]
     }
-    foreach pin $cap_pins {
-        lassign $pin net plate x_cap size
-        set y_track [track_y $tracks $count $net down]
-        if {$plate eq "bottom"} {
-            set x_via [expr {$x_cap + 0.8}]
-            rect metal5 [expr {$x_via - 0.25}] [expr {$y_track - 0.25}] \
-                [expr {$x_via + 0.25}] $cap_base
-        } else {
-            set x_via [expr {$x_cap + $size - 1.2}]
-            set y_top [expr {$y_track + 1.2}]
-            rect metal6 [expr {$x_via - 0.82}] [expr {$y_top - 0.82}] \
-                [expr {$x_via + 0.82}] [expr {$cap_base + $size / 2.0}]
-            centred via5 $x_via $y_top 0.62 0.62
-            centred metal5 $x_via $y_top 1.0 1.0
-            rect metal5 [expr {$x_via - 0.25}] [expr {$y_track - 0.25}] \
-                [expr {$x_via + 0.25}] $y_top
+
+    # one riser for each net that reaches two channels or is a port, near the
+    # middle of its pins, so that its tracks stay short
+    set reach [dict create]
+    foreach track $tracks {
+        lassign $track channel net y_track
+        dict lappend reach $net $y_track
+    }
+    set risers [dict create]
+    set order {}
+    dict for {net ys} $reach {
+        if {[llength $ys] > 1 || $net in $ports} {
+            lappend order [list $net [expr {[tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys]}]]
         }
-        centred via4 $x_via $y_track 0.30 0.30
-        centred metal4 $x_via $y_track 0.50 0.50
-        centred via3 $x_via $y_track 0.30 0.30
-        centred metal3 $x_via $y_track 0.50 0.50
-        centred via2 $x_via $y_track 0.30 0.30
-        dict lappend extent "$count $net down" [expr {$x_via - 0.15}] [expr {$x_via + 0.15}]
+    }
+    foreach entry [lsort -real -decreasing -index 1 $order] {
+        set net [lindex $entry 0]
+        set ys [dict get $reach $net]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $TRACK / 2}]
+        set y2 [expr {max([tcl::mathfunc::max {*}$ys] + $TRACK / 2, $y1 + 1.0)}]
+        set xs [lsort -real [dict get $pin_x $net]]
+        set target [lindex $xs [expr {[llength $xs] / 2}]]
+        set x_riser [free_x $target $y1 $y2 $taken]
+        dict set risers $net [list $x_riser $y1 $y2]
+        lappend taken [list $x_riser $y1 $y2]
     }
 
-    # tracks, and risers in the right column
+    # tracks, then risers
     foreach track $tracks {
         lassign $track channel net y_track side
         set xs [dict get $extent "$channel $net $side"]
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
         if {[dict exists $risers $net]} {
-            set x_riser [dict get $risers $net]
-            set x2 [expr {$x_riser + $TRACK / 2}]
+            set x_riser [lindex [dict get $risers $net] 0]
+            lappend xs [expr {$x_riser - $TRACK / 2}] [expr {$x_riser + $TRACK / 2}]
             centred via2 $x_riser $y_track $TRACK $TRACK
         }
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
         if {$x2 - $x1 < 0.6} { set x2 [expr {$x1 + 0.6}] }
         rect metal2 $x1 [expr {$y_track - $TRACK / 2}] $x2 [expr {$y_track + $TRACK / 2}]
     }
-    foreach net [dict keys $risers] {
-        set x_riser [dict get $risers $net]
-        set ys {}
-        foreach track $tracks {
-            lassign $track channel name y_track
-            if {$name eq $net} { lappend ys $y_track }
-        }
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $TRACK / 2}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $TRACK / 2}]
-        if {$y2 - $y1 < 1.0} { set y2 [expr {$y1 + 1.0}] }
+    dict for {net riser} $risers {
+        lassign $riser x_riser y1 y2
         rect metal3 [expr {$x_riser - $TRACK / 2}] $y1 [expr {$x_riser + $TRACK / 2}] $y2
     }
 
     # ports on the risers
-    set order 0
+    set number 0
     foreach net $ports {
-        incr order
-        set x_riser [dict get $risers $net]
-        set ys {}
-        foreach track $tracks {
-            lassign $track channel name y_track
-            if {$name eq $net} { lappend ys $y_track }
-        }
-        set y_label [tcl::mathfunc::min {*}$ys]
-        centred metal3 $x_riser $y_label $TRACK $TRACK
+        incr number
+        lassign [dict get $risers $net] x_riser y1
+        set y_label [expr {$y1 + $TRACK / 2}]
         box [grid [expr {$x_riser - 0.1}]]um [grid [expr {$y_label - 0.1}]]um \
             [grid [expr {$x_riser + 0.1}]]um [grid [expr {$y_label + 0.1}]]um
         label $net c metal3
-        port make $order
+        port make $number
     }
 
     select top cell
-    puts "feedback: [feedback count]"
-    feedback why
     save $cell
     gds write $cell
 }
@@ -368,7 +424,7 @@ proc device {name kind w l drain gate source} {
 
 # unit, tie and dummy names run on through the cell, since the generator
 # edits an existing instance of the same name instead of adding one
-proc row {kind well rail order} {
+proc row {kind well rail order {facing down}} {
     global devices spare count
     set units {}
     set length [llength $order]
@@ -392,7 +448,7 @@ proc row {kind well rail order} {
         dict incr count $token
         lappend units [list ${token}_[dict get $count $token] $type $w $l $drain $gate $source]
     }
-    return [list $kind $well $units]
+    return [list $kind $well $units $facing]
 }
 
 # ------------------------------------------------------------------------------
@@ -502,46 +558,54 @@ proc repeat {count args} {
     return $tokens
 }
 
+# Rows from the bottom: NMOS bias, input pair in two rows, output NMOS, NMOS
+# cascodes, PMOS cascodes, output PMOS and PMOS sources. Facing rows pair up
+# so that the cascode drains and the output PMOS gates, which make GATEP and
+# GATEN, share two adjacent channels and those nodes stay short.
+
 # NMOS bias row: tail on the outside, sinks interdigitated about the diode
 set bias_row [concat tie dummy [repeat 7 MTAIL] tie \
     [repeat 4 MNSP MNSN] MNB MNB/ [repeat 4 MNSN/ MNSP/] \
     tie [repeat 7 MTAIL/] dummy tie]
 
-# input pair in common centroid, ABBA over BAAB, escape pair beside it
-set input_low  {tie dummy MESP MESN MINP MINN MINN/ MINP/ MESN/ MESP/ dummy tie}
-set input_high {tie dummy MESN MESP MINN MINP MINP/ MINN/ MESP/ MESN/ dummy tie}
+# input pair in common centroid, BAAB under ABBA, escape pair beside it
+set input_low  {tie dummy MESN MESP MINN MINP MINP/ MINN/ MESP/ MESN/ dummy tie}
+set input_high {tie dummy MESP MESN MINP MINN MINN/ MINP/ MESN/ MESP/ dummy tie}
+
+# output NMOS of each side with its FVF device in the middle, sides mirrored,
+# FVF followers and parking devices at the ends
+set output_n [concat tie dummy MOFFN0 MFP [repeat 6 MONP] [repeat 3 MBP MONP] MBP \
+    [repeat 6 MONP] tie [repeat 6 MONN/] MBN/ [repeat 3 MONN/ MBN/] [repeat 6 MONN/] \
+    MFN/ MOFFN1/ dummy tie]
 
 # NMOS cascodes interdigitated, control device around its replica
-set cascode_n [concat tie dummy MFP MOFFN0 [repeat 3 MNCP MNCN] \
-    [repeat 3 MNCN/ MNCP/] MOFFN1/ MFN/ dummy tie \
+set cascode_n [concat tie dummy [repeat 3 MNCP MNCN] [repeat 3 MNCN/ MNCP/] dummy tie \
     dummy MNCB dummy tie dummy MCTL MREP MCTL/ dummy tie]
 
-# output NMOS of each side with its FVF device in the middle, sides mirrored
-set output_n [concat tie dummy [repeat 6 MONP] [repeat 3 MBP MONP] MBP [repeat 6 MONP] \
-    tie [repeat 6 MONN/] MBN/ [repeat 3 MONN/ MBN/] [repeat 6 MONN/] dummy tie]
-
-# PMOS sources: folding sources in common centroid about their diode, CMFB
-# adders and FVF bias sources split symmetrically about the centre
-set sources [concat tie dummy MCMP MCMN MCMD MIBP MSTB MIBN tie \
-    [repeat 6 MFSP MFSN] MFSP tie MPB MRPS MPB/ tie MFSN/ [repeat 6 MFSP/ MFSN/] \
-    tie MIBN/ MSTB/ MIBP/ MCMD/ MCMN/ MCMP/ dummy tie]
-
-# PMOS cascodes interdigitated about their bias diode
-set cascode_p [concat tie dummy [repeat 6 MPCP MPCN] tie MPCB tie [repeat 6 MPCN/ MPCP/] dummy tie]
+# PMOS cascodes interdigitated about their bias diode, FVF bias sources split
+# symmetrically about the centre
+set cascode_p [concat tie dummy MIBP MSTB MIBN tie [repeat 6 MPCP MPCN] tie MPCB tie \
+    [repeat 6 MPCN/ MPCP/] tie MIBN/ MSTB/ MIBP/ dummy tie]
 
 # output PMOS of each side with its copy in the middle, sides mirrored
 set output_p [concat tie dummy MOFFO0 [repeat 5 MOPP] MCPP [repeat 5 MOPP] \
     tie [repeat 5 MOPN/] MCPN/ [repeat 5 MOPN/] MOFFO1/ dummy tie]
 
+# PMOS sources: folding sources in common centroid about their diode, CMFB
+# adders split symmetrically about the centre
+set sources [concat tie dummy MCMP MCMN MCMD tie \
+    [repeat 6 MFSP MFSN] MFSP tie MPB MRPS MPB/ tie MFSN/ [repeat 6 MFSP/ MFSN/] \
+    tie MCMD/ MCMN/ MCMP/ dummy tie]
+
 set ota_rows [list \
-    [row n ""   VSS  $bias_row] \
-    [row n ""   VSS  $input_low] \
-    [row n ""   VSS  $input_high] \
-    [row n ""   VSS  $cascode_n] \
-    [row n ""   VSS  $output_n] \
-    [row p VDDA VDDA $sources] \
-    [row p VDDA VDDA $cascode_p] \
-    [row p VDDO VDDO $output_p]]
+    [row n ""   VSS  $bias_row   up] \
+    [row n ""   VSS  $input_low  down] \
+    [row n ""   VSS  $input_high up] \
+    [row n ""   VSS  $output_n   down] \
+    [row n ""   VSS  $cascode_n  up] \
+    [row p VDDA VDDA $cascode_p  down] \
+    [row p VDDO VDDO $output_p   up] \
+    [row p VDDA VDDA $sources    down]]
 
 # compensation capacitors, mirrored
 set ota_caps {
