@@ -146,17 +146,17 @@ foreach case 3 4 1 2
       setplot $ac_plot
     end
   end
-  meas ac f_cross when tmag=1 fall=1 > /dev/null
-  meas ac ph_cross find tph at=f_cross > /dev/null
-  let margin = 180 + ph_cross
-  let f_mhz = f_cross/1e6
-  echo "case $case: loop gain at 10 Hz $&t_dc, crossover $&f_mhz MHz"
 
   * A held point that no setting found has no meaningful margin, so no
   * figure is printed and the row fails.
   if $t_dc_ok eq 0
     echo "case $case: no held operating point, margin not printed"
   else
+    meas ac f_cross when tmag=1 fall=1 > /dev/null
+    meas ac ph_cross find tph at=f_cross > /dev/null
+    let margin = 180 + ph_cross
+    let f_mhz = f_cross/1e6
+    echo "case $case: loop gain at 10 Hz $&t_dc, crossover $&f_mhz MHz"
     if $case eq 1
       echo "pm_deg = $&margin"
     end

@@ -11,7 +11,7 @@ if (!exists("out"))  out  = "doc/ota_transfer.png"
 
 set terminal png size 640,400 font ",10"
 set output out
-set title "Output current against differential input, openloop bench, tt, schematic"
+set title "Output current against differential input, openloop bench, tt, extracted ota and cmfb"
 set xlabel "differential input from balance (uV)"
 set ylabel "output current / IQ, push positive"
 set grid

@@ -27,51 +27,69 @@ a phase generator and level shifters complete the core. The macro runs from
 
 ## Results
 
-The table below gives the figures of the last whole sign-off run
-(`signoff run signoff/zap_column.toml` on 2026-12-25, verdict SIGNOFF OPEN),
-all from the schematic netlists with estimated wire loads. Each is the worst
-value over the corners tt, ss_cold, ss_hot and ff_hot, or over the 80 trim
-samples, unless a corner is named. No layout has been drawn yet, and the
-noise figure is an estimate from .noise plus sampled kT/C.
+The table below gives the figures of the last whole sign-off run on a clean
+clone (`.ci/run`, 2026-12-25). In the column configuration ota and cmfb are
+simulated from their extracted layouts (capacitance only) and the other leaves
+from their schematics, so every row that simulates the amplifier uses the
+drawn ota and cmfb. Each figure is the worst value over the corners tt,
+ss_cold, ss_hot and ff_hot, or over the mismatch samples, unless a corner is
+named. The noise figure is an estimate from .noise plus sampled kT/C.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| CDS error, tt | within 16 mV | -1.81 mV | schematic |
-| CDS error, every corner | within 16 mV | -3.09 mV (ff_hot) | schematic |
-| Wake-up error 3 us after EN | within 1.5 mV | 0.021 mV (tt) | schematic |
-| Enabled supply current, tt | at most 300 uA | 214 uA | schematic |
-| Power-down current, ff_hot | at most 200 nA | 57 nA | schematic |
-| Settling error at 300 ns | within 1.5 mV | -0.05 mV (ss_hot) | schematic |
-| Open-loop DC gain | at least 60 dB | 98.8 dB (ff_hot) | schematic |
-| Amplify-phase phase margin | at least 55 deg | 87.4 deg (ff_hot) | schematic |
-| Autozero-loop phase margin | at least 45 deg | 61.3 deg (ff_hot) | schematic |
-| CMFB phase margin | at least 45 deg | 73.8 deg (ff_hot) | schematic |
-| Bias start-up | at most 1.0 us | 0.36 us (ss_cold) | schematic |
-| IQ after trim, 20 samples | within 15 % | -9.9 to +6.5 % | schematic |
-| IQ at the reset code, 20 samples | reported | -20.1 to +19.8 % | schematic |
-| Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | schematic |
-| Input noise estimate (stretch) | at most 150 uV | 21.5 mV (ff_hot), unmet and not trusted | schematic, .noise estimate |
+| CDS error, tt | within 16 mV | -1.63 mV | extracted ota and cmfb |
+| CDS error, every corner | within 16 mV | -2.99 mV (ff_hot) | extracted ota and cmfb |
+| CDS error, 10 mismatch samples at tt | within 16 mV | -5.28 to +4.27 mV | extracted ota and cmfb |
+| Wake-up error 3 us after EN | within 1.5 mV | 0.016 mV (ss_cold) | extracted ota and cmfb |
+| Enabled supply current, tt | at most 300 uA | 234 uA | extracted ota and cmfb |
+| Power-down current, ff_hot | at most 200 nA | 57 nA | extracted ota and cmfb |
+| Column line residual at the end of PHA | within 50 uV | 13 uV (ss_hot) | extracted ota and cmfb |
+| Settling error at 300 ns | within 1.5 mV | -0.048 mV (ss_cold) | extracted ota and cmfb |
+| Open-loop DC gain | at least 60 dB | 96.7 dB (ff_hot) | extracted ota and cmfb |
+| Amplify-phase phase margin | at least 55 deg | 86.1 deg (ff_hot) | extracted ota and cmfb |
+| Autozero-loop phase margin | at least 45 deg | 61.3 deg at ss_hot; not measured at tt, ss_cold and ff_hot, open | extracted ota and cmfb |
+| CMFB phase margin | at least 45 deg | 78.1 deg (ss_hot); reset phase measured at ss_hot only | extracted ota and cmfb |
+| VCM buffer loop margin | at least 45 deg | 74.7 deg (ff_hot, boost on) | extracted ota and cmfb as load |
+| Bias start-up | at most 1.0 us | 0.35 us (ss_cold) | extracted ota as load |
+| IQ after trim, 20 samples | within 15 % | -13.6 to +8.0 % | extracted ota and cmfb |
+| IQ at the reset code, 20 samples | reported | -21.3 to +22.0 % | extracted ota and cmfb |
+| Drawn core DC gain (zap_ota) | at least 60 dB | 103.8 dB (ff_hot) | extracted ota and cmfb, bench bias |
+| DRC and LVS of ota and cmfb (zap_ota) | zero errors, match | pass | layout |
+| Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | extracted ota and cmfb |
+| Input noise estimate (stretch) | at most 150 uV | 345 uV at ss_hot, unmet; not measured at the other corners | extracted ota and cmfb, .noise estimate |
 
-The model, the controller and its flow are not built yet, so their rows stand
-in `signoff/pending` with every other open item. The whole sign-off run,
-planted fault included, took about 7 minutes on 8 cores.
+The autozero margin and the reset-phase noise need a held reset-phase
+operating point, which the loop and noise benches find for the drawn OTA at
+ss_hot only (design notes, section 4.8). Those figures, the model, the
+controller and its flow stand in `signoff/pending` with every other open item.
+A whole `.ci/run` takes about 30 minutes on 8 cores.
+
+The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
+from the layout script's GDS.
+
+![Drawn ota and cmfb](doc/core_layout.png)
 
 ## Commands
 
 ```
 make column     # whole column at typical, prints its figures
-make test       # netlists, measurement-code tests and the whole sign-off
+make test       # netlists, layout, tests, own rule check and the whole sign-off
 ```
 
 `make column` runs `signoff sim signoff/zap_column.toml column --corner tt`.
-`make test` is what `.ci/run` runs, and `.ci/run` then prints
-`signoff/pending`.
+`make test` is what `.ci/run` runs: it builds the netlists and the layout,
+runs the measurement-code and rule-check tests, the project's own LU.b and
+wide-metal check on the drawn cells (`make rules`), and `signoff run` on both
+configurations, signoff/zap_column.toml and signoff/zap_ota.toml. `.ci/run`
+then prints `signoff/pending`. Two targets stay outside CI: `make crossings`
+runs each block's shortest bench at the corner crossings, and `make plots`
+redraws the PNG files in doc/ (it needs gnuplot).
 
 ## Tools
 
 The flow needs xschem with the PDK's xschemrc (netlisting), ngspice 45 with the
-PDK's OSDI models, Tcl 8.6, GNU make and the
-IHP SG13G2 PDK under `$PDK_ROOT`. Sign-off is the installed `signoff` command.
+PDK's OSDI models, Magic 8.3 with the PDK's magicrc (layout), Tcl 8.6, GNU
+make and the IHP SG13G2 PDK under `$PDK_ROOT`; gnuplot draws the plots. Sign-off is the installed `signoff` command.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. A run that
 ends in SIGNOFF OPEN has every failure on the pending list.
 
@@ -80,8 +98,9 @@ ends in SIGNOFF OPEN has every failure on the pending list.
 | Path | Contents |
 |---|---|
 | `cells/` | leaf schematics, edited as the sources |
+| `layout/` | Magic script of the drawn ota and cmfb, the own rule check and the layout plot |
 | `spice/zap_core.spice` | hand-written core that wires the leaves |
 | `benches/` | ngspice decks, the trim command bench and its measurement code |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, their cases and the planted faults |
-| `doc/` | design review findings and design notes |
+| `tests/` | tests of the measurement code and the rule check, their cases and the planted faults |
+| `doc/` | design review findings, design notes and the plots |
