@@ -6,30 +6,7 @@ set here [file dirname [file normalize [info script]]]
 set layout_dir [file join $here .. layout]
 source [file join $layout_dir gds_rects.tcl]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
-
-proc fails {name script} {
-    global failures count
-    incr count
-    if {[catch {uplevel 1 $script}]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name (no error)"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc case_path {name} {
     global here

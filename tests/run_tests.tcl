@@ -6,30 +6,7 @@ set here [file dirname [info script]]
 source [file join $here .. benches trim_measure.tcl]
 source [file join $here .. benches noise_measure.tcl]
 
-set failures 0
-set count 0
-
-proc check {name condition} {
-    global failures count
-    incr count
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name"
-        incr failures
-    }
-}
-
-proc fails {name script} {
-    global failures count
-    incr count
-    if {[catch {uplevel 1 $script}]} {
-        puts "pass  $name"
-    } else {
-        puts "FAIL  $name (no error)"
-        incr failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
 proc read_case {name} {
     global here
