@@ -3,8 +3,8 @@ zap-column design notes
 =========================
 
 Each design failure met while building the column is kept here with its cause
-and its fix. Figures are from schematic simulations at tt unless a corner is
-named.
+and its fix. Figures are from schematic simulations at tt unless a corner or
+the extracted layout is named.
 
 1 OTA
 =====
@@ -280,17 +280,20 @@ With the extracted ota, and with the schematic at 0.53 um output fingers as
 well, Newton found no held reset-phase operating point at several corners,
 and ngspice silently fell back to a transient operating point in which the
 1 TH inductor holds do not act. The loop bench then printed an autozero
-margin of 96 degrees from a state with a loop gain of 2 at 10 Hz. Guesses for
-the inner nodes of the OTA and the bias cell failed at more corners than
-without them, and resistive holds of 1 Gohm gave points 0.5 V away from the
-clocked state, and KLU or a 1 pS shunt on every node found points that were
-as far off. The loop and noise benches now check each held point against the
-clocked state (outputs within 50 mV in all) and try 1000 Newton steps where
-the default 100 miss. A case with no held point prints no figure, so its row
-fails instead of passing on a dead state. At ss_hot every case then held on
-the extracted netlist, while the reset-phase cases at tt, ss_cold and ff_hot
-still found no held point, so the autozero and common-mode margins stand on
-the pending list there.
+margin of 96 degrees from a state with a loop gain of 2 at 10 Hz. Three other
+holds or starts were tried at tt, ss_cold and ff_hot. Guesses for the inner
+nodes of the OTA and the bias cell left more cases without a point than the
+outer guesses alone. Resistive holds of 1 Gohm gave points 0.6 to 1.3 V (both
+outputs together) away from the clocked state, also with KLU and a 1 pS
+shunt at tt and ss_cold. KLU with the inductor holds still fell back at ff_hot. The loop and
+noise benches now check each held point against the clocked state (outputs
+within 50 mV in all) and try 1000 Newton steps where the default 100 miss. A
+case with no held point prints no figure and runs no measure on it, since a
+failed measure voids the whole run and had taken the amplify-phase margin of
+ff_hot with it. In the sign-off run every case held at ss_hot, while the
+reset-phase cases at tt, ss_cold and ff_hot landed 1.4 to 2.7 V away from the
+clocked outputs, so the autozero margin stands on the pending list and the
+common-mode margin there comes from the amplify phase alone.
 
 5 Drawn core
 ============
@@ -319,15 +322,26 @@ LU.a found P+ areas more than 20 um from an N tie. Ties now sit between the
 groups of every long row. The first ties, 0.6 um tall, also failed pSD.k
 (pSD area below 0.25 um2) and are now 1.0 um tall.
 
-5.4 GATEP and GATEN wiring took the autozero margin
+5.4 Well notches in a row facing up
+-----------------------------------
+
+With its gate contact below, the generator keeps the PMOS well 0.80 um above
+the diffusion, higher than the row well drawn from the tallest gate pad, so
+the device wells stood out above the row well with notches between them
+(NW.b). The row well of a PMOS row now reaches the device wells' top.
+
+5.5 GATEP and GATEN wiring took the autozero margin
 ---------------------------------------------------
 
 The first floorplan ran every track from its pins to a riser column at the
 right edge of the cell. GATEP and GATEN carried 150 and 123 fF of wiring
-(schematic estimate 10 fF), FOLDP 171 fF and YP 103 fF, and the autozero
-margin at tt fell from 72.6 degrees on the schematic to 41.9 degrees on the
-extracted netlist. With the GATEP and GATEN wiring removed from that netlist
-it read 71.7 degrees, so the gate nodes set it. The rows now face each other
+(schematic estimate 10 fF), FOLDP 171 fF and YP 103 fF. The autozero margin
+at tt read 72.6 degrees on the schematic and 41.9 degrees on the extracted
+netlist, and 71.7 degrees with the GATEP and GATEN wiring removed from that
+netlist, so the gate nodes set it. These three runs predate the held-point
+check of section 4.8: the extracted ones held their point with KLU and a
+1 pS shunt at a loop gain of 3.3e5 at 10 Hz, near the schematic's, but their
+outputs were not compared with the clocked state. The rows now face each other
 in pairs, so that the NMOS cascode drains, the PMOS cascode drains and the
 output PMOS gates share adjacent channels, the FVF bias sources sit in the
 PMOS cascode row next to the output stage, and every riser stands near the

@@ -25,7 +25,9 @@ severity, the fix in the design, and the test or run that covers it.
      - VCTRL drives an NMOS whose current a PMOS mirror adds to both folding
        nodes, and n is kept at least 2m
      - loop bench, common-mode step in PHA and in PHR, and loop.cm_pm_deg in
-       both phases
+       both phases; on the drawn OTA the reset-phase case holds at ss_hot
+       only, so at tt, ss_cold and ff_hot cm_pm_deg comes from the amplify
+       phase alone (design notes 4.8)
    * - R2
      - reference-side Cs on VCM draws 0.15 pC per row and pulls VCM down by
        tens of mV, times 4 at the output
@@ -91,7 +93,9 @@ severity, the fix in the design, and the test or run that covers it.
      - medium
      - autozero gate at most 500 ohm at ss_cold mid-rail, real gate in the
        loop
-     - loop.az_pm_deg, with the cds_sw gate inside the loop
+     - loop.az_pm_deg, with the cds_sw gate inside the loop; on the drawn
+       OTA measured at ss_hot only (61.3 degrees), open at the other corners
+       on the pending list (design notes 4.8)
    * - R11
      - slew read in the gain-4 loop is limited by linear settling to 16 to
        33 V/us
@@ -149,9 +153,9 @@ and is listed below with its treatment and the run that shows it.
 
 The first-cut column was read as a design review, and six findings went into
 the second stage. The plan for the second and third stages was then reviewed,
-and two of its four findings (P1 and P4) concern this stage, while P2 and P3
-concern the controller and the model, which are not built yet. The table
-below gives each finding with its fix and the run that covers it. Runs are
+and all four of its findings are listed, although P2 and P3 concern the
+controller and the model, which are not built yet. The table below gives each
+finding with its fix and the run that covers it. Runs are
 ``signoff sim`` runs of 2026-12-25 unless named otherwise.
 
 .. list-table::
@@ -203,6 +207,21 @@ below gives each finding with its fix and the run that covers it. Runs are
      - low
      - both cases start from the supply ramp, EN at 1 us
      - bias_start.time_us at every corner (0.288 us at tt)
+   * - P2
+     - a reversed trim bus escapes every column row, since code 8 reversed
+       is code 1 and the column figures barely move
+     - medium
+     - the run on zap_column loads 0001 and 1000 and prints their IQ ratio
+       against 1.57, and reads a pattern back at TSO
+     - none yet: ctrl and zap_column are not built, listed on the pending
+       list as ctrl, zap_column_top and column_with_ctrl
+   * - P3
+     - a model with one gain has no linearity to record
+     - medium
+     - a static transfer fitted at each corner from a short block run at 8
+       to 16 levels
+     - none yet: the model is not built, listed on the pending list as model
+       and zap_column:spec:model_agreement
    * - P1
      - the VCM margin would pass on the follower alone, since the boost
        follower is off at the quiescent point
