@@ -62,7 +62,7 @@ The autozero margin and the reset-phase noise need a held reset-phase
 operating point, which the loop and noise benches find for the drawn OTA at
 ss_hot only (design notes, section 4.8). Those figures, the model, the
 controller and its flow stand in `signoff/pending` with every other open item.
-A whole `.ci/run` took 22 minutes on 8 cores.
+The last whole `.ci/run` took 24 minutes on 8 cores.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
