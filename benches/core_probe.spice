@@ -8,18 +8,19 @@
 * OUTN through zero-volt probe sources. The trim code is 8.
 
 * Floating-node holds
-* A 1 Tohm hold loses against ngspice's gmin of 1e-12 S on every junction and
-* cannot be settled by a transient operating point, so each floating node is
-* held through a 1 TH inductor instead: exact at DC, above 60 Tohm from 10 Hz.
-* Both OTA inputs sit at hold_in, the input level of the clocked run, and
-* VCTRL follows the output common mode plus hold_vctrl. In the clocked run
-* 1 Tohm in series isolates the inductors, which otherwise stall the
-* transient, and a small-signal run sets 1 mohm where it holds. The reset
+* Each floating node is held by a resistor whose value is 1 mohm where a
+* small-signal run holds it and 1 Pohm in the clocked runs, and whose ac= value
+* of 1 Pohm leaves the node free in .ac and .noise. A hold that is a resistor
+* at DC also acts in ngspice's transient operating point, which takes over
+* when Newton fails, so that point is the held circuit's own; an inductor
+* hold is open there and let the point drift to another state (design notes,
+* section 4.9). Both OTA inputs sit at hold_in, the input level of the clocked
+* run, and VCTRL follows the output common mode plus hold_vctrl. The reset
 * phase needs no input hold, since the autozero gates tie the inputs to the
-* outputs, and a second DC path beside them stalls the operating point.
+* outputs. The holds make no noise (noisy=0).
 
 .param vinj_dm = 0  vinj_cm = 0  iinj_dm = 0  iinj_cm = 0  cmstep = 0
-.param hold_in = 0  hold_vctrl = 0  rhold_in = 1e12  rhold_c = 1e12
+.param hold_in = 0  hold_vctrl = 0  rhold_in = 1e15  rhold_c = 1e15
 
 .subckt core_probe VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA
 + PHAB PHR PHRB PAZ PAZB INP INN VCTRL VCM
@@ -58,12 +59,9 @@ Iprobe_n VSS  OUTN DC 0 AC {iinj_cm - iinj_dm/2}
 * holds
 Vhold_in hold_in  VSS   {hold_in}
 Bhold_c  hold_c   VSS V = (v(OUTP) + v(OUTN))/2 + {hold_vctrl}
-Lhold_p  INP      hl_p   1e12
-Lhold_n  INN      hl_n   1e12
-Lhold_c  VCTRL    hl_c   1e12
-Rhold_p  hl_p     hold_in {rhold_in} noisy=0
-Rhold_n  hl_n     hold_in {rhold_in} noisy=0
-Rhold_c  hl_c     hold_c {rhold_c}  noisy=0
+Rhold_p  INP      hold_in {rhold_in} ac=1e15 noisy=0
+Rhold_n  INN      hold_in {rhold_in} ac=1e15 noisy=0
+Rhold_c  VCTRL    hold_c  {rhold_c}  ac=1e15 noisy=0
 
 .ends core_probe
 

@@ -48,7 +48,9 @@ echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by
 * loop. Odd cases inject differentially, even ones in common mode. Each case is
 * one voltage and one current injection (Middlebrook). The reset-phase cases
 * run first, because their operating point does not converge when started
-* from an amplify-phase solution.
+* from an amplify-phase solution. Newton often fails on the reset-phase
+* points, and ngspice's transient operating point, in which the resistive
+* holds act, then finds them.
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
@@ -94,60 +96,43 @@ foreach case 3 4 1 2
     set sign = -1
   end
 
-  * solver settings, tried in turn
-  * ngspice finds some held points only with 1000 Newton steps instead of the
-  * default 100. A point reached through the transient fallback, where the
-  * inductor holds do not act, lies away from the clocked state, so the next
-  * setting is tried.
+  alterparam vinj_dm=$dm
+  alterparam vinj_cm=$cm
+  alterparam iinj_dm=0
+  alterparam iinj_cm=0
+  reset
+  ac dec 20 10 10g
+  let tv = -(v(xdut.otap) - $sign*v(xdut.otan))/(v(outp) - $sign*v(outn))
+  set voltage_plot = $curplot
+
+  alterparam vinj_dm=0
+  alterparam vinj_cm=0
+  alterparam iinj_dm=$dm
+  alterparam iinj_cm=$cm
+  reset
+  ac dec 20 10 10g
+  let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))/(1 + $cm)
+  let ti = -il/(il + 1)
+  let tvv = {$voltage_plot}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tmag = mag(t)
+  let tph = cph(t)*180/pi
+  let t_dc = tmag[0]
+  set t_dc_text = "$&t_dc"
+  set ac_plot = $curplot
+
+  * the held point must be the clocked state, outputs within 50 mV in all
   set t_dc_ok = 0
-  foreach solver 1 2
-    if $t_dc_ok eq 0
-      set settings = ( itl1=100 )
-      if $solver eq 2
-        set settings = ( itl1=1000 )
-      end
-
-      alterparam vinj_dm=$dm
-      alterparam vinj_cm=$cm
-      alterparam iinj_dm=0
-      alterparam iinj_cm=0
-      reset
-      option $settings
-      ac dec 20 10 10g
-      let tv = -(v(xdut.otap) - $sign*v(xdut.otan))/(v(outp) - $sign*v(outn))
-      set voltage_plot = $curplot
-
-      alterparam vinj_dm=0
-      alterparam vinj_cm=0
-      alterparam iinj_dm=$dm
-      alterparam iinj_cm=$cm
-      reset
-      option $settings
-      ac dec 20 10 10g
-      let il = -(i(v.xdut.vprobe_p) - $sign*i(v.xdut.vprobe_n))/(1 + $cm)
-      let ti = -il/(il + 1)
-      let tvv = {$voltage_plot}.tv
-      let t = (tvv*ti - 1)/(tvv + ti + 2)
-      let tmag = mag(t)
-      let tph = cph(t)*180/pi
-      let t_dc = tmag[0]
-      set t_dc_text = "$&t_dc"
-      set ac_plot = $curplot
-
-      * the held point must be the clocked state, outputs within 50 mV in all
-      reset
-      option $settings
-      op
-      let out_error = abs(v(outp) - $ns_value_outp) + abs(v(outn) - $ns_value_outn)
-      if out_error < 0.05
-        set t_dc_ok = 1
-      end
-      echo "case $case, solver setting $solver: loop gain at 10 Hz $t_dc_text, outputs $&out_error V from the clocked state"
-      setplot $ac_plot
-    end
+  reset
+  op
+  let out_error = abs(v(outp) - $ns_value_outp) + abs(v(outn) - $ns_value_outn)
+  if out_error < 0.05
+    set t_dc_ok = 1
   end
+  echo "case $case: loop gain at 10 Hz $t_dc_text, outputs $&out_error V from the clocked state"
+  setplot $ac_plot
 
-  * A held point that no setting found has no meaningful margin, so no
+  * A held point away from the clocked state has no meaningful margin, so no
   * figure is printed and the row fails.
   if $t_dc_ok eq 0
     echo "case $case: no held operating point, margin not printed"
@@ -175,8 +160,8 @@ end
 * output common mode to a rail instead of returning it.
 alterparam run=1
 alterparam guess=0
-alterparam rhold_in=1e12
-alterparam rhold_c=1e12
+alterparam rhold_in=1e15
+alterparam rhold_c=1e15
 alterparam hold_in=0
 alterparam hold_vctrl=0
 alterparam vinj_dm=0
@@ -186,7 +171,6 @@ alterparam iinj_cm=0
 alterparam cmstep=0.05
 save v(OUTP) v(OUTN)
 reset
-option itl1=100
 tran 2n 6.6u
 let cm = (v(OUTP) + v(OUTN))/2
 meas tran cm_before find cm at=5.6u   > /dev/null

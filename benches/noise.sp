@@ -7,10 +7,11 @@
 * devices are silent in transient. The deck prints the integrated output noise
 * of the amplify phase (OUTP - OUTN) and of the reset phase (INP - INN), both
 * over 100 kHz to 1 GHz, and benches/noise_estimate.tcl refers them to the
-* column and adds the sampled kT/C. The deck sets no rshunt, so that no added
-* resistor makes noise. The spectra start at 100 kHz, because the autozero and
-* the double sampling at the 1 MHz row rate remove slower noise, 1/f
-* included.
+* column and adds the sampled kT/C. The spectra start at 100 kHz, because the
+* autozero and the double sampling at the 1 MHz row rate remove slower noise,
+* 1/f included. rshunt = 1e14 ohm lets the held reset-phase point converge at
+* ff with -20 C and 3.6 V; its noise above 100 kHz is too small to show in the
+* estimate (342.2 uV at tt with and without it, extracted ota and cmfb).
 
 .include core_probe.spice
 .include phases.spice
@@ -30,7 +31,7 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale
@@ -56,10 +57,8 @@ echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by
 
 * held phases, the reset phase first for its operating point
 * Each held point is checked against the clocked state before its noise is
-* taken, and a second setting with more Newton steps is tried where the first
-* ends in ngspice's transient fallback. KLU is not used, since it breaks
-* .noise. A phase with no held point prints no noise line, and the estimate
-* then fails.
+* taken. KLU is not used, since it breaks .noise. A phase with no held point
+* prints no noise line, and the estimate then fails.
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
@@ -88,26 +87,18 @@ foreach phase 0 1
   set clocked_outn = "$&clocked_outn"
   setplot $held_plot
 
-  set held = 0
-  foreach steps 100 1000
-    if $held eq 0
-      reset
-      option itl1=$steps
-      op
-      let out_error = abs(v(outp) - $clocked_outp) + abs(v(outn) - $clocked_outn)
-      echo "phase $phase, $steps Newton steps: outputs $&out_error V from the clocked state"
-      if out_error < 0.05
-        set held = 1
-        reset
-        option itl1=$steps
-        if $phase eq 0
-          noise v(INP,INN) Vcol dec 20 100k 1g
-          echo "noise autozero: $&onoise_total"
-        else
-          noise v(OUTP,OUTN) Vcol dec 20 100k 1g
-          echo "noise amplify: $&onoise_total"
-        end
-      end
+  reset
+  op
+  let out_error = abs(v(outp) - $clocked_outp) + abs(v(outn) - $clocked_outn)
+  echo "phase $phase: outputs $&out_error V from the clocked state"
+  if out_error < 0.05
+    reset
+    if $phase eq 0
+      noise v(INP,INN) Vcol dec 20 100k 1g
+      echo "noise autozero: $&onoise_total"
+    else
+      noise v(OUTP,OUTN) Vcol dec 20 100k 1g
+      echo "noise amplify: $&onoise_total"
     end
   end
 end

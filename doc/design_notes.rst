@@ -295,6 +295,28 @@ reset-phase cases at tt, ss_cold and ff_hot landed 1.4 to 2.7 V away from the
 clocked outputs, so the autozero margin stands on the pending list and the
 common-mode margin there comes from the amplify phase alone.
 
+4.9 Inductor holds are open in the transient operating point
+------------------------------------------------------------
+
+The second state of section 4.8 was no state of the held circuit. Newton
+fails on the held reset-phase point of the extracted OTA at every corner, and
+ngspice then takes a transient operating point, in which a 1 TH inductor
+passes no current: VCTRL was left at -1.05 V against its hold of 0.70 V, and
+both outputs rose to 3.03 V (loop bench deck, tt, run by hand outside the
+project). The loop and noise benches now hold each floating node by a plain
+resistor of 1 mohm whose ac= value is 1 Pohm, so the hold acts at DC and in
+the transient operating point and leaves the node free in .ac and .noise
+(noisy=0 keeps its DC value out of the noise). Every held point then lands
+within 7 uV of the clocked outputs in the reset phase and within 5 mV in the
+amplify phase, at the four corners, without further Newton settings, and the
+loop bench takes 2 minutes instead of 13 at tt. The autozero margin on the
+extracted ota and cmfb is 61.9 degrees at tt, 67.0 at ss_cold, 61.3 at ss_hot
+and 49.6 at ff_hot (loop bench, tt through signoff sim, the other corners by
+hand on the same deck with the corner's model sections). The openloop and
+core_gain benches keep their inductor holds, because their step reaches the
+inputs through 1 F in a transient, where a 1 mohm hold would pin them. The
+noise deck now sets rshunt = 1e14 ohm as well (section 6).
+
 5 Drawn core
 ============
 
@@ -357,7 +379,8 @@ ota and cmfb were drawn (2026-12-25, VDDD 1.08 V at 3.0 V and 1.32 V at
 3.6 V). The table below gives the figures. Every binding row was met at every
 crossing, so no block was mended and no crossing became a row. Only the slew
 stretch row misses. The loop margins were read before the held-point check of
-section 4.8 existed.
+section 4.8 existed; they were read again after section 4.9, in the second
+table below.
 
 .. list-table::
    :header-rows: 1
@@ -383,3 +406,37 @@ section 4.8 existed.
      - -2.31 to -2.11 mV, 0.009 mV, 214.0 uA, 13 uV
      - -0.034 mV; 104.6 dB, 11.1 V/us; 88.4, 70.1, 77.2 deg
      - 74.5 and 89.5 deg; 0.365 us; 55.7 nA
+
+After the holds of section 4.9 the loop and noise benches ran again at the
+four crossings on the extracted ota and cmfb (``make crossings
+CROSS_BENCHES="loop noise"``, 2026-12-25). At ff, -20 C and 3.6 V the
+reset-phase noise point first failed in ngspice's transient operating point
+("timestep too small"); the noise deck now sets rshunt = 1e14 ohm as the loop
+deck does, which leaves the tt estimate at 342.2 uV, and that crossing ran
+again with the noise bench alone. Every loop margin is met; the autozero
+margin is thinnest at ff, 85 C and 3.0 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Crossing
+     - amplify, autozero margin
+     - common-mode margin
+     - noise estimate
+   * - ff, 85 C, 3.0 V, bcs passives
+     - 86.0, 48.6 deg
+     - 74.2 to 78.6 deg
+     - 376.8 uV
+   * - ff, -20 C, 3.6 V, bcs passives
+     - 87.6, 60.7 deg
+     - 76.7 to 81.7 deg
+     - 343.2 uV
+   * - ss, -20 C, 3.0 V, bcs passives
+     - 87.5, 58.7 deg
+     - 76.9 to 81.7 deg
+     - 331.8 uV
+   * - ff, 85 C, 3.6 V, wcs passives
+     - 87.5, 62.3 deg
+     - 77.6 to 81.8 deg
+     - 349.2 uV

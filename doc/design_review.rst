@@ -25,9 +25,7 @@ severity, the fix in the design, and the test or run that covers it.
      - VCTRL drives an NMOS whose current a PMOS mirror adds to both folding
        nodes, and n is kept at least 2m
      - loop bench, common-mode step in PHA and in PHR, and loop.cm_pm_deg in
-       both phases; on the drawn OTA the reset-phase case holds at ss_hot
-       only, so at tt, ss_cold and ff_hot cm_pm_deg comes from the amplify
-       phase alone (design notes 4.8)
+       both phases, on the drawn OTA at every corner (design notes 4.9)
    * - R2
      - reference-side Cs on VCM draws 0.15 pC per row and pulls VCM down by
        tens of mV, times 4 at the output
@@ -64,9 +62,11 @@ severity, the fix in the design, and the test or run that covers it.
        singular or rails the outputs
      - medium
      - each small-signal bench runs the clock to steady state and holds the
-       floating nodes at the values it reached, through 1 TH inductors that
-       are above 60 Tohm from 10 Hz (a 1 Tohm resistor loses against
-       ngspice's junction gmin)
+       floating nodes at the values it reached: the loop and noise benches
+       through 1 mohm resistors whose ac= value is 1 Pohm, so the hold also
+       acts in ngspice's transient operating point, the openloop and
+       core_gain benches through 1 TH inductors, above 60 Tohm from 10 Hz
+       (design notes 4.2 and 4.9)
      - openloop, loop and noise benches, each printing its held voltages, and
        IQ from a transient in the trim bench
    * - R7
@@ -93,9 +93,8 @@ severity, the fix in the design, and the test or run that covers it.
      - medium
      - autozero gate at most 500 ohm at ss_cold mid-rail, real gate in the
        loop
-     - loop.az_pm_deg, with the cds_sw gate inside the loop; on the drawn
-       OTA measured at ss_hot only (61.3 degrees), open at the other corners
-       on the pending list (design notes 4.8)
+     - loop.az_pm_deg, with the cds_sw gate inside the loop, on the drawn
+       OTA at every corner, 49.6 degrees worst at ff_hot (design notes 4.9)
    * - R11
      - slew read in the gain-4 loop is limited by linear settling to 16 to
        33 V/us
@@ -261,10 +260,11 @@ Each is listed with its fix and the run that covers it.
        ngspice's transient fallback for the drawn OTA, and the bench printed
        a margin from a dead state
      - high
-     - each held point is checked against the clocked state, further solver
-       settings are tried, and no figure is printed without a held point
-       (design notes 4.8)
-     - loop bench run log, one line per case and setting
+     - each held point is checked against the clocked state and no figure
+       is printed without a held point (design notes 4.8); the holds are
+       resistors at DC with a 1 Pohm ac= value, so ngspice's transient
+       operating point keeps them (design notes 4.9)
+     - loop and noise bench run logs, one line per case or phase
    * - the kit's deck flags LU.b only for an N+ shape with no part within
        20 um of a tie, so a long N+ area with one end near a tie passes it
      - medium
