@@ -315,7 +315,12 @@ and 49.6 at ff_hot (loop bench, tt through signoff sim, the other corners by
 hand on the same deck with the corner's model sections). The openloop and
 core_gain benches keep their inductor holds, because their step reaches the
 inputs through 1 F in a transient, where a 1 mohm hold would pin them. The
-noise deck now sets rshunt = 1e14 ohm as well (section 6).
+noise deck now sets rshunt = 1e14 ohm as well (section 6). In the sign-off
+run of .ci/run on a clean clone (2026-12-25) the openloop and core_gain
+benches took no transient operating point at any corner, while the loop and
+noise benches took one for each reset-phase point; signoff notes that such a
+point may leave a node floating, and each of those points was within 7 uV of
+the clocked outputs, so the bench's check found none floating.
 
 5 Drawn core
 ============

@@ -47,8 +47,8 @@ named. The noise figure is an estimate from .noise plus sampled kT/C.
 | Settling error at 300 ns | within 1.5 mV | -0.048 mV (ss_cold) | extracted ota and cmfb |
 | Open-loop DC gain | at least 60 dB | 96.7 dB (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin | at least 55 deg | 86.1 deg (ff_hot) | extracted ota and cmfb |
-| Autozero-loop phase margin | at least 45 deg | 61.3 deg at ss_hot; not measured at tt, ss_cold and ff_hot, open | extracted ota and cmfb |
-| CMFB phase margin | at least 45 deg | 78.1 deg (ss_hot); reset phase measured at ss_hot only | extracted ota and cmfb |
+| Autozero-loop phase margin | at least 45 deg | 49.6 deg (ff_hot) | extracted ota and cmfb |
+| CMFB phase margin, both phases | at least 45 deg | 74.4 deg (ff_hot) | extracted ota and cmfb |
 | VCM buffer loop margin | at least 45 deg | 74.7 deg (ff_hot, boost on) | extracted ota and cmfb as load |
 | Bias start-up | at most 1.0 us | 0.35 us (ss_cold) | extracted ota as load |
 | IQ after trim, 20 samples | within 15 % | -13.6 to +8.0 % | extracted ota and cmfb |
@@ -56,13 +56,11 @@ named. The noise figure is an estimate from .noise plus sampled kT/C.
 | Drawn core DC gain (zap_ota) | at least 60 dB | 103.8 dB (ff_hot) | extracted ota and cmfb, bench bias |
 | DRC and LVS of ota and cmfb (zap_ota) | zero errors, match | pass | layout |
 | Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | extracted ota and cmfb |
-| Input noise estimate (stretch) | at most 150 uV | 345 uV at ss_hot, unmet; not measured at the other corners | extracted ota and cmfb, .noise estimate |
+| Input noise estimate (stretch) | at most 150 uV | 379 uV (ff_hot), unmet | extracted ota and cmfb, .noise estimate |
 
-The autozero margin and the reset-phase noise need a held reset-phase
-operating point, which the loop and noise benches find for the drawn OTA at
-ss_hot only (design notes, section 4.8). Those figures, the model, the
-controller and its flow stand in `signoff/pending` with every other open item.
-The last whole `.ci/run` took 24 minutes on 8 cores.
+The two stretch rows, the model, the controller and its flow stand in
+`signoff/pending` with every other open item. The last whole `.ci/run` took
+26 minutes on 8 cores.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
