@@ -11,13 +11,16 @@ DRAWN     := ota cmfb
 RECTS     := $(DRAWN:%=build/rules/%.rects)
 XHOME     := $(CURDIR)/build/xschem_home
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+STDCELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 LAYOUTS   := $(DRAWN:%=build/layout/%.gds)
 
-.PHONY: all netlist layout column crossings test unit rules signoff plots clean
+.PHONY: all netlist ctrl layout column crossings linearity test unit rules signoff plots clean
 
 all: netlist layout
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/ctrl/ctrl.spice
+
+ctrl: build/ctrl/ctrl.spice
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder, so it gets a
 # private one
@@ -27,6 +30,14 @@ build/cells/%.spice: cells/%.sch
 	    --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@"; exit 1; }
+
+# Yosys maps ctrl on the typical Liberty, and a Tcl writer types the mapped
+# Verilog out as a subcircuit of the kit's standard cells
+build/ctrl/ctrl.spice: rtl/ctrl.sv rtl/synth.tcl rtl/netlist_spice.tcl
+	@mkdir -p build/ctrl
+	PDK_ROOT=$(PDK_ROOT) yosys -c rtl/synth.tcl > build/ctrl/yosys.log 2>&1 \
+	    || { tail -20 build/ctrl/yosys.log; exit 1; }
+	tclsh rtl/netlist_spice.tcl build/ctrl/ctrl_mapped.v $(STDCELLS) $@
 
 # both drawn cells come from one run of the layout script
 layout: $(LAYOUTS)
@@ -108,8 +119,24 @@ crossings: netlist layout
 	    grep -E "^(row|[a-z_]+ $$corner:)" $(CROSS_DIR)/$$corner.log; \
 	done; exit $$status
 
+# ------------------------------------------------------------------------------
+# Model linearity, outside CI
+# ------------------------------------------------------------------------------
+
+# The model bench runs at tt into build/linearity, and the 64-level sweep
+# takes that run's fitted parameters. The sweep is recorded even when a row of
+# the run fails, and it fails by itself when the run left no parameters.
+LINEARITY_DIR := build/linearity
+
+linearity: netlist layout
+	rm -rf $(LINEARITY_DIR)
+	signoff sim $(CONFIG) model --corner tt --out $(LINEARITY_DIR);  tclsh benches/model_linearity.tcl $(LINEARITY_DIR)/spec/model/tt  $(LINEARITY_DIR)/linearity.txt
+
 unit:
 	tclsh tests/run_tests.tcl
+	tclsh tests/trim_tests.tcl
+	tclsh tests/ctrl_tests.tcl
+	tclsh tests/model_tests.tcl
 	tclsh tests/rule_tests.tcl
 
 # The project's own LU.b and wide-metal check on the drawn cells. The GDS files
@@ -126,17 +153,11 @@ signoff: netlist layout
 
 test: netlist layout unit rules signoff
 
-# small PNGs for the documents, committed: the drawn core, and the output
-# stage's transfer from the openloop bench at tt
-plots: doc/core_layout.png
-	signoff sim $(CONFIG) openloop --corner tt --out build/plot
-	gnuplot -e "data='build/plot/spec/openloop/tt/ota_transfer.dat'" \
-	    doc/ota_transfer.gp
-
-doc/core_layout.png: $(LAYOUTS) layout/plot_core.tcl
-	@mkdir -p build/plots
-	tclsh layout/plot_core.tcl $(LAYOUTS) build/plots/core_layout.png
-	cp build/plots/core_layout.png $@
+# small PNGs for the documents, committed: the plot decks in doc/plots, the
+# openloop and trim benches through signoff sim, and the drawn core; the script
+# installs gnuplot-nox when gnuplot is missing
+plots: netlist layout
+	tclsh doc/plots.tcl
 
 clean:
 	rm -rf build

@@ -1,9 +1,9 @@
-* column: whole column, wake-up and eight rows at three signal levels
+* column: whole column with its controller, wake-up and eight rows
 * ==============================================================================
-* column.sp: zap_core with bench pixel, CDS error and wake-up
+* column.sp: zap_column with bench pixel, CDS error and wake-up
 * ==============================================================================
 
-.include ../spice/zap_core.spice
+.include ../spice/zap_column.spice
 
 .param held   = 0
 .param vfdr   = {vdd-0.2}
@@ -27,20 +27,40 @@ Vrow_held row_held 0 PWL(0 0 0.6u 0 0.601u {vddd} 0.999u {vddd} 1u 0
 Brow row_src 0 V = {held}*v(row_held) + (1-{held})*v(row_run)
 Rrow row_src ROWCLK {rdrive}
 
-* enable at 1 us with a 100 ns low pulse at 11.05 us, and INIT as the
-* controller drives it, released at the second falling ROWCLK edge after EN
+* enable at 1 us with a 100 ns low pulse at 11.05 us
 Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd} 11.05u {vddd} 11.051u 0 11.15u 0
 + 11.151u {vddd})
 Ren   en_src   EN {rdrive}
-Vinit init_src 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0 11.05u 0
-+ 11.051u {vddd} 13.001u {vddd} 13.002u 0)
-Rinit init_src INIT {rdrive}
 
-* trim code 8
-Rtrim0 0    TRIM0 {rdrive}
-Rtrim1 0    TRIM1 {rdrive}
-Rtrim2 0    TRIM2 {rdrive}
-Rtrim3 VDDD TRIM3 {rdrive}
+* controller reset and trim chain
+* TSCK pulses every 50 ns in three bursts. The first shifts twelve bits,
+* the readback pattern 1011 0010 and then code 8 (MSB first), before EN; TLD
+* loads the code. The other two load codes 0001 and 1000 after the rows, for
+* the output-stage current ratio.
+Vrst   rst_src  0 PWL(0 0 150n 0 151n {vddd})
+Rrst   rst_src  RST_N {rdrive}
+Vsck   sck_src  0 PWL(0 0 200n 0 201n {vddd} 225n {vddd} 226n 0 250n 0
++ 251n {vddd} 275n {vddd} 276n 0 300n 0 301n {vddd} 325n {vddd} 326n 0 350n 0
++ 351n {vddd} 375n {vddd} 376n 0 400n 0 401n {vddd} 425n {vddd} 426n 0 450n 0
++ 451n {vddd} 475n {vddd} 476n 0 500n 0 501n {vddd} 525n {vddd} 526n 0 550n 0
++ 551n {vddd} 575n {vddd} 576n 0 600n 0 601n {vddd} 625n {vddd} 626n 0 650n 0
++ 651n {vddd} 675n {vddd} 676n 0 700n 0 701n {vddd} 725n {vddd} 726n 0 750n 0
++ 751n {vddd} 775n {vddd} 776n 0 14.05u 0 14.051u {vddd} 14.075u {vddd}
++ 14.076u 0 14.1u 0 14.101u {vddd} 14.125u {vddd} 14.126u 0 14.15u 0
++ 14.151u {vddd} 14.175u {vddd} 14.176u 0 14.2u 0 14.201u {vddd}
++ 14.225u {vddd} 14.226u 0 15.55u 0 15.551u {vddd} 15.575u {vddd} 15.576u 0
++ 15.6u 0 15.601u {vddd} 15.625u {vddd} 15.626u 0 15.65u 0 15.651u {vddd}
++ 15.675u {vddd} 15.676u 0 15.7u 0 15.701u {vddd} 15.725u {vddd} 15.726u 0)
+Rsck   sck_src  TSCK {rdrive}
+Vsi    si_src   0 PWL(0 0 175n 0 176n {vddd} 225n {vddd} 226n 0 275n 0
++ 276n {vddd} 375n {vddd} 376n 0 475n 0 476n {vddd} 525n {vddd} 526n 0
++ 575n 0 576n {vddd} 625n {vddd} 626n 0 14.175u 0 14.176u {vddd}
++ 14.25u {vddd} 14.251u 0 15.525u 0 15.526u {vddd} 15.575u {vddd} 15.576u 0)
+Rsi    si_src   TSI {rdrive}
+Vld    ld_src   0 PWL(0 0 800n 0 801n {vddd} 825n {vddd} 826n 0 14.25u 0
++ 14.251u {vddd} 14.275u {vddd} 14.276u 0 15.75u 0 15.751u {vddd}
++ 15.775u {vddd} 15.776u 0)
+Rld    ld_src   TLD {rdrive}
 
 * pixel transfer steps
 * Floating-diffusion drops per row, 20 ns into each PHA. Rows 1 and 8 carry the
@@ -69,15 +89,18 @@ XMsel    pix_s VPIX COL  VSS sg13_hv_nmos w=4u l=0.45u ng=1
 Xfd_cap  FD   VSS cparasitic C=5f
 Xline    COL  VSS cparasitic C=2p
 
-* column and ADC load
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+* column, ADC load and the next column's chain input
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN RST_N TSCK TSI TLD TSO RDY
++ zap_column
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
+Xtso   TSO  VSS cparasitic C=10f
+Xrdy   RDY  VSS cparasitic C=10f
 Vss VSS 0 0
 
 .option method=gear reltol=1e-4
-.save v(OUTP) v(OUTN) v(COL) v(xdut.VCM) i(Vdda) i(Vddo) i(Vddd) i(Vpix)
+.save v(OUTP) v(OUTN) v(COL) v(xdut.xcore.VCM) v(TSO) v(RDY) v(xdut.INIT) v(VDDD)
++ i(Vdda) i(Vddo) i(Vddd) i(Vpix)
 
 .control
 set wr_singlescale
@@ -94,10 +117,10 @@ meas tran col_mid   find v(COL) at=8.49u  > /dev/null
 meas tran col_full  find v(COL) at=10.99u > /dev/null
 set held_plot = $curplot
 
-* rows
+* rows, then the two trim codes
 alterparam held=0
 reset
-tran 2n 14u
+tran 2n 17u
 let vdiff = v(OUTP) - v(OUTN)
 
 * row r ends at r + 3 us, and its signal level follows the step table above
@@ -123,8 +146,8 @@ while row <= 8
   let t_end = row*1u + 2.999u
   let t_smp = row*1u + 2.599u
   meas tran out_end find vdiff at=$&t_end > /dev/null
-  meas tran vcm_end find v(xdut.VCM)  at=$&t_end > /dev/null
-  meas tran vcm_smp find v(xdut.VCM)  at=$&t_smp > /dev/null
+  meas tran vcm_end find v(xdut.xcore.VCM) at=$&t_end > /dev/null
+  meas tran vcm_smp find v(xdut.xcore.VCM) at=$&t_smp > /dev/null
   meas tran col_end find v(COL) at=$&t_end > /dev/null
   meas tran col_smp find v(COL) at=$&t_smp > /dev/null
   let ideal  = 4*(col_ref - col_sig[level[row]])
@@ -156,6 +179,16 @@ echo "wake_err_mv = $&pulse_err_mv"
 echo "output common mode 2.0 us after EN: $&cm_wake_v V, reference row: $&cm_ref_v V"
 echo "wake row after the 100 ns EN-low pulse differs by $&pulse_err_mv mV"
 
+* controller sequence
+meas tran vddd_level find v(VDDD) at=1u > /dev/null
+let half = vddd_level/2
+meas tran init_on   find v(xdut.INIT) at=2.9u  > /dev/null
+meas tran init_off  find v(xdut.INIT) at=3.1u  > /dev/null
+meas tran init_fall when v(xdut.INIT)=$&half fall=1 > /dev/null
+meas tran rdy_row1  find v(RDY) at=3.999u > /dev/null
+let init_fall_us = init_fall*1e6
+echo "INIT $&init_on V at 2.9 us, $&init_off V at 3.1 us, first falls at $&init_fall_us us; RDY $&rdy_row1 V at the end of row 1"
+
 * supply current over row 7
 meas tran i_vdda avg i(Vdda) from=9u to=10u > /dev/null
 meas tran i_vddo avg i(Vddo) from=9u to=10u > /dev/null
@@ -166,5 +199,41 @@ let iddd_ua = -i_vddd*1e6
 let isink_ua = -i_vpix*1e6
 echo "idd_ua = $&idd_ua"
 echo "VDDD current $&iddd_ua uA, column sink $&isink_ua uA"
+
+* output-stage currents at codes 0001 and 1000
+* Each is the mean of I(VDDO) over one whole row, from 0.25 us after its load, and
+* the output devices carry n / (n + 1) of it, n = 10.
+meas tran i_code1 avg i(Vddo) from=14.5u to=15.5u > /dev/null
+meas tran i_code8 avg i(Vddo) from=16u to=17u > /dev/null
+let iq_code1_ua = -i_code1*1e6*10/11
+let iq_code8_ua = -i_code8*1e6*10/11
+let trim_ratio = i_code8/i_code1
+echo "trim_ratio = $&trim_ratio"
+echo "output-stage current $&iq_code1_ua uA at code 0001, $&iq_code8_ua uA at code 1000, 1.57 from the DAC weights"
+
+* trim chain readback
+* After the fourth TSCK edge TSO carries the first bit shifted in, so the
+* pattern 1011 0010 shows 40 ns after edges 4 to 11.
+let pattern = vector(8)
+let pattern[0] = 1
+let pattern[1] = 0
+let pattern[2] = 1
+let pattern[3] = 1
+let pattern[4] = 0
+let pattern[5] = 0
+let pattern[6] = 1
+let pattern[7] = 0
+let tso_errors = 0
+let bit = 0
+while bit < 8
+  let t_read = 390n + bit*50n
+  meas tran tso_level find v(TSO) at=$&t_read > /dev/null
+  let tso_bit = tso_level gt half
+  if tso_bit ne pattern[bit]
+    let tso_errors = tso_errors + 1
+  end
+  let bit = bit + 1
+end
+echo "tso_errors = $&tso_errors"
 .endc
 .end

@@ -2,19 +2,17 @@
 # trim.tcl: trim bench, code picked at 3.3 V and 27 C
 # ==============================================================================
 
-source [file join [file dirname [info script]] trim_measure.tcl]
+set here [file dirname [info script]]
+source [file join $here trim_measure.tcl]
+source [file join $here .. trim trim_procedure.tcl]
 
-# output stage
-# Nominal IQ is the design point of both output stages at IB,nom = 4 uA,
-# 32 uA per side. COPY_RATIO is n, output PMOS to its copy.
-set IQ_NOMINAL  64e-6
-set COPY_RATIO  10
 set CODES       {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}
 set RESET_CODE  8
 set STEP        0.3e-6
 set FIRST_STEP  3.5e-6
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP} {
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD
+        SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
         puts stderr "trim: $name is not set"
         exit 2
@@ -99,31 +97,44 @@ proc simulate {name codes vdd celsius} {
     return $log
 }
 
+# output-stage share of the drawn current
 proc output_currents {log codes} {
-    global COPY_RATIO
-    set raw [trim_measure::read_currents $log $codes]
     set currents [dict create]
-    dict for {code value} $raw {
-        dict set currents $code [trim_measure::output_current $value $COPY_RATIO]
+    dict for {code value} [trim_measure::read_currents $log $codes] {
+        dict set currents $code [trim_procedure::output_share [expr {-$value}]]
     }
     return $currents
 }
 
-# pick at 3.3 V and 27 C, judge at the corner
+# pick at 3.3 V and 27 C through the tester file
 cd $work
+set tester_file [file join $work pick_ivddo.txt]
+set heading "trim step deck at 3.3 V and 27 C, corner $env(SIGNOFF_CORNER)"
+if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    append heading ", seed $env(SIGNOFF_SEED)"
+}
 if {[catch {
-    set picked  [output_currents [simulate pick $CODES 3.3 27] $CODES]
-    set code    [trim_measure::pick_code $picked $IQ_NOMINAL]
+    set log [simulate pick $CODES 3.3 27]
+    trim_measure::write_tester_file $tester_file \
+        [trim_measure::read_currents $log $CODES] $heading
+    set code [trim_procedure::choose_file $tester_file]
+} message]} {
+    puts stderr "trim: $message"
+    exit 1
+}
+
+# judge at the corner
+if {[catch {
     set judge_codes [lsort -unique -integer [list $RESET_CODE $code]]
-    set judged  [output_currents [simulate judge $judge_codes $env(SIGNOFF_VDD) \
+    set judged [output_currents [simulate judge $judge_codes $env(SIGNOFF_VDD) \
         $env(SIGNOFF_TEMP)] $judge_codes]
 } message]} {
     puts stderr "trim: $message"
     exit 1
 }
 
-set trimmed [trim_measure::percent_error [dict get $judged $code] $IQ_NOMINAL]
-set pretrim [trim_measure::percent_error [dict get $judged $RESET_CODE] $IQ_NOMINAL]
+set trimmed [trim_procedure::percent_error [dict get $judged $code]]
+set pretrim [trim_procedure::percent_error [dict get $judged $RESET_CODE]]
 puts "chosen code $code, IQ at the corner [format %.2f [expr {[dict get $judged $code]*1e6}]] uA"
 puts "err_pct = [format %.3f $trimmed]"
 puts "pretrim_err_pct = [format %.3f $pretrim]"

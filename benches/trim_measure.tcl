@@ -1,23 +1,24 @@
 # ==============================================================================
-# trim_measure.tcl: quiescent-current readings and code choice
+# trim_measure.tcl: I(VDDO) readings of the trim step deck
 # ==============================================================================
 
 namespace eval trim_measure {
-    namespace export read_currents pick_code percent_error output_current
+    namespace export read_currents write_tester_file
 }
 
 # supply current lines
 # The deck prints one line "trim_code CODE AMPS" per code, AMPS being the mean
-# current drawn from VDDO. Every expected code must appear exactly once.
+# current of the VDDO source, negative when drawn. Every expected code must
+# appear exactly once.
 proc trim_measure::read_currents {text codes} {
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set found [dict create]
     foreach line [split $text "\n"] {
         if {![regexp {^\s*trim_code\s} $line]} {
             continue
         }
-        set number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
-        if {![regexp {^\s*trim_code\s+(\d+)\s+(\S+)\s*$} $line -> code value]
-            || ![regexp "^$number\$" $value]} {
+        if {![regexp {^\s*trim_code\s+([0-9]+)\s+(\S+)\s*$} $line -> code value]
+            || ![regexp $number $value]} {
             error "unreadable current line: $line"
         }
         set code [scan $code %d]
@@ -34,35 +35,15 @@ proc trim_measure::read_currents {text codes} {
     return $found
 }
 
-# output-stage share of I(VDDO)
-# VDDO also feeds the PMOS copies, one n-th of each output PMOS, so the output
-# devices carry n / (n + 1) of it.
-proc trim_measure::output_current {vddo_current ratio} {
-    if {$ratio <= 0} {
-        error "copy ratio must be positive"
-    }
-    return [expr {-$vddo_current * $ratio / ($ratio + 1.0)}]
-}
-
-# code nearest the nominal current
-proc trim_measure::pick_code {currents nominal} {
-    if {[dict size $currents] == 0} {
-        error "no currents to pick from"
-    }
-    set best {}
+# tester file
+# Written as a production tester writes it, the current drawn from VDDO as a
+# positive number, so the bench hands the trim procedure the same input.
+proc trim_measure::write_tester_file {path currents heading} {
+    set file [open $path w]
+    puts $file "# $heading"
+    puts $file "# code  I(VDDO) drawn (A)"
     foreach code [lsort -integer [dict keys $currents]] {
-        set distance [expr {abs([dict get $currents $code] - $nominal)}]
-        if {$best eq {} || $distance < $best_distance} {
-            set best $code
-            set best_distance $distance
-        }
+        puts $file [format "%-5d %.6e" $code [expr {-[dict get $currents $code]}]]
     }
-    return $best
-}
-
-proc trim_measure::percent_error {value nominal} {
-    if {$nominal == 0} {
-        error "nominal current is zero"
-    }
-    return [expr {100.0 * ($value - $nominal) / $nominal}]
+    close $file
 }

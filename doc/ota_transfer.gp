@@ -6,12 +6,13 @@
 # bench writes into its run folder: sweep, input from balance in uV, OUTP and
 # OUTN currents in multiples of IQ, GATEP and GATEN.
 
-if (!exists("data")) data = "build/plot/spec/openloop/tt/ota_transfer.dat"
+if (!exists("data")) data = "build/plots/tt/spec/openloop/tt/ota_transfer.dat"
 if (!exists("out"))  out  = "doc/ota_transfer.png"
 
-set terminal png size 640,400 font ",10"
+set terminal png size 640,400 font ",9" noenhanced
 set output out
-set title "Output current against differential input, openloop bench, tt, extracted ota and cmfb"
+set title noenhanced "Output current against differential input, openloop bench, tt\n\
+ota and cmfb extracted from layout, bias schematic"
 set xlabel "differential input from balance (uV)"
 set ylabel "output current / IQ, push positive"
 set grid

@@ -63,7 +63,7 @@ foreach {path cell} [list $ota_gds ota $cmfb_gds cmfb] {
 # gnuplot script beside the image
 set script [file rootname $png].gp
 set file [open $script w]
-puts $file "set terminal pngcairo size 900,700 font \"Sans,10\""
+puts $file "set terminal png size 640,500 font \",9\""
 puts $file "set output \"$png\""
 puts $file "set size ratio -1"
 puts $file "set xrange \[-5:[format %.1f [expr {$offset - 5}]]\]"

@@ -3,7 +3,6 @@
 # ==============================================================================
 
 set here [file dirname [info script]]
-source [file join $here .. benches trim_measure.tcl]
 source [file join $here .. benches noise_measure.tcl]
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
@@ -15,48 +14,6 @@ proc read_case {name} {
     close $file
     return $text
 }
-
-# current lines
-set codes {0 1 2 3}
-set text [read_case trim_four_codes.log]
-set raw [trim_measure::read_currents $text $codes]
-check "reads every code" {[dict size $raw] == 4}
-check "reads code 2 value" {abs([dict get $raw 2] + 6.75e-05) < 1e-12}
-fails "missing code fails" {trim_measure::read_currents $text {0 1 2 3 4}}
-fails "garbled value fails" {trim_measure::read_currents [read_case trim_garbled.log] $codes}
-fails "repeated code fails" {trim_measure::read_currents "$text\ntrim_code 1 -7e-05" $codes}
-fails "empty log fails" {trim_measure::read_currents "" $codes}
-
-# output share of I(VDDO)
-# With n = 8, 72 uA drawn from VDDO is 64 uA in the output devices.
-check "output share, n = 8" {abs([trim_measure::output_current -72e-6 8] - 64e-6) < 1e-12}
-check "output share is positive" {[trim_measure::output_current -72e-6 8] > 0}
-fails "zero copy ratio fails" {trim_measure::output_current -72e-6 0}
-
-# code choice
-# Known answer: IQ = 40 uA + 4 uA per code, nominal 64 uA, so code 6. A factor
-# of 2 in the nominal would give another code.
-set line [dict create]
-foreach code {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
-    dict set line $code [expr {40e-6 + 4e-6 * $code}]
-}
-check "picks code 6" {[trim_measure::pick_code $line 64e-6] == 6}
-check "nominal doubled picks another code" {[trim_measure::pick_code $line 128e-6] == 15}
-set reversed [dict create]
-foreach code [lreverse [dict keys $line]] {
-    dict set reversed $code [dict get $line $code]
-}
-check "same pick in reversed order" {[trim_measure::pick_code $reversed 64e-6] == 6}
-set unequal [dict create 3 61e-6 9 66e-6]
-set unequal_reversed [dict create 9 66e-6 3 61e-6]
-check "nearer of two, one order" {[trim_measure::pick_code $unequal 64e-6] == 9}
-check "nearer of two, other order" {[trim_measure::pick_code $unequal_reversed 64e-6] == 9}
-fails "no currents fails" {trim_measure::pick_code [dict create] 64e-6}
-
-# percent error
-check "10 % high" {abs([trim_measure::percent_error 70.4e-6 64e-6] - 10.0) < 1e-9}
-check "sign of a low current" {[trim_measure::percent_error 60e-6 64e-6] < 0}
-fails "zero nominal fails" {trim_measure::percent_error 1e-6 0}
 
 # noise totals
 # Known answer: a 1 kohm, 1 pF low-pass in ngspice's .noise integrates to

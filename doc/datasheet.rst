@@ -1,0 +1,663 @@
+=========================
+zap-column datasheet
+=========================
+
+1 Description
+=============
+
+zap-column is the column readout macro of an image sensor on IHP SG13G2. It
+reads one pixel column by correlated double sampling with a gain of 4 and
+drives the column ADC's 1 pF sampling capacitors with a differential output.
+The amplifier is a two-stage class-AB OTA. Its first stage is an NMOS-input
+folded cascode, and each output NMOS is driven by a flipped-voltage-follower
+nonlinear current mirror, so a large input raises the output current steeply
+while the quiescent current stays set by a trimmed boost bias. A
+switched-capacitor CMFB, a bias generator with start-up, power-down and a
+4-bit trim, a phase generator, level shifters and a small standard-cell
+controller complete the macro.
+
+Every figure in this datasheet comes from ngspice simulation. The ota and cmfb
+are simulated from their extracted layouts (capacitance only) and the other
+leaves from their schematics with estimated wire loads. No silicon has been
+measured.
+
+The macro is specified for the operating conditions below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog and output supply (VDDA, VDDO)
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply (VDDD)
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Row clock frequency
+     -
+     - 1
+     -
+     - MHz
+   * - ADC load on each output
+     -
+     - 1
+     -
+     - pF
+   * - Column line (COL)
+     - 1.4
+     -
+     - 2.4
+     - V
+
+2 Block diagram
+===============
+
+The signal path runs along the top of the diagram and the control path along
+the bottom.
+
+::
+
+   pixel SF ──COL──┬──► cds_sw ──► ota ───────┬──► OUTP, OUTN ──► ADC, 1 pF per side
+                   │    Cs 1 pF   ▲  ▲        │
+               col_isrc Cf 0.25pF │  └─ cmfb ◄┘
+                   ▲   (ref. Cs   │      ▲
+                   │    on VSS)   │      │
+                   └───────── bias ──────┴─── VCM, currents, trimmed IB
+                               ▲ EN, TRIM[3:0]          ▲ phases, INIT
+   ROWCLK, EN ──► clkgen (VDDD gating, level shift, non-overlap)
+   EN, INIT, TRIM[3:0] ──► lvlshift
+   ROWCLK, EN, RST_N, TSCK, TSI, TLD ──► ctrl ──► INIT, TRIM[3:0], RDY, TSO
+
+The analog core zap_core contains the leaves col_isrc, cds_sw, ota, cmfb,
+bias, clkgen and lvlshift. The top cell zap_column adds ctrl, which is built
+from the PDK's standard cells in the VDDD domain.
+
+3 Pins
+======
+
+The top cell zap_column has the pins listed below. In zap_core, INIT and
+TRIM[3:0] are pins driven from outside in place of ctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 18 52
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDO
+     - supply
+     - VDDA
+     - output-stage supply, kept apart from VDDA up to the pad and measured
+       for trim
+   * - VDDD
+     - supply
+     - 1.08 to 1.32 V
+     - row clock gating, level-shifter inputs and ctrl
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - COL
+     - inout
+     - 1.4 to 2.4 V
+     - column line, sunk by col_isrc
+   * - OUTP, OUTN
+     - output
+     - VCM +/- 0.8 V
+     - differential output to the ADC
+   * - ROWCLK
+     - input
+     - VDDD
+     - row clock, high in the amplify phase PHA
+   * - EN
+     - input
+     - VDDD
+     - enable, low for power-down
+   * - RST_N
+     - input
+     - VDDD
+     - ctrl reset, active low, sets the trim code to 8
+   * - TSCK
+     - input
+     - VDDD
+     - trim chain clock
+   * - TSI
+     - input
+     - VDDD
+     - trim chain data in
+   * - TLD
+     - input
+     - VDDD
+     - trim load strobe, copies the chain into TRIM[3:0]
+   * - TSO
+     - output
+     - VDDD
+     - trim chain data out, to the next column's TSI
+   * - RDY
+     - output
+     - VDDD
+     - row valid
+
+4 Operation
+===========
+
+4.1 Readout
+-----------
+
+The row clock runs at 1 MHz. ROWCLK low is the reset phase PHR (about 590 ns)
+and ROWCLK high is the amplify phase PHA (400 ns). clkgen gates ROWCLK with EN
+in the VDDD domain, shifts it to VDDA and makes non-overlapping phases with a
+target of 5 to 10 ns of non-overlap at each edge.
+
+In PHR the autozero switches join each OTA input to its output, so Cf is
+shorted, the OTA offset is stored and Cs charges to the column's reset level.
+The reference-side input capacitor is tied to VSS. The end of PHR is the
+sampling instant. In PHA the pixel moves the column to its signal level and
+the output settles to OUTP - OUTN = 4 (Vrst - Vsig), which the ADC samples at
+the end of PHA. The output common mode is held at VCM = VDDA / 2 by the CMFB.
+
+4.2 Wake-up
+-----------
+
+EN high restarts the bias at once, without waiting for the clock. INIT is
+asserted while EN is low and is released by ctrl at the second falling edge
+of ROWCLK after EN rises. While INIT is asserted the autozero switches are
+open, the OTA output devices are parked, and precharge switches hold OUTP,
+OUTN, both OTA inputs and the output-side plates of the CMFB capacitors at VCM.
+Every capacitor therefore holds its operating charge when the first PHR
+begins. With EN rising at the start of a PHR, INIT is released 2.0 us later,
+the next PHR is a full autozero, and the row completed 3 us after EN is valid.
+RDY is high from that row on.
+
+4.3 Power-down
+--------------
+
+EN low cuts every branch of the bias generator, the OTA and the column sink,
+and ROWCLK is gated in the VDDD domain so that nothing on VDDA toggles.
+Wake-up from power-down follows section 4.2.
+
+4.4 Trim
+--------
+
+The boost bias IB sets the output stage's quiescent current IQ. A 4-bit code
+sets IB = 45 + 4 code in units of the trim DAC, which is 0.6 to 1.4 times the
+nominal 4 uA, and code 8 (the reset value) gives 1.027 times nominal. The
+nominal IQ is 64 uA for both output stages together, 32 uA a side.
+
+The code is shifted into ctrl's 4-bit chain on TSI with TSCK and copied into
+TRIM[3:0] by TLD. TSO passes the chain on to the next column's TSI, so the
+chains of several columns can be joined. RST_N sets the code to 8. The code is chosen in
+production test by the procedure of section 7.
+
+5 Electrical characteristics
+============================
+
+5.1 Corners
+-----------
+
+Rows are judged at the four corners below unless section 5.2 names one
+corner. The PDK's slow or fast passives go with the process extremes. The
+trim rows also run 20 fixed-seed mismatch samples at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 15 15 20
+
+   * - Corner
+     - Process
+     - VDDA, VDDO
+     - VDDD
+     - Temperature
+     - Passives
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ss_hot
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - 85 C
+     - worst case
+   * - ff_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+     - best case
+
+5.2 Sign-off results
+--------------------
+
+The table below gives each row of the specification with its limit and its
+worst value. Every value comes from the whole sign-off run (``.ci/run``) on a
+clean clone of commit 157dc5e of 2026-12-25, in which ota and cmfb were
+simulated from their extracted layouts and the other leaves from their
+schematics. The worst value is taken over the corners of section 5.1 or over
+the mismatch samples, and the corner is given where it is one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 17 11 18 12
+
+   * - Row
+     - Limit
+     - Worst value
+     - Corner
+     - Source
+     - Bench
+   * - CDS error
+     - within 16 mV
+     - -1.63 mV
+     - tt
+     - extracted ota and cmfb
+     - column
+   * - CDS error, every corner
+     - within 16 mV
+     - -2.99 mV
+     - ff_hot
+     - extracted ota and cmfb
+     - column
+   * - CDS error, 10 mismatch samples
+     - within 16 mV
+     - -5.28 to +4.27 mV
+     - tt
+     - extracted ota and cmfb
+     - column
+   * - Wake-up error 3 us after EN
+     - within 1.5 mV
+     - 0.016 mV
+     - ss_cold
+     - extracted ota and cmfb
+     - column
+   * - Enabled supply current
+     - at most 300 uA
+     - 234 uA
+     - tt
+     - extracted ota and cmfb
+     - column
+   * - Power-down current
+     - at most 200 nA
+     - 57 nA
+     - ff_hot
+     - extracted ota and cmfb
+     - pd
+   * - Column line residual at the end of PHA
+     - within 50 uV
+     - 13 uV
+     - ss_hot
+     - extracted ota and cmfb
+     - column
+   * - Settling error of the 1.6 V step at 300 ns
+     - within 1.5 mV
+     - -0.048 mV
+     - ss_cold
+     - extracted ota and cmfb
+     - settle
+   * - Open-loop DC gain
+     - at least 60 dB
+     - 96.7 dB
+     - ff_hot
+     - extracted ota and cmfb
+     - openloop
+   * - Amplify-phase phase margin
+     - at least 55 deg
+     - 86.1 deg
+     - ff_hot
+     - extracted ota and cmfb
+     - loop
+   * - Autozero-loop phase margin
+     - at least 45 deg
+     - 49.6 deg
+     - ff_hot
+     - extracted ota and cmfb
+     - loop
+   * - CMFB phase margin, both phases
+     - at least 45 deg
+     - 74.4 deg
+     - ff_hot
+     - extracted ota and cmfb
+     - loop
+   * - VCM buffer loop margin, boost on
+     - at least 45 deg
+     - 74.7 deg
+     - ff_hot
+     - extracted ota and cmfb as load
+     - vcm
+   * - Bias start-up
+     - at most 1.0 us
+     - 0.35 us
+     - ss_cold
+     - extracted ota as load
+     - bias_start
+   * - IQ after trim, 20 samples
+     - within 15 %
+     - -13.6 to +8.0 %
+     - every corner
+     - extracted ota and cmfb
+     - trim
+   * - IQ at the reset code, 20 samples
+     - reported
+     - -21.3 to +22.0 %
+     - every corner
+     - extracted ota and cmfb
+     - trim
+   * - DC gain of the drawn core
+     - at least 60 dB
+     - 103.8 dB
+     - ff_hot
+     - extracted ota and cmfb, bias from the bench
+     - core_gain
+   * - DRC and LVS of ota and cmfb
+     - zero errors, match
+     - pass
+     -
+     - layout
+     - zap_ota
+   * - Slew rate (stretch)
+     - at least 200 V/us
+     - 9.5 V/us, unmet
+     - ss_cold
+     - extracted ota and cmfb
+     - openloop
+   * - Input noise estimate (stretch)
+     - at most 150 uV
+     - 379 uV, unmet
+     - ff_hot
+     - extracted ota and cmfb, .noise estimate
+     - noise
+
+The two stretch rows are printed and gate nothing. The slew rate is set by
+the first stage, whose 35 uA tail steers at most half its current into each
+1.29 pF compensation capacitor. The class-AB boost of the output stage, which
+the transfer of section 6.3 shows, therefore does not act in the open-loop
+step. The noise estimate is described in section 8.
+
+5.3 Pending rows
+----------------
+
+The rows below belong to the model and the controller, which were not part
+of the run of section 5.2. Each value stands as PENDING until its run is made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 16 14
+
+   * - Row
+     - Limit
+     - Worst value
+     - Corner
+     - Source
+   * - Model output against the transistors at the end of PHA
+     - within 3 mV
+     - PENDING
+     - every corner
+     - PENDING
+   * - Failed checks of the controller bench
+     - 0
+     - PENDING
+     - no corner (RTL)
+     - PENDING
+   * - Unknown outputs after reset in Icarus
+     - 0
+     - PENDING
+     - no corner (RTL)
+     - PENDING
+   * - Controller slack at the slow corner, 5 % derate
+     - at least 0 ns
+     - PENDING
+     - slow
+     - PENDING
+   * - Controller slack at the fast corner, 5 % derate
+     - at least 0 ns
+     - PENDING
+     - fast
+     - PENDING
+   * - Routing and DRC violations of the routed controller
+     - 0
+     - PENDING
+     - no corner
+     - PENDING
+   * - CDS and wake-up errors of the column with its controller
+     - as in section 5.2
+     - PENDING
+     - every corner
+     - PENDING
+   * - IQ ratio of codes 0001 and 1000 loaded through the chain
+     - 1.57 from the DAC weights
+     - PENDING
+     - every corner
+     - PENDING
+   * - Pattern shifted through the chain and read at TSO
+     - read back unchanged
+     - PENDING
+     - every corner
+     - PENDING
+
+6 Typical curves
+================
+
+The curves of sections 6.1 to 6.4 are drawn by ``make plots``, which runs the
+plot decks and the openloop and trim benches with ``signoff sim`` outside CI
+and draws the results with gnuplot. The plot decks are copies of the sign-off
+benches that also write their waveforms. They ran on 2026-12-25 on the
+working tree that followed commit 157dc5e, without mismatch, with ota and
+cmfb extracted from their layouts and the other leaves from their
+schematics.
+
+6.1 Settling
+------------
+
+The figure shows the differential output of the settle bench's 1.6 V step at
+tt (left) and its difference from the value 2 us after the step, with the
+1.5 mV band (right). The error at 300 ns reads -0.003 mV in this run.
+
+.. figure:: settle.png
+
+   Settling at tt, settle_wave deck (settle bench), ota and cmfb extracted,
+   other leaves schematic.
+
+6.2 Open-loop response
+----------------------
+
+The figure shows the differential gain and phase of the OTA with its CMFB and
+1 pF on each output, with the loop closed at DC only. In this run at tt the
+DC gain is 110.4 dB and the unity-gain frequency 42.1 MHz, where the phase is
+-107.4 degrees.
+
+.. figure:: openloop.png
+
+   Open-loop response at tt, openloop_ac deck (openloop bench), ota and cmfb
+   extracted, bias schematic.
+
+6.3 Output-stage transfer
+-------------------------
+
+The figure shows the current of each output, in multiples of its quiescent
+current, against the differential input from the balance point, with both
+outputs held at VCM. The steep rise of the pushing side is the FVF boost.
+
+.. figure:: ota_transfer.png
+
+   Output-stage transfer at tt, openloop bench, ota and cmfb extracted, bias
+   schematic.
+
+6.4 Quiescent current against trim code
+---------------------------------------
+
+The figure shows the output stage's share of I(VDDO) at each code, with each
+corner at its own supply and temperature, against the nominal 64 uA and the
+15 % limits. The circles mark the code that the trim bench picked on each
+corner's process at 3.3 V and 27 C through the procedure of section 7.
+
+.. figure:: trim_codes.png
+
+   IQ against trim code at four corners, trim_codes deck and trim bench, ota
+   and cmfb extracted, other leaves schematic, no mismatch.
+
+6.5 Drawn core
+--------------
+
+The figure shows the drawn ota (left) and cmfb (right) as the layout script
+builds them.
+
+.. figure:: core_layout.png
+
+   Layout of ota and cmfb, drawn by layout/plot_core.tcl from the layout
+   script's GDS.
+
+7 Trim procedure
+================
+
+VDDO is kept apart from VDDA up to the sensor's pad, so a tester can read the
+output stage's current. Production enables one column at a time (EN is per
+column). At 3.3 V and 27 C the tester loads each code from 0 to 15 through the
+chain, reads the mean current drawn from VDDO and writes one line per code
+into a file. The procedure then picks the code and the tester loads it.
+
+The file holds one line per code, in any order, with the code and the current
+drawn from VDDO as a positive number in amperes, separated by spaces or tabs.
+Blank lines and lines that begin with ``#`` are skipped. An example follows.
+
+::
+
+   # 3.3 V, 27 C
+   # code  I(VDDO) drawn (A)
+   0     4.480830e-05
+   1     4.848270e-05
+   ...
+   15    9.920950e-05
+
+The procedure is a Tcl script that prints the chosen code and exits with 0.
+
+::
+
+   tclsh trim/trim_procedure.tcl FILE
+
+VDDO also feeds the output PMOS copies, each one tenth of its output PMOS
+(n = 10), so the output stage carries n / (n + 1) of I(VDDO). The procedure
+takes that share of each reading and picks the code whose share lies nearest
+the nominal 64 uA. A tie goes to the lower code.
+
+A file that breaks one of the rules below is rejected. The procedure then
+prints the file name, the line number where there is one and the reason on
+the error output, and exits with 1 (2 for a wrong command line), so no code
+is loaded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Rule
+     - Rejected input
+   * - every code present
+     - a code from 0 to 15 with no line, or a file with no measurement line
+   * - each code once
+     - a code on two lines, even with equal currents
+   * - two fields a line
+     - a line with one field or more than two
+   * - whole-number code from 0 to 15
+     - a sign, a fraction or a code outside 0 to 15
+   * - plain decimal current
+     - a unit, a comma, a hexadecimal value, nan or inf
+   * - current from 1 uA to 1 mA
+     - a negative, zero or absurd current
+   * - readable file
+     - a missing or unreadable file
+
+The trim bench of the sign-off run uses the same procedure. It simulates the
+16 codes at 3.3 V and 27 C on each corner's process and mismatch sample,
+writes the currents in this file format, picks the code through the
+procedure and judges IQ at that code at the corner's own supply and
+temperature. Over 20 samples at each corner IQ lay within -13.6 to +8.0 % of
+nominal after trim, against -21.3 to +22.0 % at the reset code (section 5.2).
+At tt without mismatch the procedure picked code 7, and IQ read 63.89 uA
+(-0.17 %) against 67.17 uA (+4.96 %) at code 8 (``signoff sim
+signoff/zap_column.toml trim --corner tt --samples 0``, 2026-12-25).
+
+8 Noise estimate
+================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the input-referred noise is an estimate and is labelled as one.
+Three terms are added in power, each referred to the column as a
+differential rms voltage:
+
+- the output noise of the amplify phase from .noise, divided by the gain of 4,
+- the OTA's own noise on its inputs in the reset phase from .noise, frozen by
+  the autozero sample and scaled by the input capacitance over Cs,
+- kT/C of the autozero sample on 1.35 pF on both sides.
+
+The estimate is 302 uV at ss_cold, 342 uV at tt and 379 uV at ff_hot (noise
+bench, extracted ota and cmfb, ``signoff sim`` at each corner), against the
+stretch row of 150 uV, which is unmet. At ff_hot the autozero sample
+contributes 349 uV, the amplify phase 93 uV and kT/C 116 uV. The autozero
+sample is set by the compensation capacitance Cc, which the autozero-loop
+margin holds (49.6 degrees at ff_hot against 45), and a larger Cc would also
+lower the slew rate further.
+
+9 Verification status
+=====================
+
+The following was verified by simulation and layout checks:
+
+- every binding transistor row of section 5.2 at the four corners, with ota
+  and cmfb extracted from their layouts,
+- the CDS error over 10 mismatch samples and IQ after trim over 20 mismatch
+  samples at each corner,
+- DRC with the PDK's deck and LVS of ota and cmfb, and the project's own
+  check of the latch-up tie distance (LU.b) and the wide-metal spacing rules
+  on both cells,
+- each block's shortest bench at the corner crossings of supply, temperature
+  and passives outside CI, on the schematics before ota and cmfb were drawn,
+  and the loop and noise benches again on the extracted ota and cmfb,
+- stability of the amplify-phase, autozero, common-mode and VCM buffer loops,
+  and start-up of the bias generator from an EN edge and from a supply ramp.
+
+The following was not verified or is not met:
+
+- the real-number model of the clocked stage and its agreement with the
+  transistors,
+- the controller, its bench, its reset test and its flow through OpenROAD,
+  and the column run with its controller, which would show a reversed or
+  misrouted trim bus,
+- the slew rate and noise stretch rows, which are unmet,
+- the leaves bias, clkgen, lvlshift, col_isrc and cds_sw, which are not drawn
+  and are simulated from their schematics with estimated wire loads,
+- resistance in the extracted ota and cmfb, since the extraction is
+  capacitance only,
+- noise in the time domain, which ngspice cannot simulate, so section 8 is an
+  estimate.
+
+The small-signal benches hold the switched-capacitor nodes at the values of a
+clocked run. In the sign-off run the loop and noise benches took ngspice's
+transient operating point for each reset-phase case, and every such point lay
+within 7 uV of the clocked outputs.

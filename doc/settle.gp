@@ -1,0 +1,43 @@
+# ==============================================================================
+# settle.gp: settling of the 1.6 V step, PNG from plot_settle
+# ==============================================================================
+
+# Generates doc/settle.png from settle_wave.dat (time, time from the column
+# step in ns, differential output in V), with final and error_mv from the
+# run log.
+
+if (!exists("data"))     data     = "build/plots/tt/spec/plot_settle/tt/settle_wave.dat"
+if (!exists("out"))      out      = "doc/settle.png"
+if (!exists("final"))    final    = 1.6
+if (!exists("error_mv")) error_mv = 0
+final = real(final)
+
+set terminal png size 640,400 font ",9" noenhanced
+set output out
+set multiplot layout 1,2 title noenhanced \
+    "Differential output of the 1.6 V step, settle_wave deck (settle bench), tt\n\
+ota and cmfb extracted from layout, other leaves schematic"
+
+# whole step
+set xlabel "time from the column step (ns)"
+set ylabel "OUTP - OUTN (V)"
+set grid
+set key bottom right
+set xrange [-100:2100]
+set arrow 1 from 300, graph 0 to 300, graph 1 nohead linecolor rgb "gray40"
+plot data using 2:3 with lines linewidth 2 title "output"
+
+# band at 300 ns
+unset arrow 1
+set key top right
+set xlabel "time from the column step (ns)"
+set ylabel "output - value at 2 us (mV)"
+set xrange [150:600]
+set yrange [-5:5]
+set arrow 2 from 300, graph 0 to 300, graph 1 nohead linecolor rgb "gray40"
+set label 1 sprintf("%.3f mV at 300 ns", real(error_mv)) at 310, -4
+plot data using 2:(($3 - final)*1000) with lines linewidth 2 title "error", \
+     1.5 with lines linecolor rgb "black" title "+/-1.5 mV", \
+     -1.5 with lines linecolor rgb "black" notitle
+
+unset multiplot

@@ -1,0 +1,5 @@
+* two cells' port lines for the writer's tests
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
