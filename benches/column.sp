@@ -62,6 +62,13 @@ Vld    ld_src   0 PWL(0 0 800n 0 801n {vddd} 825n {vddd} 826n 0 14.25u 0
 + 15.775u {vddd} 15.776u 0)
 Rld    ld_src   TLD {rdrive}
 
+* trim chain lines
+* TSCK and TLD run along the whole row of columns, so each carries 0.5 pF of
+* line. With bare gate loads a mismatch sample stopped with "timestep too
+* small" at a TSCK edge.
+Xsck_line TSCK VSS cparasitic C=0.5p
+Xld_line  TLD  VSS cparasitic C=0.5p
+
 * pixel transfer steps
 * Floating-diffusion drops per row, 20 ns into each PHA. Rows 1 and 8 carry the
 * same full-scale level, so the wake-up row has a steady-state twin, and so

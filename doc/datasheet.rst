@@ -187,7 +187,10 @@ OUTN, both OTA inputs and the output-side plates of the CMFB capacitors at VCM.
 Every capacitor therefore holds its operating charge when the first PHR
 begins. With EN rising at the start of a PHR, INIT is released 2.0 us later,
 the next PHR is a full autozero, and the row completed 3 us after EN is valid.
-RDY is high from that row on.
+RDY rises at the start of that row's PHA and stays high while EN is high, so
+it is steady when the ADC samples at the end of each PHA. EN low clears the
+synchroniser and RDY at once and asserts INIT, so even a short EN-low pulse
+starts a full wake-up.
 
 4.3 Power-down
 --------------
@@ -204,10 +207,32 @@ sets IB = 45 + 4 code in units of the trim DAC, which is 0.6 to 1.4 times the
 nominal 4 uA, and code 8 (the reset value) gives 1.027 times nominal. The
 nominal IQ is 64 uA for both output stages together, 32 uA a side.
 
-The code is shifted into ctrl's 4-bit chain on TSI with TSCK and copied into
-TRIM[3:0] by TLD. TSO passes the chain on to the next column's TSI, so the
-chains of several columns can be joined. RST_N sets the code to 8. The code is chosen in
-production test by the procedure of section 7.
+The code is shifted into ctrl's 4-bit chain MSB first. TSI is sampled at each
+rising TSCK edge, and TSO carries the bit shifted in four edges earlier, so
+TSO passes the chain on to the next column's TSI. A rising TLD edge copies
+the chain into TRIM[3:0], which does not change while the chain shifts. RST_N
+sets both the chain and TRIM[3:0] to 1000 (code 8), so TSO reads 1 after
+reset. The code is chosen in production test by the procedure of section 7.
+
+The chain is timed for the budgets below in the flow of section 5.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Parameter
+     - Value
+   * - TSCK period
+     - at least 50 ns (20 MHz)
+   * - TSI valid after a rising TSCK edge
+     - within 10 ns, held 0 ns
+   * - TLD rising edge
+     - at least 25 ns after the last rising TSCK edge, with no TSCK edge in
+       the 25 ns that follow
+   * - RST_N release
+     - with TSCK and TLD stopped
+   * - EN
+     - asynchronous, taken by the two-flop synchroniser on falling ROWCLK
 
 5 Electrical characteristics
 ============================

@@ -445,3 +445,94 @@ margin is thinnest at ff, 85 C and 3.0 V.
      - 87.5, 62.3 deg
      - 77.6 to 81.8 deg
      - 349.2 uV
+
+7 Model, controller and top level
+=================================
+
+7.1 Model offset from a stiff column source
+-------------------------------------------
+
+The model bench first drove its block run from a 1 kohm column source, as
+the settle bench does. At tt the model read +0.66 to +1.34 mV above the
+transistors, growing from row to row, and the static transfer sat 6.3 mV
+low. As ROWCLK rises the autozero gates kick the pixel's line up by 1.7 mV,
+and the kick decays with the line's own time constant, which a stiff source
+does not show. The block run now drives the column through the column
+bench's pixel and 2 pF line, so the kick lands in Voff, and the model
+follows COL through PHR and freezes it just before the edge. The agreement
+at tt went to -0.07 to -0.01 mV.
+
+7.2 Open-loop gain hidden by the capacitor ratio
+------------------------------------------------
+
+The block run measures a closed-loop gain of 4.00006 at tt, so the parasitics
+hold Cs/Cf to about 1e-4 and the gain shortfall of a loop gain near 95 dB is
+smaller than that. A taken from G with Cs/Cf = 4 came out negative or
+infinite. The fit holds A at a ceiling of 1e6 wherever the measured gain
+reaches 4, which costs the model less than 0.1 mV at full scale, and the
+bench says so when model.a0_db reads the ceiling. At tt, ss_cold and ss_hot
+the static transfer is flat at the ceiling, so the model's linearity record
+is flat there too. The row model_open_loop still catches a gain fault, since a
+loss of more than 1e-4 in G is resolved. The planted fault cf_column_side,
+whose column-side Cf is drawn 13.9 um square, reads 35 dB at tt.
+
+7.3 Offset drift while PHA is held
+----------------------------------
+
+At ss the block run's output at a zero step moved by 0.65 mV (ss_cold) and
+0.98 mV (ss_hot) between the readings before and after the large step.
+Taking Voff from either reading bent the fitted gain table, and the 64-level
+sweep at tt showed 0.138 mV of INL that came only from that choice. Voff is
+now the zero-step intercept of a least-squares line through the ladder, and
+both zero-step readings are printed. The cause of the drift was not traced.
+
+7.4 A shift lost in the standard-cell flops
+-------------------------------------------
+
+With trapezoidal integration, reltol 1e-3 and ngspice's default maximum step,
+the transistor-level ctrl read TSO = 0 where a 1 had been shifted in at tt,
+and at ff, 85 C and 1.32 V with a 1 ns maximum step a load of 0001 came out
+as 0011. With a 0.2 ns step both were right, so the error is numerical. With
+gear integration and reltol 1e-4, as every bench of the column uses, the
+shifts, loads and INIT edges were right at tt, ss and ff, and the column
+bench reads its TSO pattern back without error at every corner.
+
+7.5 Trim chain clock slowed the column bench
+--------------------------------------------
+
+The first column bench on zap_column made TSCK from a running 20 MHz pulse
+gated by a window, and the run at tt passed 10 minutes where zap_core alone
+took about 6. The gated pulse still put a breakpoint at every 25 ns edge
+through the whole transient. TSCK is now a PWL source with its 20 pulses
+written out, and the run at tt takes about 9 minutes.
+
+7.6 TSO readback counted every bit wrong
+----------------------------------------
+
+The column bench's first readback reported 8 wrong bits, while the TSO
+waveform carried the pattern exactly. In an ngspice control block ``>`` after
+a let expression is taken as an output redirection, so the comparison
+returned the level itself. The bench compares with ``gt``.
+
+7.7 Power grid and density rules of a small block
+-------------------------------------------------
+
+With a core sized by utilisation, ctrl's core came out 43.7 um wide and the
+platform's power grid stopped with PDN-0185 (TopMetal1 straps at 75.6 um
+pitch). The die is fixed at 100 um by 100 um. The kit's full DRC deck then
+reported 15 items, all of them global density or 800 um window coverage
+rules, which the flow's fill cannot meet on a block this size. The figure
+ctrl_flow.violations uses the deck with its own densityRules=false switch,
+the script runs the whole deck as well and prints each density rule's count,
+and the density rules stand on the pending list until the chip's fill.
+
+7.8 Icarus 13 faults
+--------------------
+
+A task with queue arguments made vvp crash at start, so the controller bench
+keeps its edge times as text to the picosecond and compares the lists whole.
+A bit of an unpacked array element selected by two variable indices read as X
+while the element was known, so the reset test copies the element out
+first. A vector built in a transient plot could not be written by wrdata
+with wr_singlescale set, so the trim plot deck writes its 16 means from a
+plot of its own whose scale is the code.

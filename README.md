@@ -23,6 +23,7 @@ a phase generator and level shifters complete the core. The macro runs from
                              ▲ EN, TRIM[3:0]          ▲ phases, INIT
  ROWCLK, EN ──► clkgen (VDDD gating, level shift, non-overlap)
  EN, INIT, TRIM[3:0] ──► lvlshift
+ ROWCLK, EN, RST_N, TSCK, TSI, TLD ──► ctrl (sg13g2 cells) ──► INIT, TRIM[3:0], RDY, TSO
 ```
 
 ## Results
@@ -74,31 +75,48 @@ make column     # whole column at typical, prints its figures
 make test       # netlists, layout, tests, own rule check and the whole sign-off
 ```
 
-`make column` runs `signoff sim signoff/zap_column.toml column --corner tt`.
-`make test` is what `.ci/run` runs: it builds the netlists and the layout,
-runs the measurement-code and rule-check tests, the project's own LU.b and
-wide-metal check on the drawn cells (`make rules`), and `signoff run` on both
+`make column` runs `signoff sim signoff/zap_column.toml column --corner tt`,
+the whole column with its controller at typical.
+`make test` is what `.ci/run` runs: it builds the netlists (the leaf
+schematics and the synthesised controller) and the layout, runs the
+measurement-code and rule-check tests, the project's own LU.b and wide-metal
+check on the drawn cells (`make rules`), and `signoff run` on both
 configurations, signoff/zap_column.toml and signoff/zap_ota.toml. `.ci/run`
-then prints `signoff/pending`. Two targets stay outside CI: `make crossings`
-runs each block's shortest bench at the corner crossings, and `make plots`
-redraws the PNG files in doc/ (it needs gnuplot).
+then prints `signoff/pending`. Three targets stay outside CI: `make crossings`
+runs each block's shortest bench at the corner crossings, `make linearity`
+runs the model bench at tt and sweeps the fitted model over 64 levels into
+build/linearity/linearity.txt, and `make plots` redraws the PNG files in doc/
+(it installs Debian's gnuplot-nox when gnuplot is missing).
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The production trim
+procedure is `tclsh trim/trim_procedure.tcl FILE`, described in section 7 of
+the datasheet.
 
 ## Tools
 
-The flow needs xschem with the PDK's xschemrc (netlisting), ngspice 45 with the
-PDK's OSDI models, Magic 8.3 with the PDK's magicrc (layout), Tcl 8.6, GNU
-make and the IHP SG13G2 PDK under `$PDK_ROOT`; gnuplot draws the plots. Sign-off is the installed `signoff` command.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. A run that
-ends in SIGNOFF OPEN has every failure on the pending list.
+The flow needs xschem with the PDK's xschemrc (netlisting), ngspice 45 with
+the PDK's OSDI models, Magic 8.3 with the PDK's magicrc (layout), Yosys with
+read_slang (synthesis of ctrl), Icarus Verilog 13 (model and controller
+benches), the stock OpenROAD flow under `$FLOW_HOME` with OpenROAD and
+KLayout (ctrl_flow), Tcl 8.6, GNU make and the IHP SG13G2 PDK under
+`$PDK_ROOT`. gnuplot draws the plots. Sign-off is the installed `signoff`
+command. Its last line is the verdict, and only SIGNOFF PASS is signed off. A
+run that ends in SIGNOFF OPEN has every failure on the pending list.
 
 ## Layout of the repository
+
+The table below lists the folders.
 
 | Path | Contents |
 |---|---|
 | `cells/` | leaf schematics, edited as the sources |
+| `rtl/` | controller ctrl in SystemVerilog, its Yosys script and the SPICE writer of the mapped netlist |
+| `flow/` | configuration, constraints and hooks of ctrl in the stock OpenROAD flow |
+| `model/` | real-number model of the clocked stage and its Icarus testbenches |
 | `layout/` | Magic script of the drawn ota and cmfb, the own rule check and the layout plot |
-| `spice/zap_core.spice` | hand-written core that wires the leaves |
-| `benches/` | ngspice decks, the trim command bench and its measurement code |
+| `spice/` | hand-written core (zap_core) and top level with ctrl (zap_column) |
+| `benches/` | ngspice decks, command benches (trim, model, ctrl, ctrl_flow) and their measurement code |
+| `trim/` | production trim procedure, run by a tester and by the trim bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code and the rule check, their cases and the planted faults |
-| `doc/` | design review findings, design notes and the plots |
+| `tests/` | tests of the measurement code, the trim procedure and the rule check, their cases and the planted faults |
+| `doc/` | datasheet, design review findings, design notes, plot decks and the plots |
