@@ -282,11 +282,14 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 5.2 Sign-off results
 --------------------
 
-The table below gives each row of the specification with its limit and its
-worst value. Every value comes from the whole sign-off run (``.ci/run``) on a
-clean clone of commit 157dc5e of 2026-12-25, in which ota and cmfb were
-simulated from their extracted layouts and the other leaves from their
-schematics. The worst value is taken over the corners of section 5.1 or over
+The table below gives each row of the specification and of the project's own
+configuration with its limit and its worst value. Every value comes from the
+whole sign-off run (``.ci/run``) on a clean clone of commit 9ca93e6 of
+2026-12-25, in which ota and cmfb were simulated from their extracted layouts,
+ctrl from its synthesised netlist of the PDK's standard cells at transistor
+level, and the other leaves from their schematics. The column rows come from
+the column bench on zap_column, with the trim code shifted in through TSCK,
+TSI and TLD and with INIT and TRIM[3:0] driven by ctrl alone. The worst value is taken over the corners of section 5.1 or over
 the mismatch samples, and the corner is given where it is one.
 
 .. list-table::
@@ -313,14 +316,14 @@ the mismatch samples, and the corner is given where it is one.
      - column
    * - CDS error, 10 mismatch samples
      - within 16 mV
-     - -5.28 to +4.27 mV
+     - -5.30 to +4.89 mV
      - tt
      - extracted ota and cmfb
      - column
    * - Wake-up error 3 us after EN
      - within 1.5 mV
-     - 0.016 mV
-     - ss_cold
+     - -0.015 mV
+     - ff_hot
      - extracted ota and cmfb
      - column
    * - Enabled supply current
@@ -395,6 +398,54 @@ the mismatch samples, and the corner is given where it is one.
      - every corner
      - extracted ota and cmfb
      - trim
+   * - IQ ratio of codes 1000 and 0001 loaded through the chain
+     - 1.413 to 1.727
+     - 1.520 to 1.544
+     - ss_cold
+     - extracted ota and cmfb
+     - column
+   * - Pattern shifted through the chain and read at TSO
+     - no bit wrong
+     - 0
+     - every corner
+     - transistor-level ctrl
+     - column
+   * - Model output against the transistors at the end of PHA
+     - within 3 mV
+     - -0.140 mV
+     - ss_hot
+     - model
+     - model
+   * - Open-loop gain fitted from the closed-loop gain
+     - at least 60 dB
+     - 105.3 dB (120 dB ceiling at the other corners)
+     - ff_hot
+     - model fit
+     - model
+   * - Failed checks of the controller bench
+     - 0
+     - 0
+     - no corner
+     - ctrl RTL with the model
+     - ctrl
+   * - Unknown outputs after reset
+     - 0
+     - 0
+     - no corner
+     - ctrl RTL in Icarus
+     - ctrl
+   * - Controller slack, 5 % derate
+     - at least 0 ns
+     - 0.499 ns slow, 0.093 ns fast (hold, TSO)
+     - slow, fast
+     - routed ctrl, extracted RC
+     - ctrl_flow
+   * - Routing and DRC violations of ctrl
+     - 0
+     - 0 (density rules left out)
+     - no corner
+     - routed ctrl
+     - ctrl_flow
    * - DC gain of the drawn core
      - at least 60 dB
      - 103.8 dB
@@ -426,66 +477,85 @@ the first stage, whose 35 uA tail steers at most half its current into each
 the transfer of section 6.3 shows, therefore does not act in the open-loop
 step. The noise estimate is described in section 8.
 
-5.3 Pending rows
-----------------
+5.3 Model and controller
+------------------------
 
-The rows below belong to the model and the controller, which were not part
-of the run of section 5.2. Each value stands as PENDING until its run is made.
+The model bench fits the real-number model at each corner from two block
+runs on transistors in the same sign-off run, then drives the model in
+Icarus with the column waveform of a five-row run on transistors and compares
+the differential outputs at the end of each PHA. The table below gives the
+fitted parameters of the run of section 5.2. They come from the model bench
+and are never stored.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 22 14 16 14
+   :widths: 16 14 14 14 14 14 14
 
-   * - Row
-     - Limit
-     - Worst value
-     - Corner
-     - Source
-   * - Model output against the transistors at the end of PHA
-     - within 3 mV
-     - PENDING
-     - every corner
-     - PENDING
-   * - Failed checks of the controller bench
-     - 0
-     - PENDING
-     - no corner (RTL)
-     - PENDING
-   * - Unknown outputs after reset in Icarus
-     - 0
-     - PENDING
-     - no corner (RTL)
-     - PENDING
-   * - Controller slack at the slow corner, 5 % derate
-     - at least 0 ns
-     - PENDING
-     - slow
-     - PENDING
-   * - Controller slack at the fast corner, 5 % derate
-     - at least 0 ns
-     - PENDING
-     - fast
-     - PENDING
-   * - Routing and DRC violations of the routed controller
-     - 0
-     - PENDING
-     - no corner
-     - PENDING
-   * - CDS and wake-up errors of the column with its controller
-     - as in section 5.2
-     - PENDING
-     - every corner
-     - PENDING
-   * - IQ ratio of codes 0001 and 1000 loaded through the chain
-     - 1.57 from the DAC weights
-     - PENDING
-     - every corner
-     - PENDING
-   * - Pattern shifted through the chain and read at TSO
-     - read back unchanged
-     - PENDING
-     - every corner
-     - PENDING
+   * - Corner
+     - Voff (mV)
+     - Slew (V/us)
+     - Crossover (MHz)
+     - Damping
+     - Wake-up (ns)
+     - Model error (mV)
+   * - tt
+     - -1.635
+     - 27.31
+     - 7.283
+     - 1.732
+     - 702
+     - -0.073 to -0.012
+   * - ss_cold
+     - -0.724
+     - 20.87
+     - 6.095
+     - 1.884
+     - 868
+     - -0.090 to -0.025
+   * - ss_hot
+     - -0.919
+     - 22.81
+     - 5.727
+     - 1.788
+     - 908
+     - -0.140 to -0.091
+   * - ff_hot
+     - -2.940
+     - 34.89
+     - 8.858
+     - 1.475
+     - 658
+     - -0.003 to +0.005
+
+The static transfer is read at 11 levels with PHA held. At tt, ss_cold and
+ss_hot the closed-loop gain reaches Cs/Cf within the capacitor ratio's
+accuracy of about 1e-4, so the open-loop gain cannot be resolved and the fit
+holds it at a ceiling of 120 dB. The 120 dB of those corners is that bound,
+not a measured gain. At ff_hot the fitted gain runs from 1.37e5 to 1.78e5
+across the swing.
+
+``make linearity`` sweeps the model over 64 levels from 0 to 0.4 V of column
+step at tt, with the parameters of its own model bench run. In the run of
+2026-12-25 on the working tree that became commit 45bb6fc the error against 4 (Vrst - Vsig) was -1.635 to
+-1.64 mV at every level, which is Voff, and the worst integral nonlinearity
+was below 0.0001 mV, because the tt transfer stands at the ceiling. The same
+sweep on the ss_cold, ss_hot and ff_hot parameters of single-corner runs on
+the working tree read 0.0002, 0.0003 and 0.0022 mV. The record therefore
+shows no nonlinearity that the model can resolve, and it does not show the
+transistors' own nonlinearity below that resolution.
+
+The controller bench runs ctrl around the model in Icarus with 81 checks
+(INIT edges with a short EN-low pulse and EN low in PHA, RDY, shifting,
+loading, the reset code, TSO and the model held at VCM under INIT). The reset
+test drives 32 copies of ctrl, one for each state of the other inputs, and
+checks every output for an unknown value during and after RST_N. ctrl_flow
+takes ctrl through the stock OpenROAD flow on a 100 um square die and times
+the routed layout with extracted RC at the slow corner (1.08 V, 125 C) and
+the fast corner (1.32 V, -40 C) one at a time, with a 5 % derate. The PDK's
+chip-level density and coverage rules are left out of its DRC figure,
+because the routed 100 um block cannot meet them and the flow's fill does
+not reach their ranges. They are met by the chip's fill, and the whole deck's
+count of each is printed by the bench.
 
 6 Typical curves
 ================
@@ -652,37 +722,51 @@ lower the slew rate further.
 9 Verification status
 =====================
 
-The following was verified by simulation and layout checks:
+The following was simulated or checked in the sign-off run of section 5.2:
 
 - every binding transistor row of section 5.2 at the four corners, with ota
-  and cmfb extracted from their layouts,
+  and cmfb extracted from their layouts, and the column rows on zap_column
+  with ctrl at transistor level driving INIT and TRIM[3:0],
 - the CDS error over 10 mismatch samples and IQ after trim over 20 mismatch
   samples at each corner,
+- the trim bus through the ratio of codes 1000 and 0001 and the chain
+  through a pattern read back at TSO, at every corner,
+- the model against the transistors at every corner, the controller bench
+  around the model, the reset test, and ctrl's routed layout and slack at
+  the slow and fast corners,
 - DRC with the PDK's deck and LVS of ota and cmfb, and the project's own
   check of the latch-up tie distance (LU.b) and the wide-metal spacing rules
   on both cells,
-- each block's shortest bench at the corner crossings of supply, temperature
-  and passives outside CI, on the schematics before ota and cmfb were drawn,
-  and the loop and noise benches again on the extracted ota and cmfb,
 - stability of the amplify-phase, autozero, common-mode and VCM buffer loops,
-  and start-up of the bias generator from an EN edge and from a supply ramp.
+  and start-up of the bias generator from an EN edge and from a supply ramp,
+- the four planted faults, each caught by its row.
+
+Outside the sign-off run, each block's shortest bench ran at the corner
+crossings of supply, temperature and passives, on the schematics before ota
+and cmfb were drawn, and the loop and noise benches again on the extracted ota
+and cmfb. A copy of zap_column with the trim bus reversed kept every column
+row and missed only the trim ratio (0.656 at tt).
 
 The following was not verified or is not met:
 
-- the real-number model of the clocked stage and its agreement with the
-  transistors,
-- the controller, its bench, its reset test and its flow through OpenROAD,
-  and the column run with its controller, which would show a reversed or
-  misrouted trim bus,
 - the slew rate and noise stretch rows, which are unmet,
+- the PDK's chip-level density and coverage rules on the routed ctrl, which
+  are left to the chip's fill,
+- a swap of TRIM1 and TRIM2, which leaves codes 0001 and 1000 unchanged and
+  shows in no row,
+- the clock and hold buffers that the flow adds to ctrl, since the column
+  simulates the netlist of the project's own synthesis,
 - the leaves bias, clkgen, lvlshift, col_isrc and cds_sw, which are not drawn
   and are simulated from their schematics with estimated wire loads,
 - resistance in the extracted ota and cmfb, since the extraction is
   capacitance only,
+- the transistors' static nonlinearity below the model bench's resolution
+  (section 5.3), and the model's wake-up time, which INIT covers in the
+  column run,
 - noise in the time domain, which ngspice cannot simulate, so section 8 is an
   estimate.
 
 The small-signal benches hold the switched-capacitor nodes at the values of a
 clocked run. In the sign-off run the loop and noise benches took ngspice's
-transient operating point for each reset-phase case, and every such point lay
-within 7 uV of the clocked outputs.
+transient operating point for each reset-phase case, and the bench checks
+each such point against the clocked outputs.

@@ -536,3 +536,16 @@ while the element was known, so the reset test copies the element out
 first. A vector built in a transient plot could not be written by wrdata
 with wr_singlescale set, so the trim plot deck writes its 16 means from a
 plot of its own whose scale is the code.
+
+7.9 Mismatch sample stopped at a TSCK edge
+------------------------------------------
+
+In the first whole sign-off run with the column on zap_column, mismatch
+sample 7 at tt stopped 0.37 ns after the TSCK edge at 300 ns with "timestep
+too small" on ROWCLK, and the cds_mismatch row had no value. The stop came
+back in 19 s on the first microsecond of that sample's deck. A 2 ns TSCK
+edge, a 0.5 ns maximum step, rshunt = 1e12 or abstol = 1e-11 each let it pass,
+while more capacitance on ROWCLK, a 100 ohm ROWCLK source, gmin and maxord
+did not. TSCK and TLD are lines shared by the whole row of columns, so the
+bench now loads each with 0.5 pF of line. The first microsecond then ran at
+the four corners and the ten samples.

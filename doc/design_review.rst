@@ -152,9 +152,8 @@ and is listed below with its treatment and the run that shows it.
 
 The first-cut column was read as a design review, and six findings went into
 the second stage. The plan for the second and third stages was then reviewed,
-and all four of its findings are listed, although P2 and P3 concern the
-controller and the model, which are not built yet. The table below gives each
-finding with its fix and the run that covers it. Runs are
+and all four of its findings are listed. The table below gives each finding
+with its fix and the run that covers it. Runs are
 ``signoff sim`` runs of 2026-12-25 unless named otherwise.
 
 .. list-table::
@@ -212,15 +211,23 @@ finding with its fix and the run that covers it. Runs are
      - medium
      - the run on zap_column loads 0001 and 1000 and prints their IQ ratio
        against 1.57, and reads a pattern back at TSO
-     - none yet: ctrl and zap_column are not built, listed on the pending
-       list as ctrl, zap_column_top and column_with_ctrl
+     - project rows trim_bus_ratio (1.52 to 1.54 at the four corners) and
+       trim_chain (no bit wrong) of the column bench on zap_column; with the
+       bus reversed in a copy of zap_column, every column row held and
+       trim_bus_ratio read 0.656 at tt (``signoff sim`` of the copy). A swap
+       of TRIM1 and TRIM2 leaves both codes unchanged and is not caught
    * - P3
      - a model with one gain has no linearity to record
      - medium
      - a static transfer fitted at each corner from a short block run at 8
        to 16 levels
-     - none yet: the model is not built, listed on the pending list as model
-       and zap_column:spec:model_agreement
+     - model bench at every corner, 11 levels (model.err_mv within 0.14 mV);
+       ``make linearity`` records the 64-level sweep. The loop gain of the
+       column exceeds what the capacitor ratio's accuracy of about 1e-4
+       resolves at tt, ss_cold and ss_hot, so the fitted A stands at its
+       ceiling there and the record shows under 0.01 mV of INL (design notes
+       7.2); row model_open_loop and the planted fault cf_column_side cover
+       a gain that does fall
    * - P1
      - the VCM margin would pass on the follower alone, since the boost
        follower is off at the quiescent point
