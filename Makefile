@@ -153,9 +153,9 @@ signoff: netlist layout
 
 test: netlist layout unit rules signoff
 
-# small PNGs for the documents, committed: the plot decks in doc/plots, the
-# openloop and trim benches through signoff sim, and the drawn core; the script
-# installs gnuplot-nox when gnuplot is missing
+# small PNGs for the documents, committed: the settle, openloop and trim
+# benches and the trim plot deck through signoff sim, and the drawn core; the
+# script installs gnuplot-nox when gnuplot is missing
 plots: netlist layout
 	tclsh doc/plots.tcl
 

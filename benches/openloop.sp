@@ -105,6 +105,12 @@ let gbw_mhz = f_unity/1e6
 echo "dc_gain_db = $&dc_gain_db"
 echo "unity-gain frequency $&gbw_mhz MHz"
 
+* response for the datasheet plot
+let phase_deg = 180/pi*cph((v(OUTP) - v(OUTN))/(v(INP) - v(INN)))
+meas ac phase_unity find phase_deg at=$&f_unity > /dev/null
+echo "phase at unity gain $&phase_unity deg"
+wrdata openloop_ac.dat gain_db phase_deg
+
 * slew of each output, 20 % to 80 %
 alterparam vstep=1
 save v(OUTP) v(OUTN)

@@ -40,6 +40,7 @@ Xadc_n OUTN VSS cparasitic C=1p
 .save v(OUTP) v(OUTN) v(COL)
 
 .control
+set wr_singlescale
 tran 0.5n 5.7u
 let vdiff = v(OUTP) - v(OUTN)
 meas tran out_300 find vdiff at=3.93u > /dev/null
@@ -47,5 +48,9 @@ meas tran out_2us find vdiff at=5.63u > /dev/null
 let err_mv = (out_300 - out_2us)*1000
 echo "err_mv = $&err_mv"
 echo "output 300 ns after the step $&out_300 V, after 2 us $&out_2us V"
+
+* waveform for the datasheet plot, time from the column step in ns
+let since_ns = (time - 3.63u)*1e9
+wrdata settle_wave.dat since_ns vdiff
 .endc
 .end

@@ -561,12 +561,13 @@ count of each is printed by the bench.
 ================
 
 The curves of sections 6.1 to 6.4 are drawn by ``make plots``, which runs the
-plot decks and the openloop and trim benches with ``signoff sim`` outside CI
-and draws the results with gnuplot. The plot decks are copies of the sign-off
-benches that also write their waveforms. They ran on 2026-12-25 on the
-working tree that followed commit 157dc5e, without mismatch, with ota and
-cmfb extracted from their layouts and the other leaves from their
-schematics.
+settle, openloop and trim benches and the trim plot deck with ``signoff sim``
+outside CI and draws the results with gnuplot. The settle and openloop
+benches write their plot data as they run, and the trim plot deck steps the
+code at each corner's own supply and temperature. The runs were made on
+2026-12-25 on the working tree that followed commit 019ac9e, without
+mismatch, with ota and cmfb extracted from their layouts and the other leaves
+from their schematics.
 
 6.1 Settling
 ------------
@@ -577,7 +578,7 @@ tt (left) and its difference from the value 2 us after the step, with the
 
 .. figure:: settle.png
 
-   Settling at tt, settle_wave deck (settle bench), ota and cmfb extracted,
+   Settling at tt, settle bench, ota and cmfb extracted,
    other leaves schematic.
 
 6.2 Open-loop response
@@ -585,12 +586,12 @@ tt (left) and its difference from the value 2 us after the step, with the
 
 The figure shows the differential gain and phase of the OTA with its CMFB and
 1 pF on each output, with the loop closed at DC only. In this run at tt the
-DC gain is 110.4 dB and the unity-gain frequency 42.1 MHz, where the phase is
--107.4 degrees.
+DC gain is 110.4 dB and the unity-gain frequency 42.3 MHz, where the phase is
+-107.5 degrees.
 
 .. figure:: openloop.png
 
-   Open-loop response at tt, openloop_ac deck (openloop bench), ota and cmfb
+   Open-loop response at tt, openloop bench, ota and cmfb
    extracted, bias schematic.
 
 6.3 Output-stage transfer

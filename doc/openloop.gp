@@ -1,11 +1,11 @@
 # ==============================================================================
-# openloop.gp: open-loop gain and phase, PNG from plot_openloop
+# openloop.gp: open-loop gain and phase, PNG from the openloop bench
 # ==============================================================================
 
 # Generates doc/openloop.png from openloop_ac.dat (frequency in Hz, gain in
 # dB, phase in degrees), with unity_mhz, phase_deg and gain_db from the run log.
 
-if (!exists("data"))      data      = "build/plots/tt/spec/plot_openloop/tt/openloop_ac.dat"
+if (!exists("data"))      data      = "build/plots/tt/spec/openloop/tt/openloop_ac.dat"
 if (!exists("out"))       out       = "doc/openloop.png"
 if (!exists("unity_mhz")) unity_mhz = 1
 if (!exists("phase_deg")) phase_deg = 0
@@ -15,7 +15,7 @@ unity = real(unity_mhz)*1e6
 set terminal png size 640,400 font ",9"
 set output out
 set multiplot layout 2,1 title noenhanced \
-    "Open-loop differential response, openloop_ac deck (openloop bench), tt, 1 pF per output\n\
+    "Open-loop differential response, openloop bench, tt, 1 pF per output\n\
 ota and cmfb extracted from layout, bias schematic"
 
 set logscale x

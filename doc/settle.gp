@@ -1,12 +1,12 @@
 # ==============================================================================
-# settle.gp: settling of the 1.6 V step, PNG from plot_settle
+# settle.gp: settling of the 1.6 V step, PNG from the settle bench
 # ==============================================================================
 
 # Generates doc/settle.png from settle_wave.dat (time, time from the column
 # step in ns, differential output in V), with final and error_mv from the
 # run log.
 
-if (!exists("data"))     data     = "build/plots/tt/spec/plot_settle/tt/settle_wave.dat"
+if (!exists("data"))     data     = "build/plots/tt/spec/settle/tt/settle_wave.dat"
 if (!exists("out"))      out      = "doc/settle.png"
 if (!exists("final"))    final    = 1.6
 if (!exists("error_mv")) error_mv = 0
@@ -15,7 +15,7 @@ final = real(final)
 set terminal png size 640,400 font ",9" noenhanced
 set output out
 set multiplot layout 1,2 title noenhanced \
-    "Differential output of the 1.6 V step, settle_wave deck (settle bench), tt\n\
+    "Differential output of the 1.6 V step, settle bench, tt\n\
 ota and cmfb extracted from layout, other leaves schematic"
 
 # whole step

@@ -1,57 +1,0 @@
-* plot_settle: differential output around the 1.6 V step
-* ==============================================================================
-* settle_wave.sp: settle bench waveform for the datasheet
-* ==============================================================================
-
-.include ../../spice/zap_core.spice
-
-.param rdrive = 1k
-
-* supplies, ramped from 0 V, EN at 1 us
-Vdda VDDA 0 PWL(0 0 100n {vdd})
-Vddo VDDO 0 PWL(0 0 100n {vdd})
-Vddd VDDD 0 PWL(0 0 100n {vddd})
-Vss  VSS  0 0
-
-* wake, one full reset phase from 3.0 to 3.6 us, then ROWCLK high for 2.5 us
-Vrow  row_src  0 PWL(0 0 0.6u 0 0.601u {vddd} 0.999u {vddd} 1u 0
-+ 1.6u 0 1.601u {vddd} 1.999u {vddd} 2u 0 2.6u 0 2.601u {vddd} 2.999u {vddd}
-+ 3u 0 3.6u 0 3.601u {vddd})
-Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd})
-Vinit init_src 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
-Rrow  row_src  ROWCLK {rdrive}
-Ren   en_src   EN     {rdrive}
-Rinit init_src INIT   {rdrive}
-Rtrim0 0    TRIM0 {rdrive}
-Rtrim1 0    TRIM1 {rdrive}
-Rtrim2 0    TRIM2 {rdrive}
-Rtrim3 VDDD TRIM3 {rdrive}
-
-* column step of 0.4 V with a 2 ns edge, 30 ns after the autozero gate opens
-Vcol col_src 0 PWL(0 {vdd-1.4} 3.63u {vdd-1.4} 3.632u {vdd-1.8})
-Rcol col_src COL 1k
-
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
-Xadc_p OUTP VSS cparasitic C=1p
-Xadc_n OUTN VSS cparasitic C=1p
-
-.option method=gear reltol=1e-4
-.save v(OUTP) v(OUTN) v(COL)
-
-.control
-set wr_singlescale
-tran 0.5n 5.7u
-let vdiff = v(OUTP) - v(OUTN)
-meas tran out_300 find vdiff at=3.93u > /dev/null
-meas tran out_2us find vdiff at=5.63u > /dev/null
-let err_mv = (out_300 - out_2us)*1000
-echo "err_mv = $&err_mv"
-echo "out_300_v = $&out_300"
-echo "out_2us_v = $&out_2us"
-
-* time from the column step in ns, for doc/settle.gp
-let since_ns = (time - 3.63u)*1e9
-wrdata settle_wave.dat since_ns vdiff
-.endc
-.end

@@ -76,8 +76,8 @@ do the PDK's chip-level density and coverage rules, which the routed 100 um
 controller cannot meet and which ctrl_flow.violations leaves out until the
 chip's fill. The planted faults (an ungated row clock, a column-side Cf drawn
 too large, INIT released one edge early, and the layout fault of zap_ota)
-are each caught. The last whole `.ci/run` took 38 minutes on 8 cores, and both configurations
-ended in SIGNOFF PASS.
+are each caught. The last whole `.ci/run` took 38 minutes on 8 cores, and
+both configurations ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
@@ -135,4 +135,4 @@ The table below lists the folders.
 | `trim/` | production trim procedure, run by a tester and by the trim bench |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code, the trim procedure and the rule check, their cases and the planted faults |
-| `doc/` | datasheet, design review findings, design notes, plot decks and the plots |
+| `doc/` | datasheet, design review findings, design notes, the trim plot deck, the plot script and the plots |
