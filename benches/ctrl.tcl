@@ -14,17 +14,7 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set root [pwd]
 set work $env(SIGNOFF_DIR)
 
-proc run {name args} {
-    global work
-    set status [catch {exec {*}$args 2>@1} log]
-    set file [open [file join $work $name.log] w]
-    puts $file $log
-    close $file
-    if {$status} {
-        error "$name failed, see $name.log"
-    }
-    return $log
-}
+interp alias {} run {} ctrl_reports::run $work
 
 # compile and simulate
 if {[catch {

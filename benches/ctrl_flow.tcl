@@ -34,17 +34,7 @@ set env(HOME)      [file join $work home]
 set env(TMPDIR)    [file join $work tmp]
 set env(NUM_CORES) 2
 
-proc run {name args} {
-    global work
-    set status [catch {exec {*}$args 2>@1} log]
-    set file [open [file join $work $name.log] w]
-    puts $file $log
-    close $file
-    if {$status} {
-        error "$name failed, see $name.log"
-    }
-    return $log
-}
+interp alias {} run {} ctrl_reports::run $work
 
 proc read_text {path} {
     if {![file exists $path]} {

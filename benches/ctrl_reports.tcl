@@ -3,8 +3,20 @@
 # ==============================================================================
 
 namespace eval ctrl_reports {
-    namespace export summary worst_slack route_violations antenna_violations \
+    namespace export run summary worst_slack route_violations antenna_violations \
         drc_counts
+}
+
+# tool run with its log in the work folder
+proc ctrl_reports::run {work name args} {
+    set status [catch {exec {*}$args 2>@1} log]
+    set file [open [file join $work $name.log] w]
+    puts $file $log
+    close $file
+    if {$status} {
+        error "$name failed, see $name.log"
+    }
+    return $log
 }
 
 # one "name = N" line of a bench log

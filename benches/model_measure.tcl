@@ -5,7 +5,7 @@
 namespace eval model_measure {
     namespace export read_table column value_at static_transfer open_loop_gain \
         settled_output fit_line slew_rate wake_time second_order fit_second_order \
-        read_pha_ends open_loop_db
+        read_pha_ends open_loop_db open_loop_from
     variable number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
 }
 
@@ -89,6 +89,17 @@ proc model_measure::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
+# open-loop gain from a closed-loop gain
+# G = gain / (1 + 1 / (A beta)), so A = 1 / (beta (gain / G - 1)). A gain at
+# or above the capacitor ratio gives the ceiling.
+proc model_measure::open_loop_from {closed gain beta ceiling} {
+    set shortfall [expr {$gain / $closed - 1.0}]
+    if {$shortfall > 1.0 / ($beta * $ceiling)} {
+        return [expr {1.0 / ($beta * $shortfall)}]
+    }
+    return $ceiling
+}
+
 # static transfer
 # Each level pairs a column step (Vrst - Vsig) with the settled differential
 # output. The closed-loop gain of a level, offset removed, gives the open-loop
@@ -110,12 +121,7 @@ proc model_measure::static_transfer {steps outputs voff gain beta min_step ceili
         if {$closed <= 0} {
             error "output $output V has the wrong sign for a step of $step V"
         }
-        set shortfall [expr {$gain / $closed - 1.0}]
-        set open $ceiling
-        if {$shortfall > 1.0 / ($beta * $ceiling)} {
-            set open [expr {1.0 / ($beta * $shortfall)}]
-        }
-        lappend points [list $output $open]
+        lappend points [list $output [open_loop_from $closed $gain $beta $ceiling]]
     }
     if {[llength $points] < 2} {
         error "fewer than two levels for the static transfer"
@@ -194,12 +200,7 @@ proc model_measure::open_loop_db {steps outputs gain beta ceiling} {
     if {$closed <= 0} {
         error "closed-loop gain $closed is not positive"
     }
-    set shortfall [expr {$gain / $closed - 1.0}]
-    set open $ceiling
-    if {$shortfall > 1.0 / ($beta * $ceiling)} {
-        set open [expr {1.0 / ($beta * $shortfall)}]
-    }
-    return [expr {20.0 * log10($open)}]
+    return [expr {20.0 * log10([open_loop_from $closed $gain $beta $ceiling])}]
 }
 
 # largest rate of change over a window, V/s

@@ -8,14 +8,6 @@ source [file join $here .. rtl netlist_spice.tcl]
 
 source [file join $here harness.tcl]
 
-proc read_case {name} {
-    global here
-    set file [open [file join $here cases $name]]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # bench summary lines
 set text [read_case ctrl_bench_summary.log]
 check "failures read" {[ctrl_reports::summary $text failures] == 2}

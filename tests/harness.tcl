@@ -26,3 +26,14 @@ proc fails {name script} {
         incr failures
     }
 }
+
+# text of a file in tests/cases
+set case_folder [file join [file dirname [file normalize [info script]]] cases]
+
+proc read_case {name} {
+    global case_folder
+    set file [open [file join $case_folder $name]]
+    set text [read $file]
+    close $file
+    return $text
+}

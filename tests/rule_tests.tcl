@@ -13,11 +13,8 @@ proc case_path {name} {
     return [file join $here cases rules_$name.rects]
 }
 
-proc read_case {name} {
-    set file [open [case_path $name]]
-    set text [read $file]
-    close $file
-    return [rule_check::read_layout $text $name]
+proc read_layout_case {name} {
+    return [rule_check::read_layout [read_case rules_$name.rects] $name]
 }
 
 proc results {layout} {
@@ -29,7 +26,7 @@ proc results {layout} {
 }
 
 proc result {name rule} {
-    return [dict get [results [read_case $name]] $rule]
+    return [dict get [results [read_layout_case $name]] $rule]
 }
 
 proc status {name rule} {
@@ -47,7 +44,7 @@ proc worst {name rule} {
 
 proc failing_rules {name} {
     set list {}
-    dict for {rule result} [results [read_case $name]] {
+    dict for {rule result} [results [read_layout_case $name]] {
         if {[dict get $result status] ne "pass"} {
             lappend list $rule
         }
@@ -81,8 +78,8 @@ proc area {rects} {
 # ==============================================================================
 
 set header "cell t\nlayers [join [rule_check::input_layers]]\n"
-check "reads a case" {[dict get [read_case m1_inside] cell] eq "m1_inside"}
-check "coordinates in nm" {[lindex [dict get [read_case m1_inside] shapes 8/0] 1] eq {1000 725 2500 925}}
+check "reads a case" {[dict get [read_layout_case m1_inside] cell] eq "m1_inside"}
+check "coordinates in nm" {[lindex [dict get [read_layout_case m1_inside] shapes 8/0] 1] eq {1000 725 2500 925}}
 check "negative coordinates" {[rule_check::to_nm -0.215] == -215 && [rule_check::to_nm 12] == 12000}
 check "leading zeros are decimal" {[rule_check::to_nm 010.09] == 10090}
 fails "garbled coordinate fails" {rule_check::read_layout "${header}rect 8/0 0 0 five 0.5\nend 1\n"}
@@ -110,7 +107,7 @@ check "19.9 um measured" {[worst lu_inside LU.b] == 19900}
 check "20.1 um fails" {[status lu_outside LU.b] eq "fail"}
 check "20.1 um measured" {[worst lu_outside LU.b] == 20100}
 check "N+ in NWell ignored" {[status lu_well LU.b] eq "pass" && [worst lu_well LU.b] == 19900}
-check "N+ cut by NWell" {[area [lindex [rule_check::latchup_layers [read_case lu_well]] 0]] == 15900 * 10000 + 15000 * 2000}
+check "N+ cut by NWell" {[area [lindex [rule_check::latchup_layers [read_layout_case lu_well]] 0]] == 15900 * 10000 + 15000 * 2000}
 check "nSD:block and PWell:block Activ is not N+" {[worst lu_blocks LU.b] == 9000}
 check "diagonal 19.799 um passes" {[status lu_diagonal_inside LU.b] eq "pass"}
 check "diagonal distance is Euclidean" {[near [worst lu_diagonal_inside LU.b] [expr {14000 * sqrt(2)}] 0.5]}
@@ -124,12 +121,12 @@ check "pSD Activ in NWell is no tie" {[status lu_nwell_tie LU.b] eq "fail" && [d
 check "no N+ says so" {[dict get [result lu_none LU.b] note] eq "no N+ outside a well" && [dict get [result lu_none LU.b] shapes] == 0}
 
 # worst in both orders
-set layout [read_case lu_unequal]
+set layout [read_layout_case lu_unequal]
 set forward [dict get [results $layout] LU.b worst]
 set backward [dict get [results [reversed $layout]] LU.b worst]
 check "larger of 5 um and 15 um, file order" {$forward == 15000}
 check "larger of 5 um and 15 um, reversed" {$backward == 15000}
-set layout [read_case lu_between_outside]
+set layout [read_layout_case lu_between_outside]
 check "nearer of two ties, reversed" {[near [dict get [results [reversed $layout]] LU.b worst] 20500 5]}
 
 # ==============================================================================
@@ -160,7 +157,7 @@ check "TopMetal2 4.9 um fails" {[status tm2_outside TM2.bR] eq "fail" && [worst 
 check "TopMetal2 45 um run and IND not covered" {[status tm2_not_covered TM2.bR] eq "pass" && [dict get [result tm2_not_covered TM2.bR] wide] == 1}
 
 # smallest in both orders
-set layout [read_case m1_unequal]
+set layout [read_layout_case m1_unequal]
 check "smaller of 0.25 um and 0.30 um, file order" {[dict get [results $layout] M1.e worst] == 250}
 check "smaller of 0.25 um and 0.30 um, reversed" {[dict get [results [reversed $layout]] M1.e worst] == 250}
 set layout [rule_check::read_layout "${header}rect 8/0 0 0 5 0.5\nrect 8/0 1 0.8 2.5 1\nrect 8/0 1 -0.45 2.5 -0.25\nend 3\n"]

@@ -7,14 +7,6 @@ source [file join $here .. benches noise_measure.tcl]
 
 source [file join [file dirname [file normalize [info script]]] harness.tcl]
 
-proc read_case {name} {
-    global here
-    set file [open [file join $here cases $name]]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # noise totals
 # Known answer: a 1 kohm, 1 pF low-pass in ngspice's .noise integrates to
 # sqrt(kT/C), 64.4 uV at 300.15 K. Its square root, 8.0 mV, or its square

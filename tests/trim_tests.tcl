@@ -14,13 +14,6 @@ proc case_path {name} {
     return [file join $here cases $name]
 }
 
-proc read_case {name} {
-    set file [open [case_path $name]]
-    set text [read $file]
-    close $file
-    return $text
-}
-
 # Fails, and for the reason given in the message.
 proc rejects {name pattern script} {
     global failures count
