@@ -284,7 +284,7 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 
 The table below gives each row of the specification and of the project's own
 configuration with its limit and its worst value. Every value comes from the
-whole sign-off run (``.ci/run``) on a clean clone of commit 9ca93e6 of
+whole sign-off run (``.ci/run``) on a clean clone of commit 7c1846a of
 2026-12-25, in which ota and cmfb were simulated from their extracted layouts,
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
 level, and the other leaves from their schematics. The column rows come from

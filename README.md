@@ -29,7 +29,7 @@ a phase generator and level shifters complete the core. The macro runs from
 ## Results
 
 The table below gives the figures of the last whole sign-off run on a clean
-clone (`.ci/run` on commit 9ca93e6, 2026-12-25). In the column configuration
+clone (`.ci/run` on commit 7c1846a, 2026-12-25). In the column configuration
 ota and cmfb are simulated from their extracted layouts (capacitance only),
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
 level, and the other leaves from their schematics. The column rows come from
@@ -76,7 +76,7 @@ do the PDK's chip-level density and coverage rules, which the routed 100 um
 controller cannot meet and which ctrl_flow.violations leaves out until the
 chip's fill. The planted faults (an ungated row clock, a column-side Cf drawn
 too large, INIT released one edge early, and the layout fault of zap_ota)
-are each caught. The last whole `.ci/run` took 38 minutes on 8 cores, and
+are each caught. The last whole `.ci/run` took 36 minutes on 8 cores, and
 both configurations ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
