@@ -156,6 +156,20 @@ check "TopMetal2 5.1 um passes" {[status tm2_inside TM2.bR] eq "pass" && [worst 
 check "TopMetal2 4.9 um fails" {[status tm2_outside TM2.bR] eq "fail" && [worst tm2_outside TM2.bR] == 4900}
 check "TopMetal2 45 um run and IND not covered" {[status tm2_not_covered TM2.bR] eq "pass" && [dict get [result tm2_not_covered TM2.bR] wide] == 1}
 
+# every threshold, just inside and just outside
+check "0.39 um is not wide on Metal2 to Metal5" {[failing_rules mn_width_0390] eq "" && [dict get [result mn_width_0390 M2.e] wide] == 0 && [dict get [result mn_width_0390 M5.e] wide] == 0}
+check "0.395 um is wide on Metal2 to Metal5" {[failing_rules mn_width_0395] eq "M2.e M3.e M4.e M5.e" && [worst mn_width_0395 M4.e] == 235}
+check "Metal2 run of 1.0 um not covered" {[status m2_run_1000 M2.e] eq "pass"}
+check "Metal2 run of 1.005 um covered" {[status m2_run_1005 M2.e] eq "fail" && [worst m2_run_1005 M2.e] == 235}
+check "Metal1 run of 1.005 um covered" {[status m1_run_1005 M1.e] eq "fail" && [worst m1_run_1005 M1.e] == 215}
+check "10.005 um width and run covered" {[status wide10_width_10005 M1.f] eq "fail" && [worst wide10_width_10005 M1.f] == 550}
+check "0.6 um beside a 10 um line passes, 0.595 um fails" {[status wide10_space_0600 M1.f] eq "fail" && [worst wide10_space_0600 M1.f] == 595 && [dict get [result wide10_space_0600 M1.f] wide] == 2}
+check "TopMetal2 5.0 um line is not wide" {[status tm2_width_5000 TM2.bR] eq "pass" && [dict get [result tm2_width_5000 TM2.bR] wide] == 0}
+check "TopMetal2 5.005 um line is wide" {[status tm2_width_5005 TM2.bR] eq "fail" && [worst tm2_width_5005 TM2.bR] == 4900}
+check "TopMetal2 run of 50 um not covered" {[status tm2_run_50000 TM2.bR] eq "pass"}
+check "TopMetal2 run of 50.005 um covered" {[status tm2_run_50005 TM2.bR] eq "fail" && [worst tm2_run_50005 TM2.bR] == 4900}
+check "TopMetal2 5.0 um passes, 4.995 um fails" {[status tm2_space_5000 TM2.bR] eq "fail" && [worst tm2_space_5000 TM2.bR] == 4995}
+
 # smallest in both orders
 set layout [read_layout_case m1_unequal]
 check "smaller of 0.25 um and 0.30 um, file order" {[dict get [results $layout] M1.e worst] == 250}
