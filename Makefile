@@ -39,10 +39,11 @@ build/ctrl/ctrl.spice: rtl/ctrl.sv rtl/synth.tcl rtl/netlist_spice.tcl
 	    || { tail -20 build/ctrl/yosys.log; exit 1; }
 	tclsh rtl/netlist_spice.tcl build/ctrl/ctrl_mapped.v $(STDCELLS) $@
 
-# both drawn cells come from one run of the layout script
+# both drawn cells come from one run of the layout script, which reads their
+# sizes from the schematic netlists
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/draw.tcl
+$(LAYOUTS) &: layout/draw.tcl build/cells/ota.spice build/cells/cmfb.spice
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/draw.tcl > build/layout.log 2>&1 \
 	    || { tail -20 build/layout.log; exit 1; }
@@ -138,6 +139,7 @@ unit:
 	tclsh tests/ctrl_tests.tcl
 	tclsh tests/model_tests.tcl
 	tclsh tests/rule_tests.tcl
+	tclsh tests/symmetry_tests.tcl
 
 # The project's own LU.b and wide-metal check on the drawn cells. The GDS files
 # are made by the layout target.

@@ -1,0 +1,3 @@
+.subckt ota INP INN
+Cw0 INP INN nan
+.ends
