@@ -375,6 +375,48 @@ PMOS cascode row next to the output stage, and every riser stands near the
 middle of its net's pins. GATEP and GATEN now carry 59 and 63 fF, FOLDP
 92 fF, YP 38 fF and XP 16 fF (signoff extract, capacitance only).
 
+5.6 Partner nets wired unequally
+--------------------------------
+
+Tracks and risers were placed first come, first served, so the extracted
+wiring of GATEP and GATEN differed by 7.2 %, OUTP and OUTN by 8.4 %, XP and
+XN by 24.5 % and the CMFB's sense nodes by 26 %, and FOLDP coupled 16.7 fF
+to GATEN where FOLDN coupled 10.5 fF to GATEP. The folding sources were 7
+and 6 units a side, and the output arrays ended on devices of other sizes.
+The layout script now writes each row as its left half and mirrors it with
+every P device and net exchanged for its N partner, so pins are mirror
+images. Partner tracks whose pins lie on opposite halves share one slot as
+mirror images, and partner risers stand at mirrored x. Four causes of
+imbalance showed in turn on the extracted netlist (core_symmetry bench,
+``signoff sim signoff/zap_ota.toml core_symmetry``, 2026-12-25):
+
+- A riser pulled a shared XP track across the axis into XN's half, and LVS
+  found the two shorted. A slot whose track a riser drags across the axis
+  is now split, and the slots are placed again.
+- Partners whose tracks both cross the axis (INP, FOLDP, GATEP, SINKP and
+  their partners) had different neighbours above and below, so GATEP
+  coupled 3.69 fF to YN against 0.33 fF from GATEN to YP. Such pairs now sit
+  in the middle of the channel, two empty slots from any other track and in
+  alternating order, which costs about 2500 um2 of area.
+- The nearer track of such a pair had the shorter stubs, 3.4 % of FOLDP and
+  FOLDN. Each stub now runs on to the farther track of its pair.
+- A riser of a net without a partner beside one riser of a pair (IBN next to
+  INN) gave INP and INN 4.4 % apart. Such risers now keep two pitches from
+  mirrored ones.
+
+The worst imbalance is then 0.56 % (SINKP and SINKN, and the CMFB's RCP and
+RCN), with every coupling to the other side within 1 fF. Each ratioed array
+now ends on a dummy of its own unit, and the FVF bias sources sit beside the
+two halves of their diode in the middle of the PMOS cascode row, so YP and
+YN stay on their own halves. The denser spacing and the dummies raised the
+ota's area from 14332 to 18776 um2 and GATEP's wiring from 59 to 72 fF, and
+the autozero margin on the extracted core fell from 61.9 to 59.8 degrees at
+tt and from 49.6 to 47.3 degrees at ff_hot (loop bench, ``signoff sim`` at
+each corner). With the middle gap cut to one empty slot, FOLDP coupled
+1.16 fF to XN against 0.13 fF from FOLDN to XP, so two slots stay. A first
+cut of the last row left the middle of the folding sources 28 um from an
+N-well tie (LU.a), and the replica source there now sits between ties.
+
 6 Corner crossings
 ==================
 
