@@ -1,23 +1,24 @@
 # ==============================================================================
-# trim_measure.tcl: I(VDDO) readings of the trim step deck
+# trim_measure.tcl: current readings of the trim step deck
 # ==============================================================================
 
 namespace eval trim_measure {
     namespace export read_currents write_tester_file
 }
 
-# supply current lines
+# current lines
 # The deck prints one line "trim_code CODE AMPS" per code, AMPS being the mean
-# current of the VDDO source, negative when drawn. Every expected code must
-# appear exactly once.
-proc trim_measure::read_currents {text codes} {
+# current of the VDDO source, negative when drawn, and one line "trim_boost
+# CODE AMPS" with the current of the boost bias line. Every expected code must
+# appear exactly once under the tag read.
+proc trim_measure::read_currents {text codes {tag trim_code}} {
     set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set found [dict create]
     foreach line [split $text "\n"] {
-        if {![regexp {^\s*trim_code\s} $line]} {
+        if {[lindex [split [string trim $line]] 0] ne $tag} {
             continue
         }
-        if {![regexp {^\s*trim_code\s+([0-9]+)\s+(\S+)\s*$} $line -> code value]
+        if {![regexp {^\s*\S+\s+([0-9]+)\s+(\S+)\s*$} $line -> code value]
             || ![regexp $number $value]} {
             error "unreadable current line: $line"
         }

@@ -221,12 +221,12 @@ C {lab_pin.sym} 1300 1230 0 1 {name=l125 lab=VCE}
 C {lab_pin.sym} 1300 1200 0 1 {name=l126 lab=VDDA}
 T {MC4 CTAT current diode} 1240 1270 0 0 0.2 0.2 {}
 T {IB reference  MR4 and MK1 take their gate from VCD, one VGS above R2, so they need no bias branch} 0 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MR1 w=0.58u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MR1 w=1.32u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l127 lab=VPG}
 C {lab_pin.sym} 20 1470 0 1 {name=l128 lab=VDDA}
 C {lab_pin.sym} 20 1530 0 1 {name=l129 lab=VIR}
 C {lab_pin.sym} 20 1500 0 1 {name=l130 lab=VDDA}
-T {MR1 PTAT share, 0.3 uA} -40 1570 0 0 0.2 0.2 {}
+T {MR1 PTAT share 0.66 uA, IB rises 0.09 %/K against the FVF} -40 1570 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 320 1500 0 0 {name=MR2 w=1.65u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 300 1500 0 0 {name=l131 lab=VCE}
 C {lab_pin.sym} 340 1470 0 1 {name=l132 lab=VDDA}
@@ -244,7 +244,7 @@ C {lab_pin.sym} 940 1500 0 0 {name=l139 lab=VIR}
 C {lab_pin.sym} 980 1470 0 1 {name=l140 lab=VBR}
 C {lab_pin.sym} 980 1530 0 1 {name=l141 lab=VSS}
 C {lab_pin.sym} 980 1500 0 1 {name=l142 lab=VSS}
-T {MR3 15 DAC units, 0.8 uA} 920 1570 0 0 0.2 0.2 {}
+T {MR3 15 DAC units, 1.14 uA} 920 1570 0 0 0.2 0.2 {}
 T {IB DAC} 0 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MB0 w=22.5u l=2u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1800 0 0 {name=l143 lab=VIR}

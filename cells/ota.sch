@@ -184,13 +184,13 @@ C {lab_pin.sym} 700 1800 0 0 {name=l105 lab=YP}
 C {lab_pin.sym} 740 1770 0 1 {name=l106 lab=OUTP}
 C {lab_pin.sym} 740 1830 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 740 1800 0 1 {name=l108 lab=VSS}
-T {output NMOS, 15 units of 0.53u} 660 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.53u, m = 3 drawn} 660 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1800 0 0 {name=MBP l=1.0u w=2.65u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1800 0 0 {name=l109 lab=YP}
 C {lab_pin.sym} 1100 1770 0 1 {name=l110 lab=XP}
 C {lab_pin.sym} 1100 1830 0 1 {name=l111 lab=VSS}
 C {lab_pin.sym} 1100 1800 0 1 {name=l112 lab=VSS}
-T {FVF bias, 4 units, m = 3.75 sets IQ} 1020 1850 0 0 0.2 0.2 {}
+T {FVF bias, 5 units near triode, m = 3.6 to 3.8 in effect, m / n at most 0.38} 1020 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 1800 0 0 {name=MFP l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1800 0 0 {name=l113 lab=IBNC}
 C {lab_pin.sym} 1460 1770 0 1 {name=l114 lab=YP}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1780 1800 0 0 {name=l117 lab=IBST}
 C {lab_pin.sym} 1820 1770 0 1 {name=l118 lab=VDDA}
 C {lab_pin.sym} 1820 1830 0 1 {name=l119 lab=YP}
 C {lab_pin.sym} 1820 1800 0 1 {name=l120 lab=VDDA}
-T {IB into YP, copy of IBST} 1740 1850 0 0 0.2 0.2 {}
+T {IB into YP, copy of IBST, 5.9 uA at code 8} 1740 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 2100 0 0 {name=MOPN l=0.6u w=14u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2100 0 0 {name=l121 lab=GATEN}
 C {lab_pin.sym} 20 2070 0 1 {name=l122 lab=VDDO}
@@ -220,13 +220,13 @@ C {lab_pin.sym} 700 2100 0 0 {name=l129 lab=YN}
 C {lab_pin.sym} 740 2070 0 1 {name=l130 lab=OUTN}
 C {lab_pin.sym} 740 2130 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 740 2100 0 1 {name=l132 lab=VSS}
-T {output NMOS, 15 units of 0.53u} 660 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.12u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output NMOS, 15 units of 0.53u, m = 3 drawn} 660 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2100 0 0 {name=MBN l=1.0u w=2.65u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 2100 0 0 {name=l133 lab=YN}
 C {lab_pin.sym} 1100 2070 0 1 {name=l134 lab=XN}
 C {lab_pin.sym} 1100 2130 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 1100 2100 0 1 {name=l136 lab=VSS}
-T {FVF bias, 4 units, m = 3.75 sets IQ} 1020 2150 0 0 0.2 0.2 {}
+T {FVF bias, 5 units near triode, m = 3.6 to 3.8 in effect, m / n at most 0.38} 1020 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1440 2100 0 0 {name=MFN l=0.5u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 2100 0 0 {name=l137 lab=IBNC}
 C {lab_pin.sym} 1460 2070 0 1 {name=l138 lab=YN}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 1780 2100 0 0 {name=l141 lab=IBST}
 C {lab_pin.sym} 1820 2070 0 1 {name=l142 lab=VDDA}
 C {lab_pin.sym} 1820 2130 0 1 {name=l143 lab=YN}
 C {lab_pin.sym} 1820 2100 0 1 {name=l144 lab=VDDA}
-T {IB into YN, copy of IBST} 1740 2150 0 0 0.2 0.2 {}
+T {IB into YN, copy of IBST, 5.9 uA at code 8} 1740 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CCFP model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 1 {name=l145 lab=FOLDP}
 C {lab_pin.sym} 0 2430 0 1 {name=l146 lab=OUTP}

@@ -204,7 +204,7 @@ Wake-up from power-down follows section 4.2.
 
 The boost bias IB sets the output stage's quiescent current IQ. A 4-bit code
 sets IB = 45 + 4 code in units of the trim DAC, which is 0.6 to 1.4 times the
-nominal 4 uA, and code 8 (the reset value) gives 1.027 times nominal. The
+nominal 5.7 uA, and code 8 (the reset value) gives 1.027 times nominal. The
 nominal IQ is 64 uA for both output stages together, 32 uA a side.
 
 The code is shifted into ctrl's 4-bit chain MSB first. TSI is sampled at each

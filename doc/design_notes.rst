@@ -95,6 +95,62 @@ found no reset-phase operating point at tt, so the binding rows could not be
 shown at every corner and the attempt was not adopted. The slew row stays a
 missed stretch row.
 
+1.10 FVF ratio near its latch bound
+-----------------------------------
+
+With 15 output units against 4 FVF bias units the effective m / n, read as
+IQ / (n IB + IQ) from the output-stage share of I(VDDO) and the IBST line
+current, was 0.456 at tt and 0.473 at ss_cold at code 0, against the latch
+bound of 0.5 (trim bench, extracted ota). The bias device works near triode at
+the follower's X level, about 0.36 V at ss_cold, while the output device sits
+at the output level, so the ratio in effect is well above the drawn 3.75. The
+bias devices went from 4 to 5 units (m = 3 drawn), and IB was raised in the
+bias cell (section 2.9) to keep IQ near 32 uA per side. The trim bench now
+prints the ratio at codes 0 and 15 at each corner's supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 40
+
+   * - Corner
+     - Before
+     - After
+     - After, 20 samples
+   * - tt
+     - 0.446 to 0.456
+     - 0.360 to 0.367
+     - 0.347 to 0.395
+   * - ss_cold
+     - 0.462 to 0.473
+     - 0.373 to 0.381
+     - 0.357 to 0.416
+   * - ss_hot
+     - 0.428 to 0.433
+     - 0.345 to 0.348
+     - 0.334 to 0.372
+   * - ff_hot
+     - not run
+     - 0.347 to 0.353
+     - 0.338 to 0.376
+
+The IB of the relation is the IBST line current. It carries the mismatch of
+the DAC and of the MSTB to MIBx mirror, so the spread over samples is wider
+than that of the loop itself, and one ss_cold sample reads 0.416. The 5 bias
+units cannot sit symmetrically among 15, so one pair of output units stands
+off centre and the centroids differ by 0.13 unit.
+
+Two other ways were tried on the schematic. Raising IB through 3 MIBx units
+against 2 of MSTB gave the same ratio (0.380 at ss_cold, code 0) but would
+have widened the cascode row, and the bias cell had to change for the
+temperature drift anyway. A 1.5 times wider follower lowered the ratio by
+only 0.003 and was left out.
+
+The boost stays. The openloop bench reads a largest push of 58.4 IQ and a
+largest pull of 35.5 IQ at tt (57.8 and 45.9 before), since the pulling side
+now copies with m = 3 (extracted ota). The loop bench reads 87.5, 60.9 and
+77.9 degrees at tt and 86.2, 51.3 and 75.5 degrees at ff_hot (amplify,
+autozero and common-mode loops, extracted ota).
+
 2 Bias and VCM
 ==============
 
@@ -167,6 +223,53 @@ deck's ``.temp``, so both of its IB lines read the value at the corner's own
 temperature (4.121 uA twice at tt). The temperature is now set after the
 reset: IB reads 4.114 uA at -20 C and 4.147 uA at 85 C at code 8 (tt,
 schematic).
+
+2.9 Boost bias follows the FVF's temperature drift
+--------------------------------------------------
+
+The trimmed IQ drifted by -9.8 % from 3.3 V and 27 C to ss_hot. At code 8 on
+the ss process IQ rose by 3.1 % for each 0.3 V of supply and fell by 6.8 %
+from 27 to 85 C at 3.3 V, while IB stayed within 0.4 %, so most of the drift
+is the FVF's own temperature coefficient (schematic, trim step deck). MR1,
+the PTAT share of the IB reference, went from 0.58 to 1.32 um, which raises
+the reference from 0.8 to 1.14 uA and gives IB about +0.09 %/K. IQ at code 8
+then moves by -0.1 % to ss_cold, -3.6 % to ss_hot and +3.2 % to ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 20 15
+
+   * - MR1 and MR2 (um)
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Kept
+   * - 0.58 and 1.65
+     - +4.4 %
+     - -9.3 %
+     - not run
+     - no
+   * - 1.77 and 1.14
+     - -2.6 %
+     - -0.2 %
+     - +6.8 %
+     - no
+   * - 1.32 and 1.65
+     - -0.1 %
+     - -3.6 %
+     - +3.2 %
+     - yes
+   * - 1.16 and 1.94
+     - +1.1 %
+     - -5.0 %
+     - +1.6 %
+     - no
+
+The figures are IQ at code 8 at each corner against the same process at
+3.3 V and 27 C (schematic, first row with the old ratio). Over 20 samples the
+trimmed IQ now lies within -2.4 to +2.1 % at ss_cold, -7.0 to -1.0 % at
+ss_hot, -0.3 to +6.6 % at ff_hot and -1.8 to +2.0 % at tt (trim bench,
+extracted ota), against -13.6 to +8.0 % before.
 
 3 Switches and phases
 =====================
@@ -321,6 +424,26 @@ benches took no transient operating point at any corner, while the loop and
 noise benches took one for each reset-phase point; signoff notes that such a
 point may leave a node floating, and each of those points was within 7 uV of
 the clocked outputs, so the bench's check found none floating.
+
+4.10 Trim bench over its CPU budget
+-----------------------------------
+
+A trim sample took about 53 s alone at tt, because each of the pick and judge
+decks woke the column over 3.5 us in 5 ns steps, and each code edge costs
+about 440 Newton iterations while the level shifters and the DAC switch. IQ
+settles within 0.3 us of the INIT release and within 0.15 us of a code step
+to 0.02 %. EN now rises at 0.3 us and INIT falls at 1.5 us, each code stands
+for 0.2 us and is read over its last 50 ns, and the step may grow to 20 ns.
+Where the corner's supply and temperature are those of the pick, as at tt,
+the pick run is read as the judge run. Starting from an operating point at
+full supply failed with "timestep too small", and 20 ns trim edges took more
+iterations, not fewer, so both were dropped.
+
+A sample costs 28.5 s at tt and 40 to 42 s at the other corners when two runs
+share the cores, 50 CPU-minutes for the 80 samples against 93. On the same
+seeds the old and new benches pick the same codes, code 6 at tt sample 5
+(err_pct -0.408 and -0.412 %) and code 7 at ss_hot sample 6 (-6.981 and
+-6.976 %), and the old bench took 53 to 60 s for them.
 
 5 Drawn core
 ============

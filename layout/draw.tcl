@@ -574,9 +574,11 @@ set input_high {tie dummy MESP MESN MINP MINN MINN/ MINP/ MESN/ MESP/ dummy tie}
 
 # output NMOS of each side with its FVF device in the middle, sides mirrored,
 # FVF followers and parking devices at the ends
-set output_n [concat tie dummy MOFFN0 MFP [repeat 6 MONP] [repeat 3 MBP MONP] MBP \
-    [repeat 6 MONP] tie [repeat 6 MONN/] MBN/ [repeat 3 MONN/ MBN/] [repeat 6 MONN/] \
-    MFN/ MOFFN1/ dummy tie]
+# Five FVF units among fifteen cannot sit symmetrically, so one pair of output
+# units stands off centre, which leaves the centroids 0.13 unit apart.
+set output_n [concat tie dummy MOFFN0 MFP [repeat 5 MONP] [repeat 3 MBP MONP] MONP \
+    [repeat 2 MBP MONP] [repeat 4 MONP] tie [repeat 5 MONN/] [repeat 2 MBN/ MONN/] MONN/ \
+    [repeat 3 MBN/ MONN/] [repeat 4 MONN/] MFN/ MOFFN1/ dummy tie]
 
 # NMOS cascodes interdigitated, control device around its replica
 set cascode_n [concat tie dummy [repeat 3 MNCP MNCN] [repeat 3 MNCN/ MNCP/] dummy tie \

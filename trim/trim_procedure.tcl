@@ -8,7 +8,7 @@ namespace eval trim_procedure {
 }
 
 # output stage
-# Nominal IQ is both output stages together at IB,nom = 4 uA, 32 uA per side.
+# Nominal IQ is both output stages together at IB,nom = 5.7 uA, 32 uA per side.
 # COPY_RATIO is n, output PMOS to its copy, and VDDO feeds both.
 set trim_procedure::IQ_NOMINAL  64e-6
 set trim_procedure::COPY_RATIO  10
