@@ -135,9 +135,14 @@ prints the ratio at codes 0 and 15 at each corner's supply and temperature.
 
 The IB of the relation is the IBST line current. It carries the mismatch of
 the DAC and of the MSTB to MIBx mirror, so the spread over samples is wider
-than that of the loop itself, and one ss_cold sample reads 0.416. The 5 bias
-units cannot sit symmetrically among 15, so one pair of output units stands
-off centre and the centroids differ by 0.13 unit.
+than that of the loop itself, and one ss_cold sample reads 0.416. On that
+sample the MIBx fingers deliver 2.9 % more than the line, and the ratio from
+their current is still 0.409, so the samples do not all keep 0.4 at ss_cold.
+The 5 bias units cannot sit symmetrically among 15, so one pair of output
+units stands off centre and the centroids differ by 0.13 unit. Six units
+against 15 (m = 2.5, with MR1 at 1.65 um and MR2 at 2.06 um for 25 % more IB)
+read 0.307 at tt and 0.319 at ss_cold at code 0 on the schematic and place
+symmetrically, but are not drawn yet.
 
 Two other ways were tried on the schematic. Raising IB through 3 MIBx units
 against 2 of MSTB gave the same ratio (0.380 at ss_cold, code 0) but would
