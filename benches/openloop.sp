@@ -167,6 +167,11 @@ echo "input -0.5 to 0.5 V: GATEP $&gp_low to $&gp_high V, GATEN $&gn_low to $&gn
 
 let vid_lo = $vid_zero - 3m
 let vid_hi = $vid_zero + 3m
+
+* iteration limit of the fine sweep
+* Near the balance a 3 uV step moves the gates by volts, and at ss_hot one
+* point took more than the default 50 iterations and voided the run.
+option itl2=500
 dc Vdiff $&vid_lo $&vid_hi 3u
 let vid_uv  = (v(dm_in) - $vid_zero)*1e6
 let ratio_p = i(Vforce_p)/$iq_side

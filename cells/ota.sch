@@ -239,22 +239,22 @@ C {lab_pin.sym} 1820 2070 0 1 {name=l142 lab=VDDA}
 C {lab_pin.sym} 1820 2130 0 1 {name=l143 lab=YN}
 C {lab_pin.sym} 1820 2100 0 1 {name=l144 lab=VDDA}
 T {IB into YN, copy of IBST} 1740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CCFP model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2400 0 0 {name=CCFP model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2370 0 1 {name=l145 lab=FOLDP}
 C {lab_pin.sym} 0 2430 0 1 {name=l146 lab=OUTP}
-T {Cc half 0.65 pF into PMOS cascode} -60 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 360 2400 0 0 {name=CCSP model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
+T {Cc 0.25 pF into PMOS cascode, small for the autozero margin} -60 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 360 2400 0 0 {name=CCSP model=cap_cmim w=26.3e-6 l=26.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 360 2370 0 1 {name=l147 lab=SINKP}
 C {lab_pin.sym} 360 2430 0 1 {name=l148 lab=OUTP}
-T {Cc half 0.65 pF into NMOS cascode} 300 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 2400 0 0 {name=CCFN model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
+T {Cc 1.04 pF into NMOS cascode, most of the 1.29 pF} 300 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 2400 0 0 {name=CCFN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 720 2370 0 1 {name=l149 lab=FOLDN}
 C {lab_pin.sym} 720 2430 0 1 {name=l150 lab=OUTN}
-T {Cc half 0.65 pF into PMOS cascode} 660 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1080 2400 0 0 {name=CCSN model=cap_cmim w=20.7e-6 l=20.7e-6 m=1 spiceprefix=X}
+T {Cc 0.25 pF into PMOS cascode, small for the autozero margin} 660 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1080 2400 0 0 {name=CCSN model=cap_cmim w=26.3e-6 l=26.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1080 2370 0 1 {name=l151 lab=SINKN}
 C {lab_pin.sym} 1080 2430 0 1 {name=l152 lab=OUTN}
-T {Cc half 0.65 pF into NMOS cascode} 1020 2450 0 0 0.2 0.2 {}
+T {Cc 1.04 pF into NMOS cascode, most of the 1.29 pF} 1020 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 2700 0 0 {name=MOFFN0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 2700 0 0 {name=l165 lab=ENB_H}
 C {lab_pin.sym} 20 2670 0 1 {name=l166 lab=YP}

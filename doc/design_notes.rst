@@ -95,6 +95,128 @@ found no reset-phase operating point at tt, so the binding rows could not be
 shown at every corner and the attempt was not adopted. The slew row stays a
 missed stretch row.
 
+1.10 Compensation split for the autozero margin
+-----------------------------------------------
+
+With Cc split evenly, 0.64 pF to each folding node and 0.64 pF to each NMOS
+cascode source, the autozero margin on the extracted ota and cmfb was 61.9
+degrees at tt, 67.0 at ss_cold, 61.3 at ss_hot and 49.6 at ff_hot, below the
+55 degrees aimed at in the reset phase. The attempts below were read at
+ff_hot on the reset-phase differential case of the loop bench alone, held at
+the clocked run's point, with the extracted netlist edited by hand and ideal
+resistors where a nulling resistor was tried. At ss_cold and ss_hot the splits
+of 0.25 and 0.32 pF to the folding node kept 70 degrees or more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Change at ff_hot, extracted
+     - autozero margin
+     - crossover
+   * - none
+     - 49.6 deg
+     - 50.9 MHz
+   * - 1 kohm in series with each of the four Cc
+     - 55.2 deg
+     - 55.0 MHz
+   * - 3 kohm in series with each Cc
+     - 23.4 deg
+     - 90.2 MHz
+   * - 2 kohm in series with the folding-node Cc only
+     - 57.6 deg
+     - 52.4 MHz
+   * - 3 kohm in series with the folding-node Cc only
+     - 59.2 deg
+     - 55.1 MHz
+   * - 2 kohm in series with the cascode-source Cc only
+     - 46.6 deg
+     - 61.1 MHz
+   * - 0.86 pF to the folding node, 0.43 pF to the cascode source
+     - 44.2 deg
+     - 51.5 MHz
+   * - 0.43 pF and 0.86 pF
+     - 54.9 deg
+     - 53.7 MHz
+   * - 0.32 pF and 0.97 pF
+     - 57.3 deg
+     - 57.0 MHz
+   * - 0.25 pF and 1.04 pF
+     - 58.3 deg
+     - 60.4 MHz
+   * - 0.16 pF and 1.13 pF
+     - 57.5 deg
+     - 67.5 MHz
+   * - none and 1.29 pF
+     - 44.3 deg
+     - 89.7 MHz
+   * - 0.32 pF and 1.13 pF, 1.45 pF in all
+     - 65.3 deg
+     - 52.4 MHz
+
+Moving Cc from the folding node to the cascode source raised the margin and
+the crossover together, up to the point where the folding node lost its
+share and the pole pair of section 1.1 came back. A nulling resistor would
+need a resistor row in the layout script, and a larger total slows the
+slewing that the open-loop step already misses. Cc is now 0.25 pF (one
+12.9 um square, the cds_sw unit) to each folding node and 1.04 pF (26.3 um
+square) to each cascode source, 1.29 pF per side as before, drawn in the
+layout script's capacitor list. DRC and LVS of the drawn core pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Extracted, signoff sim
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - autozero margin
+     - 72.7 deg
+     - 79.6 deg
+     - 72.5 deg
+     - 58.1 deg
+   * - amplify-phase margin
+     - 91.1 deg
+     - 91.6 deg
+     - 91.0 deg
+     - 89.8 deg
+   * - common-mode margin
+     - 79.2 to 84.3 deg
+     - 80.6 to 85.4 deg
+     - 79.9 to 84.5 deg
+     - 76.6 to 81.8 deg
+   * - settle error at 300 ns
+     - -0.007 mV
+     - -0.084 mV
+     - -0.088 mV
+     - -0.001 mV
+   * - open-loop DC gain
+     - 110.4 dB
+     - 111.4 dB
+     - 109.2 dB
+     - 96.7 dB
+   * - CDS error, eight rows
+     - -1.64 to -1.61 mV
+     - -0.89 to -0.71 mV
+     - -1.04 to -0.86 mV
+     - -2.99 to -2.95 mV
+
+At the crossing ff, 85 C, 3.0 V the autozero margin reads 57.8 degrees,
+where it read 48.6 before (loop bench on the configuration of
+``make crossings``).
+
+The other column rows held at the four corners, with the wake row within
+0.013 mV, the line residual at most 15 uV, the trim ratio from 1.520 to
+1.544 with the TSO readback clean, and 233.7 uA enabled at tt (column
+bench, corner runs on zap_column).
+
+The smaller folding-node capacitor changes the autozero-phase noise term.
+The noise estimate went from 342.2 to 352.2 uV at tt and from 302 to 318.8 uV
+at ss_cold, and from 379 to 375.8 uV at ff_hot (350.4 uV at ss_hot, noise
+bench, extracted), against a stretch row of 150 uV that was already missed.
+
 2 Bias and VCM
 ==============
 
@@ -321,6 +443,46 @@ benches took no transient operating point at any corner, while the loop and
 noise benches took one for each reset-phase point; signoff notes that such a
 point may leave a node floating, and each of those points was within 7 uV of
 the clocked outputs, so the bench's check found none floating.
+
+4.10 Column bench on two tops
+-----------------------------
+
+The column bench ran zap_column with ctrl at transistor level for its four
+corners and for its ten mismatch samples. The controller's standard cells
+carry no matched device, and with them a run at tt took 618 s of CPU, where
+the same rows on zap_core, ending at 14 us, took 217 s. The bench is now a command bench,
+benches/column.tcl, that writes one deck from one set of sections. A corner
+run has no seed and simulates zap_column as before. A mismatch sample
+simulates zap_core with INIT and TRIM[3:0] driven from the bench, INIT
+falling at 3.0 and 13.0 us where ctrl releases it, and its row run ends at
+14 us after the wake row of the EN-low pulse. The trim chain readback, the
+controller sequence and the codes 0001 and 1000 stay in the corner runs.
+
+Both transients had ngspice's default maximum step, which for a 2 ns print
+step is 2 ns. A maximum step of 5 ns moved no CDS error by more than 7 uV
+and no wake row by more than 5 uV (tt, sample 3 and the corner run), kept
+the trim ratio at 1.5247 and the TSO readback clean, and cut a sample to
+156 s and a corner run to 470 s. A 10 ns step saved only 6 % more and moved
+the CDS error by up to 11 uV, so the bench keeps 5 ns.
+
+A sample on zap_core draws other values than the same seed on zap_column,
+because the draws follow the devices in netlist order, and so does any change
+of the extracted ota's device order. Sample 1 read 8.41 mV on the new bench.
+With the netlist of sample 1 held fixed, the Cc split of section 1.10 moved
+its CDS error by less than 4 uV (0.86 to 1.32 mV before and after), so the
+spread comes from the draw and not from the split.
+
+4.11 Fine transfer sweep stopped at ss_hot
+------------------------------------------
+
+After the Cc split of section 1.10 the openloop bench at ss_hot printed its
+gain and slew and then stopped in the fine sweep of the output-stage
+transfer, where a 3 uV step about the balance moves the gates by volts. One
+point took more than ngspice's default of 50 iterations for a DC sweep
+point, the fallbacks failed with "timestep too small", and the error voided
+the run. The held point moves by microvolts with Cc through the clocked run,
+which is all that the split changes in a DC sweep. The fine sweep now runs
+with itl2 = 500, and the bench passes at the four corners.
 
 5 Drawn core
 ============
@@ -549,3 +711,92 @@ while more capacitance on ROWCLK, a 100 ohm ROWCLK source, gmin and maxord
 did not. TSCK and TLD are lines shared by the whole row of columns, so the
 bench now loads each with 0.5 pF of line. The first microsecond then ran at
 the four corners and the ten samples.
+
+8 Simulation time
+=================
+
+The table gives each bench's CPU time for one run at tt, alone on the
+machine (``signoff sim ... --samples 0`` under ``/usr/bin/time``, user and
+system time, 2026-12-25), with pd at ff_hot, its only corner, and the column
+samples from a run of two. A fault reruns its row's bench at every corner of
+that row. Every binding bench runs on the extracted ota and cmfb.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 20 20
+
+   * - Bench
+     - Runs in the sign-off
+     - CPU-min a run
+     - CPU-min
+   * - column, corners
+     - 4 corners on zap_column
+     - 7.85
+     - 31.4
+   * - column, samples
+     - 10 samples at tt on zap_core
+     - 2.73
+     - 27.3
+   * - trim
+     - 4 corners, 20 samples each
+     - 0.87
+     - 69.7
+   * - model
+     - 4 corners, fault cf_column_side at 4
+     - 2.90
+     - 23.2
+   * - loop
+     - 4 corners
+     - 1.92
+     - 7.7
+   * - settle
+     - 4 corners
+     - 1.92
+     - 7.7
+   * - openloop
+     - 4 corners
+     - 0.91
+     - 3.6
+   * - noise
+     - 4 corners
+     - 0.76
+     - 3.0
+   * - bias_start
+     - 4 corners
+     - 0.61
+     - 2.4
+   * - vcm
+     - 4 corners
+     - 0.39
+     - 1.6
+   * - core_gain
+     - 4 corners
+     - 0.27
+     - 1.1
+   * - ctrl_flow
+     - 1, no corner
+     - 1.02
+     - 1.0
+   * - pd
+     - ff_hot, fault ungated_rowclk at ff_hot
+     - 0.27
+     - 0.5
+   * - ctrl
+     - 1, fault ctrl_early_init
+     - 0.06
+     - 0.1
+   * - drc and lvs of ota and cmfb
+     - 1, fault escape_gate_on_input (lvs)
+     - 0.33
+     - 0.4
+   * - total
+     -
+     -
+     - 180.7
+
+Before the split of section 4.10 the column bench took 144.5 CPU-minutes
+(14 runs of 10.3 minutes), and the whole about 266. A trim sample took 52 s
+alone here and about 70 s in a loaded CI run, which would add 24 minutes. Two
+further cuts are left, a larger maximum step in the model bench and the held
+run of a corner on zap_core, which would save about 2 minutes a
+corner. At 8 cores the longest single run is a column corner near 8 minutes.

@@ -94,7 +94,8 @@ severity, the fix in the design, and the test or run that covers it.
      - autozero gate at most 500 ohm at ss_cold mid-rail, real gate in the
        loop
      - loop.az_pm_deg, with the cds_sw gate inside the loop, on the drawn
-       OTA at every corner, 49.6 degrees worst at ff_hot (design notes 4.9)
+       OTA at every corner, 58.1 degrees worst at ff_hot after the Cc split
+       of design notes 1.10, and the project row autozero_margin_55
    * - R11
      - slew read in the gain-4 loop is limited by linear settling to 16 to
        33 V/us

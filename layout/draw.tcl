@@ -609,10 +609,10 @@ set ota_rows [list \
 
 # compensation capacitors, mirrored
 set ota_caps {
-    {CCFP 20.7 FOLDP OUTP}
-    {CCSP 20.7 SINKP OUTP}
-    {CCSN 20.7 SINKN OUTN}
-    {CCFN 20.7 FOLDN OUTN}
+    {CCFP 12.9 FOLDP OUTP}
+    {CCSP 26.3 SINKP OUTP}
+    {CCSN 26.3 SINKN OUTN}
+    {CCFN 12.9 FOLDN OUTN}
 }
 draw_cell ota $ota_rows $ota_caps \
     {INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST EN_H ENB_H VDDA VDDO VSS}

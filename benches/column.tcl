@@ -1,10 +1,34 @@
-* column: whole column with its controller, wake-up and eight rows
-* ==============================================================================
-* column.sp: zap_column with bench pixel, CDS error and wake-up
-* ==============================================================================
+# ==============================================================================
+# column.tcl: column bench, corners on zap_column, samples on zap_core
+# ==============================================================================
 
-.include ../spice/zap_column.spice
+# A corner run simulates zap_column with ctrl at transistor level. A mismatch
+# sample simulates zap_core with INIT and TRIM[3:0] driven from the bench,
+# since the controller's standard cells carry no matched device. INIT falls
+# where ctrl releases it, at the second falling ROWCLK edge after EN. The trim
+# chain readback, the controller sequence and the one-hot trim codes are
+# zap_column only, and a sample ends with the EN-low pulse's wake row.
 
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![info exists env($name)]} {
+        puts stderr "column: $name is not set"
+        exit 2
+    }
+}
+set root [pwd]
+set work $env(SIGNOFF_DIR)
+set sample [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+
+# maximum time step of both transients
+# ngspice would hold the step to the 2 ns print step. At 5 ns no CDS error or
+# wake row moved by more than 7 uV, and a run takes three quarters of the time.
+set MAX_STEP 5n
+
+# ------------------------------------------------------------------------------
+# Deck sections
+# ------------------------------------------------------------------------------
+
+set supplies {
 .param held   = 0
 .param vfdr   = {vdd-0.2}
 .param tedge  = 1n
@@ -31,7 +55,9 @@ Rrow row_src ROWCLK {rdrive}
 Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd} 11.05u {vddd} 11.051u 0 11.15u 0
 + 11.151u {vddd})
 Ren   en_src   EN {rdrive}
+}
 
+set controller {
 * controller reset and trim chain
 * TSCK pulses every 50 ns in three bursts. The first shifts twelve bits,
 * the readback pattern 1011 0010 and then code 8 (MSB first), before EN; TLD
@@ -68,7 +94,23 @@ Rld    ld_src   TLD {rdrive}
 * small" at a TSCK edge.
 Xsck_line TSCK VSS cparasitic C=0.5p
 Xld_line  TLD  VSS cparasitic C=0.5p
+}
 
+set bench_init {
+* INIT and trim code 8 from the bench
+* INIT is high from the start and falls at 3.0 us and again at 13.0 us, the
+* second falling ROWCLK edges after EN rises at 1 us and after the EN-low
+* pulse, as ctrl releases it.
+Vinit  init_src 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0 11.05u 0
++ 11.051u {vddd} 13.001u {vddd} 13.002u 0)
+Rinit  init_src INIT {rdrive}
+Rtrim0 VSS  TRIM0 {rdrive}
+Rtrim1 VSS  TRIM1 {rdrive}
+Rtrim2 VSS  TRIM2 {rdrive}
+Rtrim3 VDDD TRIM3 {rdrive}
+}
+
+set pixel {
 * pixel transfer steps
 * Floating-diffusion drops per row, 20 ns into each PHA. Rows 1 and 8 carry the
 * same full-scale level, so the wake-up row has a steady-state twin, and so
@@ -95,7 +137,9 @@ XMsf     VPIX FD   pix_s VSS sg13_hv_nmos w=4u l=0.5u ng=1
 XMsel    pix_s VPIX COL  VSS sg13_hv_nmos w=4u l=0.45u ng=1
 Xfd_cap  FD   VSS cparasitic C=5f
 Xline    COL  VSS cparasitic C=2p
+}
 
+set column_dut {
 * column, ADC load and the next column's chain input
 Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN RST_N TSCK TSI TLD TSO RDY
 + zap_column
@@ -108,7 +152,22 @@ Vss VSS 0 0
 .option method=gear reltol=1e-4
 .save v(OUTP) v(OUTN) v(COL) v(xdut.xcore.VCM) v(TSO) v(RDY) v(xdut.INIT) v(VDDD)
 + i(Vdda) i(Vddo) i(Vddd) i(Vpix)
+}
 
+set core_dut {
+* analog core and ADC load
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
++ zap_core
+Xadc_p OUTP VSS cparasitic C=1p
+Xadc_n OUTN VSS cparasitic C=1p
+Vss VSS 0 0
+
+.option method=gear reltol=1e-4
+.save v(OUTP) v(OUTN) v(COL) v(xdut.VCM) i(Vdda) i(Vddo) i(Vddd) i(Vpix)
+}
+
+# held run, then the rows; STOP is the end of the row run
+set runs {
 .control
 set wr_singlescale
 
@@ -117,19 +176,21 @@ set wr_singlescale
 * level, so a slow column line shows as CDS error instead of cancelling.
 alterparam held=1
 reset
-tran 2n 11u
+tran 2n 11u 0 MAX_STEP
 meas tran col_rst   find v(COL) at=3.6u   > /dev/null
 meas tran col_low   find v(COL) at=5.99u  > /dev/null
 meas tran col_mid   find v(COL) at=8.49u  > /dev/null
 meas tran col_full  find v(COL) at=10.99u > /dev/null
 set held_plot = $curplot
 
-* rows, then the two trim codes
+* rows
 alterparam held=0
 reset
-tran 2n 17u
+tran 2n STOP 0 MAX_STEP
 let vdiff = v(OUTP) - v(OUTN)
+}
 
+set rows {
 * row r ends at r + 3 us, and its signal level follows the step table above
 let level = vector(12)
 let level[1]  = 3
@@ -153,8 +214,8 @@ while row <= 8
   let t_end = row*1u + 2.999u
   let t_smp = row*1u + 2.599u
   meas tran out_end find vdiff at=$&t_end > /dev/null
-  meas tran vcm_end find v(xdut.xcore.VCM) at=$&t_end > /dev/null
-  meas tran vcm_smp find v(xdut.xcore.VCM) at=$&t_smp > /dev/null
+  meas tran vcm_end find v(VCM_NODE) at=$&t_end > /dev/null
+  meas tran vcm_smp find v(VCM_NODE) at=$&t_smp > /dev/null
   meas tran col_end find v(COL) at=$&t_end > /dev/null
   meas tran col_smp find v(COL) at=$&t_smp > /dev/null
   let ideal  = 4*(col_ref - col_sig[level[row]])
@@ -186,16 +247,6 @@ echo "wake_err_mv = $&pulse_err_mv"
 echo "output common mode 2.0 us after EN: $&cm_wake_v V, reference row: $&cm_ref_v V"
 echo "wake row after the 100 ns EN-low pulse differs by $&pulse_err_mv mV"
 
-* controller sequence
-meas tran vddd_level find v(VDDD) at=1u > /dev/null
-let half = vddd_level/2
-meas tran init_on   find v(xdut.INIT) at=2.9u  > /dev/null
-meas tran init_off  find v(xdut.INIT) at=3.1u  > /dev/null
-meas tran init_fall when v(xdut.INIT)=$&half fall=1 > /dev/null
-meas tran rdy_row1  find v(RDY) at=3.999u > /dev/null
-let init_fall_us = init_fall*1e6
-echo "INIT $&init_on V at 2.9 us, $&init_off V at 3.1 us, first falls at $&init_fall_us us; RDY $&rdy_row1 V at the end of row 1"
-
 * supply current over row 7
 meas tran i_vdda avg i(Vdda) from=9u to=10u > /dev/null
 meas tran i_vddo avg i(Vddo) from=9u to=10u > /dev/null
@@ -206,6 +257,18 @@ let iddd_ua = -i_vddd*1e6
 let isink_ua = -i_vpix*1e6
 echo "idd_ua = $&idd_ua"
 echo "VDDD current $&iddd_ua uA, column sink $&isink_ua uA"
+}
+
+set checks {
+* controller sequence
+meas tran vddd_level find v(VDDD) at=1u > /dev/null
+let half = vddd_level/2
+meas tran init_on   find v(xdut.INIT) at=2.9u  > /dev/null
+meas tran init_off  find v(xdut.INIT) at=3.1u  > /dev/null
+meas tran init_fall when v(xdut.INIT)=$&half fall=1 > /dev/null
+meas tran rdy_row1  find v(RDY) at=3.999u > /dev/null
+let init_fall_us = init_fall*1e6
+echo "INIT $&init_on V at 2.9 us, $&init_off V at 3.1 us, first falls at $&init_fall_us us; RDY $&rdy_row1 V at the end of row 1"
 
 * output-stage currents at codes 0001 and 1000
 * Each is the mean of I(VDDO) over one whole row, from 0.25 us after its load, and
@@ -242,5 +305,67 @@ while bit < 8
   let bit = bit + 1
 end
 echo "tso_errors = $&tso_errors"
-.endc
-.end
+}
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+proc write_deck {path} {
+    global env root sample MAX_STEP supplies controller bench_init pixel column_dut
+    global core_dut runs rows checks
+    if {$sample} {
+        set title "column: zap_core with INIT and the trim code from the bench, mismatch sample"
+        set top zap_core
+        set stop 14u
+        set vcm xdut.VCM
+        set parts [list $supplies $bench_init $pixel $core_dut]
+        set tail ""
+    } else {
+        set title "column: zap_column with its controller, wake-up and eight rows"
+        set top zap_column
+        set stop 17u
+        set vcm xdut.xcore.VCM
+        set parts [list $supplies $controller $pixel $column_dut]
+        set tail $checks
+    }
+    set control [string map [list STOP $stop MAX_STEP $MAX_STEP] $runs]
+    append control [string map [list VCM_NODE $vcm] $rows] $tail ".endc\n.end\n"
+
+    set deck [open $path w]
+    puts $deck "* $title"
+    puts $deck ".include $env(SIGNOFF_HEADER)"
+    puts $deck ".include $env(SIGNOFF_NETLIST)"
+    puts $deck ".include $root/spice/$top.spice"
+    puts $deck [join $parts ""]
+    puts -nonewline $deck $control
+    close $deck
+}
+
+# ------------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------------
+
+# Every measure feeds a figure, so a failed one voids the run, as it would in
+# a plain deck.
+cd $work
+write_deck column.sp
+set failed [catch {exec ngspice -b column.sp 2>@1} log]
+set out [open column.log w]
+puts $out $log
+close $out
+puts $log
+if {$failed} {
+    puts stderr "column: ngspice failed, see column.log"
+    exit 1
+}
+foreach pattern {{(?i)^\s*(error|fatal)\M} {(?i)timestep too small} {(?i)^\s*\.?meas\w*\s+\w+\s+\S+.*failed!} {(?i)simulation\(s\) aborted}} {
+    if {[regexp -line $pattern $log line]} {
+        puts stderr "column: $line"
+        exit 1
+    }
+}
+if {![regexp -line {^Doing analysis at TEMP} $log]} {
+    puts stderr "column: the deck ran no analysis"
+    exit 1
+}
