@@ -470,7 +470,10 @@ because the draws follow the devices in netlist order, and so does any change
 of the extracted ota's device order. Sample 1 read 8.41 mV on the new bench.
 With the netlist of sample 1 held fixed, the Cc split of section 1.10 moved
 its CDS error by less than 4 uV (0.86 to 1.32 mV before and after), so the
-spread comes from the draw and not from the split.
+spread comes from the draw and not from the split. The ten samples at tt
+read -4.66 to 8.41 mV against 16 mV (samples 1 and 2 through signoff sim,
+3 to 10 by hand on the same header and netlist with their seeds), in 138 to
+164 s each.
 
 4.11 Fine transfer sweep stopped at ss_hot
 ------------------------------------------
