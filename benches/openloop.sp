@@ -6,6 +6,7 @@
 .include phases.spice
 
 .param rdc = 1e6  cin = 1p  rhold = 1e12  hold_in = 0  hold_vctrl = 0  vstep = 0
+.param hold_dm = 0
 .param rforce = 1e15  vforce = 0  kservo = 0  gate_cm = 0
 
 * supplies, ramped from 0 V in the clocked run
@@ -16,10 +17,14 @@ Vss  VSS  0 0
 * amplifier, CMFB and bias
 Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN IBNC IBP IBPC IBST IBCOL VCM
 + VCM bias
-Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
+Xota INP INN OTAP OTAN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
 Rcol_load VDDA IBCOL 100k
+
+* output current probes, outside the ota
+Vprobe_p OTAP OUTP 0
+Vprobe_n OTAN OUTN 0
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
@@ -28,6 +33,8 @@ Xadc_n OUTN VSS cparasitic C=1p
 * For the gain and slew runs both inputs are held at the clocked level through
 * 1 TH inductors, above 60 Tohm from 10 Hz, and the input source reaches them
 * through 1 F. VCTRL follows the output common mode with the clocked offset.
+* The inputs keep the clocked differential as well, because at this gain a
+* few microvolts of offset would otherwise move the held outputs to a rail.
 Vin_p src_p 0 DC 0 AC  0.5 PWL(0 0 20n 0 21n {vstep/2})
 Vin_n src_n 0 DC 0 AC -0.5 PWL(0 0 20n 0 21n {-vstep/2})
 Cin_p src_p INP {cin}
@@ -35,7 +42,7 @@ Cin_n src_n INN {cin}
 Rdc_p OUTN  INP {rdc} noisy=0
 Rdc_n OUTP  INN {rdc} noisy=0
 Vhold_in hold_in VSS {hold_in}
-Vdiff    dm_in   VSS 0
+Vdiff    dm_in   VSS {hold_dm}
 Edm_p    hold_p  hold_in dm_in VSS  0.5
 Edm_n    hold_n  hold_in dm_in VSS -0.5
 Lhold_p  INP  hl_p 1e12
@@ -64,13 +71,24 @@ Vforce_n force_n VSS {vforce}
 set wr_singlescale
 
 * steady state with the clock running
-save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(VCM)
+save v(OUTP) v(OUTN) v(INP) v(INN) v(VCTRL) v(VCM) v(xota.gatep) v(xota.gaten)
 tran 2n 7u
 let in_cm     = (v(INP) + v(INN))/2
 let vctrl_off = v(VCTRL) - (v(OUTP) + v(OUTN))/2
 meas tran in_end    find in_cm     at=6.99u > /dev/null
 meas tran vctrl_end find vctrl_off at=6.99u > /dev/null
 meas tran vcm_end   find v(VCM)    at=6.99u > /dev/null
+let in_dm = v(INP) - v(INN)
+meas tran dm_end    find in_dm     at=6.99u > /dev/null
+meas tran outp_end  find v(OUTP)   at=6.99u > /dev/null
+meas tran outn_end  find v(OUTN)   at=6.99u > /dev/null
+meas tran gatep_end find v(xota.gatep) at=6.99u > /dev/null
+meas tran gaten_end find v(xota.gaten) at=6.99u > /dev/null
+set dm_end    = "$&dm_end"
+set outp_end  = "$&outp_end"
+set outn_end  = "$&outn_end"
+set gatep_end = "$&gatep_end"
+set gaten_end = "$&gaten_end"
 set in_end    = "$&in_end"
 set vctrl_end = "$&vctrl_end"
 set vcm_end   = "$&vcm_end"
@@ -84,6 +102,7 @@ alterparam cin=1
 alterparam rhold=1e-3
 alterparam hold_in=$in_end
 alterparam hold_vctrl=$vctrl_end
+alterparam hold_dm=$dm_end
 save all
 reset
 
@@ -96,13 +115,31 @@ let gate_q  = (v(xota.gatep) + v(xota.gaten))/2
 set iq_side = "$&iq_side"
 set gate_q  = "$&gate_q"
 
+* the held point must be the clocked state
+* Outputs within 50 mV in all and gates within 50 mV in all, as in the loop
+* bench. Without it no figure is printed, so the rows fail.
+let out_error  = abs(v(OUTP) - $outp_end) + abs(v(OUTN) - $outn_end)
+let gate_error = abs(v(xota.gatep) - $gatep_end) + abs(v(xota.gaten) - $gaten_end)
+set held_ok = 0
+if out_error < 0.05
+  if gate_error < 0.05
+    set held_ok = 1
+  end
+end
+echo "held point: outputs $&out_error V and gates $&gate_error V from the clocked state"
+if $held_ok eq 0
+  echo "no held operating point, gain and slew not printed"
+end
+
 ac dec 10 10 1g
 let gain = mag((v(OUTP) - v(OUTN))/(v(INP) - v(INN)))
 let gain_db = db(gain)
 let dc_gain_db = gain_db[0]
 meas ac f_unity when gain_db=0 fall=1 > /dev/null
 let gbw_mhz = f_unity/1e6
-echo "dc_gain_db = $&dc_gain_db"
+if $held_ok eq 1
+  echo "dc_gain_db = $&dc_gain_db"
+end
 echo "unity-gain frequency $&gbw_mhz MHz"
 
 * response for the datasheet plot
@@ -113,7 +150,7 @@ wrdata openloop_ac.dat gain_db phase_deg
 
 * slew of each output, 20 % to 80 %
 alterparam vstep=1
-save v(OUTP) v(OUTN)
+save v(OUTP) v(OUTN) i(Vddo) i(Vprobe_p) i(Vprobe_n)
 reset
 tran 0.2n 220n
 foreach out OUTP OUTN
@@ -124,8 +161,26 @@ foreach out OUTP OUTN
   meas tran t20 when v($out)=$&v20 cross=1 > /dev/null
   meas tran t80 when v($out)=$&v80 cross=1 > /dev/null
   let slew_vus = abs(v80 - v20)/(t80 - t20)/1e6
-  echo "slew_vus = $&slew_vus"
+  if $held_ok eq 1
+    echo "slew_vus = $&slew_vus"
+  end
 end
+
+* output-stage current in the step
+* Each side's stage current is its pin current plus the Cc current, taken as
+* the drawn 1.29 pF times the output slope. I(VDDO) carries both output PMOS
+* and their copies.
+meas tran vddo_rest avg i(Vddo) from=15n to=19n > /dev/null
+let vddo_ratio = vecmin(i(Vddo))/vddo_rest
+let stage_p = abs(i(Vprobe_p) + 1.29p*deriv(v(OUTP)))/$iq_side
+let stage_n = abs(i(Vprobe_n) + 1.29p*deriv(v(OUTN)))/$iq_side
+let pin_p = vecmax(abs(i(Vprobe_p)))/$iq_side
+let pin_n = vecmax(abs(i(Vprobe_n)))/$iq_side
+let stage_p_max = vecmax(stage_p)
+let stage_n_max = vecmax(stage_n)
+echo "output-stage peak OUTP $&stage_p_max IQ, OUTN $&stage_n_max IQ in the step"
+echo "pin current peak OUTP $&pin_p IQ, OUTN $&pin_n IQ in the step"
+echo "I(VDDO) peak $&vddo_ratio times its rest value in the step"
 
 * output-stage transfer
 * Both outputs are held at VCM and the differential input is swept over the

@@ -37,7 +37,7 @@ Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
 .option method=gear reltol=1e-4
-.save v(OUTP) v(OUTN) v(COL)
+.save v(OUTP) v(OUTN) v(COL) i(Vddo)
 
 .control
 set wr_singlescale
@@ -48,6 +48,13 @@ meas tran out_2us find vdiff at=5.63u > /dev/null
 let err_mv = (out_300 - out_2us)*1000
 echo "err_mv = $&err_mv"
 echo "output 300 ns after the step $&out_300 V, after 2 us $&out_2us V"
+
+* output-stage current after the step, rest taken once settled
+meas tran vddo_rest avg i(Vddo) from=5.5u to=5.63u > /dev/null
+meas tran vddo_peak min i(Vddo) from=3.63u to=3.93u > /dev/null
+let vddo_ratio = vddo_peak/vddo_rest
+let vddo_rest_ua = -vddo_rest*1e6
+echo "I(VDDO) peak $&vddo_ratio times its rest value of $&vddo_rest_ua uA after the step"
 
 * waveform for the datasheet plot, time from the column step in ns
 let since_ns = (time - 3.63u)*1e9
