@@ -20,15 +20,7 @@ Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
-.option method=gear reltol=1e-4 rshunt=1e14 itl1=1000
-
-* sense-node guesses
-* The sense nodes of the OTA's slew boost rest near VDDA with their loads in
-* triode. From 0 V Newton missed the held reset-phase point at ss_hot and the
-* transient operating point ended with the outputs still moving, so these two
-* nodes get the clocked values as well, with up to 1000 Newton steps.
-.param ns_senp = 0  ns_senn = 0
-.nodeset v(xdut.xota.senp)={guess*ns_senp} v(xdut.xota.senn)={guess*ns_senn}
+.option method=gear reltol=1e-4 rshunt=1e14
 
 .control
 set wr_singlescale
@@ -84,10 +76,6 @@ foreach case 3 4 1 2
     meas tran value find v($node) at=$t_held > /dev/null
     alterparam ns_$node=$&value
   end
-  meas tran value find v(xdut.xota.senp) at=$t_held > /dev/null
-  alterparam ns_senp=$&value
-  meas tran value find v(xdut.xota.senn) at=$t_held > /dev/null
-  alterparam ns_senn=$&value
   meas tran ns_value_outp find v(outp) at=$t_held > /dev/null
   meas tran ns_value_outn find v(outn) at=$t_held > /dev/null
   set ns_value_outp = "$&ns_value_outp"

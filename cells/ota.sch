@@ -119,18 +119,18 @@ C {lab_pin.sym} 380 1170 0 1 {name=l62 lab=GATEN}
 C {lab_pin.sym} 380 1230 0 1 {name=l63 lab=SINKN}
 C {lab_pin.sym} 380 1200 0 1 {name=l64 lab=VSS}
 T {NMOS cascode 20 uA, wide for gm} 300 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MNSP l=2.0u w=18u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1200 0 0 {name=MNSP l=2.0u w=24u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 1200 0 0 {name=l65 lab=IBN}
 C {lab_pin.sym} 740 1170 0 1 {name=l66 lab=SINKP}
 C {lab_pin.sym} 740 1230 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 740 1200 0 1 {name=l68 lab=VSS}
-T {sink 15 uA, 6 unit fingers, MBSx adds 5} 660 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1200 0 0 {name=MNSN l=2.0u w=18u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sink 20 uA, 8 unit fingers} 660 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1200 0 0 {name=MNSN l=2.0u w=24u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1200 0 0 {name=l69 lab=IBN}
 C {lab_pin.sym} 1100 1170 0 1 {name=l70 lab=SINKN}
 C {lab_pin.sym} 1100 1230 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 1100 1200 0 1 {name=l72 lab=VSS}
-T {sink 15 uA, 6 unit fingers, MBSx adds 5} 1020 1250 0 0 0.2 0.2 {}
+T {sink 20 uA, 8 unit fingers} 1020 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MCTL l=2.0u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=l73 lab=VCTRL}
 C {lab_pin.sym} 20 1470 0 1 {name=l74 lab=CMD}
@@ -279,117 +279,3 @@ C {lab_pin.sym} 1100 2670 0 1 {name=l178 lab=VDDO}
 C {lab_pin.sym} 1100 2730 0 1 {name=l179 lab=GATEN}
 C {lab_pin.sym} 1100 2700 0 1 {name=l180 lab=VDDO}
 T {output gate park to VDDO} 1020 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3000 0 0 {name=MSTL l=2.0u w=18u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3000 0 0 {name=l201 lab=IBN}
-C {lab_pin.sym} 20 2970 0 1 {name=l202 lab=STAIL}
-C {lab_pin.sym} 20 3030 0 1 {name=l203 lab=VSS}
-C {lab_pin.sym} 20 3000 0 1 {name=l204 lab=VSS}
-T {sense tail 15 uA, 6 tail units} -60 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 3000 0 0 {name=MSNP l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 3000 0 0 {name=l205 lab=INP}
-C {lab_pin.sym} 380 2970 0 1 {name=l206 lab=SENP}
-C {lab_pin.sym} 380 3030 0 1 {name=l207 lab=STAIL}
-C {lab_pin.sym} 380 3000 0 1 {name=l208 lab=VSS}
-T {sense pair, 2 input units} 300 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 3000 0 0 {name=MSNN l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 3000 0 0 {name=l209 lab=INN}
-C {lab_pin.sym} 740 2970 0 1 {name=l210 lab=SENN}
-C {lab_pin.sym} 740 3030 0 1 {name=l211 lab=STAIL}
-C {lab_pin.sym} 740 3000 0 1 {name=l212 lab=VSS}
-T {sense pair, 2 input units} 660 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3000 0 0 {name=MSLP l=1.0u w=7.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 3000 0 0 {name=l213 lab=IBP}
-C {lab_pin.sym} 1100 2970 0 1 {name=l214 lab=VDDA}
-C {lab_pin.sym} 1100 3030 0 1 {name=l215 lab=SENP}
-C {lab_pin.sym} 1100 3000 0 1 {name=l216 lab=VDDA}
-T {load 9 uA, 0.6 of tail for a dead zone} 1020 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1440 3000 0 0 {name=MSLN l=1.0u w=7.2u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 3000 0 0 {name=l217 lab=IBP}
-C {lab_pin.sym} 1460 2970 0 1 {name=l218 lab=VDDA}
-C {lab_pin.sym} 1460 3030 0 1 {name=l219 lab=SENN}
-C {lab_pin.sym} 1460 3000 0 1 {name=l220 lab=VDDA}
-T {load 9 uA, 0.6 of tail for a dead zone} 1380 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 3000 0 0 {name=MSDP l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1780 3000 0 0 {name=l221 lab=SENP}
-C {lab_pin.sym} 1820 2970 0 1 {name=l222 lab=VDDA}
-C {lab_pin.sym} 1820 3030 0 1 {name=l223 lab=SENP}
-C {lab_pin.sym} 1820 3000 0 1 {name=l224 lab=VDDA}
-T {takes the excess over the load} 1740 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 3000 0 0 {name=MSDN l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 3000 0 0 {name=l225 lab=SENN}
-C {lab_pin.sym} 2180 2970 0 1 {name=l226 lab=VDDA}
-C {lab_pin.sym} 2180 3030 0 1 {name=l227 lab=SENN}
-C {lab_pin.sym} 2180 3000 0 1 {name=l228 lab=VDDA}
-T {takes the excess over the load} 2100 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 3300 0 0 {name=MBFN l=0.4u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 3300 0 0 {name=l229 lab=SENP}
-C {lab_pin.sym} 20 3270 0 1 {name=l230 lab=VDDA}
-C {lab_pin.sym} 20 3330 0 1 {name=l231 lab=FOLDN}
-C {lab_pin.sym} 20 3300 0 1 {name=l232 lab=VDDA}
-T {boost into FOLDN, 32 times the excess} -60 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 3300 0 0 {name=MBFP l=0.4u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 3300 0 0 {name=l233 lab=SENN}
-C {lab_pin.sym} 380 3270 0 1 {name=l234 lab=VDDA}
-C {lab_pin.sym} 380 3330 0 1 {name=l235 lab=FOLDP}
-C {lab_pin.sym} 380 3300 0 1 {name=l236 lab=VDDA}
-T {boost into FOLDP, 32 times the excess} 300 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 3300 0 0 {name=MSCP l=0.4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 3300 0 0 {name=l237 lab=SENP}
-C {lab_pin.sym} 740 3270 0 1 {name=l238 lab=VDDA}
-C {lab_pin.sym} 740 3330 0 1 {name=l239 lab=SKP}
-C {lab_pin.sym} 740 3300 0 1 {name=l240 lab=VDDA}
-T {twice the excess, 2 units} 660 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3300 0 0 {name=MSCN l=0.4u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 3300 0 0 {name=l241 lab=SENN}
-C {lab_pin.sym} 1100 3270 0 1 {name=l242 lab=VDDA}
-C {lab_pin.sym} 1100 3330 0 1 {name=l243 lab=SKN}
-C {lab_pin.sym} 1100 3300 0 1 {name=l244 lab=VDDA}
-T {twice the excess, 2 units} 1020 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1440 3300 0 0 {name=MSKP l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 3300 0 0 {name=l245 lab=SKP}
-C {lab_pin.sym} 1460 3270 0 1 {name=l246 lab=SKP}
-C {lab_pin.sym} 1460 3330 0 1 {name=l247 lab=VSS}
-C {lab_pin.sym} 1460 3300 0 1 {name=l248 lab=VSS}
-T {sink mirror diode, 2 units} 1380 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3300 0 0 {name=MSKN l=0.45u w=1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1780 3300 0 0 {name=l249 lab=SKN}
-C {lab_pin.sym} 1820 3270 0 1 {name=l250 lab=SKN}
-C {lab_pin.sym} 1820 3330 0 1 {name=l251 lab=VSS}
-C {lab_pin.sym} 1820 3300 0 1 {name=l252 lab=VSS}
-T {sink mirror diode, 2 units} 1740 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2160 3300 0 0 {name=MSBP l=4.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2140 3300 0 0 {name=l253 lab=PRE}
-C {lab_pin.sym} 2180 3270 0 1 {name=l254 lab=VDDA}
-C {lab_pin.sym} 2180 3330 0 1 {name=l255 lab=SKP}
-C {lab_pin.sym} 2180 3300 0 1 {name=l256 lab=VDDA}
-T {pre-bias 0.3 uA, keeps the diode alive} 2100 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2520 3300 0 0 {name=MSBN l=4.0u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2500 3300 0 0 {name=l257 lab=PRE}
-C {lab_pin.sym} 2540 3270 0 1 {name=l258 lab=VDDA}
-C {lab_pin.sym} 2540 3330 0 1 {name=l259 lab=SKN}
-C {lab_pin.sym} 2540 3300 0 1 {name=l260 lab=VDDA}
-T {pre-bias 0.3 uA, keeps the diode alive} 2460 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MBSP l=0.45u w=16u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3600 0 0 {name=l261 lab=SKP}
-C {lab_pin.sym} 20 3570 0 1 {name=l262 lab=SINKP}
-C {lab_pin.sym} 20 3630 0 1 {name=l263 lab=VSS}
-C {lab_pin.sym} 20 3600 0 1 {name=l264 lab=VSS}
-T {boost out of SINKP, 16 times SKP, 5 uA at rest} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 3600 0 0 {name=MBSN l=0.45u w=16u ng=32 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 3600 0 0 {name=l265 lab=SKN}
-C {lab_pin.sym} 380 3570 0 1 {name=l266 lab=SINKN}
-C {lab_pin.sym} 380 3630 0 1 {name=l267 lab=VSS}
-C {lab_pin.sym} 380 3600 0 1 {name=l268 lab=VSS}
-T {boost out of SINKN, 16 times SKN, 5 uA at rest} 300 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 3600 0 0 {name=MSRF l=8.0u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 3600 0 0 {name=l269 lab=IBN}
-C {lab_pin.sym} 740 3570 0 1 {name=l270 lab=PRE}
-C {lab_pin.sym} 740 3630 0 1 {name=l271 lab=VSS}
-C {lab_pin.sym} 740 3600 0 1 {name=l272 lab=VSS}
-T {pre-bias reference, quarter of a sink unit} 660 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1080 3600 0 0 {name=MSRD l=4.0u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 3600 0 0 {name=l273 lab=PRE}
-C {lab_pin.sym} 1100 3570 0 1 {name=l274 lab=VDDA}
-C {lab_pin.sym} 1100 3630 0 1 {name=l275 lab=PRE}
-C {lab_pin.sym} 1100 3600 0 1 {name=l276 lab=VDDA}
-T {pre-bias diode, 2 units against 1} 1020 3650 0 0 0.2 0.2 {}
