@@ -95,6 +95,80 @@ found no reset-phase operating point at tt, so the binding rows could not be
 shown at every corner and the attempt was not adopted. The slew row stays a
 missed stretch row.
 
+1.10 First-stage boost for slewing
+----------------------------------
+
+Section 1.9 missed because of where the Cc current goes. Half of each side's
+Cc returns through its NMOS cascode source SINKx, so a rising output can take
+no more than the 20 uA of its sink through that half, and a falling output no
+more than its folding source through the other half. A larger tail or more
+current into both folding nodes therefore cannot pass about 31 V/us. A boost
+must add a sink at SINKx of the rising side and an equal source into FOLDx of
+the falling side, so that the common mode is left alone.
+
+The circuit tried here had a sense pair MSNP and MSNN on its own 15 uA tail
+with two PMOS loads of 9 uA, 0.6 of the tail, so that below about 30 mV of
+differential input both sense nodes sat near VDDA and every boost device was
+off. Beyond it a one-unit PMOS diode took the excess over the load, at most
+6 uA. MBFN and MBFP copied it 32 times into the opposite folding node, and a
+two-unit copy, a two-unit NMOS diode and MBSx copied it 32 times out of the
+same side's SINKx. It added 15 uA at rest. The open-loop step, schematic,
+with 20 % to 80 % slew of OUTP and OUTN in V/us, is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Before
+     - 13.6, 14.4
+     -
+     -
+     -
+   * - 1 sink copy through one-unit diodes
+     - 174, 154
+     -
+     -
+     -
+   * - 2 diode bled with 2.5 uA, 40-unit sink copy
+     - 194, 170
+     - 132, 113
+     - 161, 131
+     - 289, 195
+   * - 3 diode pre-biased with 0.3 uA
+     - 170, 157
+     - 118, 109
+     - 140, 132
+     - 246, 204
+
+Attempt 1 settled with a tail, 1.249 mV at 300 ns at tt against -0.004 mV
+before, because the NMOS diode of the sink copy discharged only through its
+own falling current while its copies kept sinking. Attempt 2 bled that diode
+and settled to -0.002 mV, but the bleed left the folding boost acting alone
+below 1.25 uA of excess. Attempt 3 pre-biased the diode from IBN instead
+(MSRF, MSRD and MSBx, 19 devices, 15.6 uA at rest), with MBSx carrying 5 uA in
+place of two units of MNSx. It settled within 0.008 mV at the four corners,
+raised I(VDDO) to 7.1 times its rest value in the open-loop step and 5.9 times
+in the settle bench at tt, and kept 106 dB of gain.
+
+The loop bench found no held reset-phase point for attempts 1 and 2 at tt and
+for attempt 3 at ss_hot. Newton needed the sense nodes' clocked values, and
+ngspice's transient operating point otherwise ended with the outputs still
+slewing. Where it held, attempt 3 read 71.5 degrees of autozero margin at tt,
+74.1 at ss_cold and 61.9 at ff_hot on the schematic. The column bench at tt
+then failed every row, with row errors from -1181 to 842 mV and 490 uA of
+supply. The boost's incremental gain between the dead zone and full steering
+is about 32 times that of the sense pair, several times the main pair's, so
+the loops run far above their crossover there and a disturbance beyond the
+dead zone keeps the boost firing. The boost was taken out again. A next
+attempt must limit that incremental gain (a degenerated sense pair, a wider
+dead zone) and show the loops stable with the boost half on, before the
+open-loop figures count.
+
 2 Bias and VCM
 ==============
 
