@@ -6,7 +6,7 @@
 .include phases.spice
 
 .param rdc = 1e6  cin = 1p  rhold = 1e12  hold_in = 0  hold_vctrl = 0  vstep = 0
-.param hold_dm = 0
+.param hold_dm = 0  kdm = 0  out_dm = 0
 .param rforce = 1e15  vforce = 0  kservo = 0  gate_cm = 0  rdchold = 1e15
 
 * supplies, ramped from 0 V in the clocked run
@@ -33,8 +33,10 @@ Xadc_n OUTN VSS cparasitic C=1p
 * For the gain and slew runs both inputs are held at the clocked level through
 * 1 TH inductors, above 60 Tohm from 10 Hz, and the input source reaches them
 * through 1 F. VCTRL follows the output common mode with the clocked offset.
-* The inputs keep the clocked differential as well, because at this gain a
-* few microvolts of offset would otherwise move the held outputs to a rail.
+* The inputs keep the clocked differential as well, and a servo through the
+* same inductors trims it until the held outputs sit at the clocked ones,
+* because at this gain a microvolt of input moves them by a volt. The servo
+* acts at DC only, where the inductors conduct.
 Vin_p src_p 0 DC 0 AC  0.5 PWL(0 0 20n 0 21n {vstep/2})
 Vin_n src_n 0 DC 0 AC -0.5 PWL(0 0 20n 0 21n {-vstep/2})
 Cin_p src_p INP {cin}
@@ -43,8 +45,9 @@ Rdc_p OUTN  INP {rdc} noisy=0
 Rdc_n OUTP  INN {rdc} noisy=0
 Vhold_in hold_in VSS {hold_in}
 Vdiff    dm_in   VSS {hold_dm}
-Edm_p    hold_p  hold_in dm_in VSS  0.5
-Edm_n    hold_n  hold_in dm_in VSS -0.5
+Bdm      dm_held VSS V = v(dm_in) - {kdm}*(v(OUTP) - v(OUTN) - {out_dm})
+Edm_p    hold_p  hold_in dm_held VSS  0.5
+Edm_n    hold_n  hold_in dm_held VSS -0.5
 Lhold_p  INP  hl_p 1e12
 Lhold_n  INN  hl_n 1e12
 Rhold_p  hl_p hold_p {rhold} noisy=0
@@ -97,6 +100,8 @@ set outp_end  = "$&outp_end"
 set outn_end  = "$&outn_end"
 set gatep_end = "$&gatep_end"
 set gaten_end = "$&gaten_end"
+let out_dm_end = outp_end - outn_end
+set out_dm_end = "$&out_dm_end"
 set in_end    = "$&in_end"
 set vctrl_end = "$&vctrl_end"
 set vcm_end   = "$&vcm_end"
@@ -111,6 +116,8 @@ alterparam rhold=1e-3
 alterparam hold_in=$in_end
 alterparam hold_vctrl=$vctrl_end
 alterparam hold_dm=$dm_end
+alterparam kdm=0.01
+alterparam out_dm=$out_dm_end
 save all
 reset
 
@@ -118,6 +125,8 @@ reset
 * I(VDDO) also carries the copies, one n-th of each output PMOS with n = 10,
 * so one side's quiescent current is 10/11 of half of it.
 op
+let dm_servo = v(INP) - v(INN)
+set dm_servo = "$&dm_servo"
 let iq_side = -i(Vddo)*10/11/2
 let gate_q  = (v(xota.gatep) + v(xota.gaten))/2
 set iq_side = "$&iq_side"
@@ -157,10 +166,23 @@ echo "phase at unity gain $&phase_unity deg"
 wrdata openloop_ac.dat gain_db phase_deg
 
 * slew of each output, 20 % to 80 %
+* The servo stays out of the transient, where it stopped the first steps, and
+* the inputs keep the differential that it found. The step starts only from
+* the clocked outputs, within 50 mV in all.
 alterparam vstep=1
+alterparam kdm=0
+alterparam hold_dm=$dm_servo
 save v(OUTP) v(OUTN) i(Vddo) i(Vprobe_p) i(Vprobe_n)
 reset
 tran 0.2n 220n
+meas tran outp_start find v(OUTP) at=19n > /dev/null
+meas tran outn_start find v(OUTN) at=19n > /dev/null
+let start_error = abs(outp_start - $outp_end) + abs(outn_start - $outn_end)
+echo "step start: outputs $&start_error V from the clocked state"
+set start_ok = 0
+if start_error < 0.05
+  set start_ok = $held_ok
+end
 foreach out OUTP OUTN
   meas tran v_start find v($out) at=19n  > /dev/null
   meas tran v_final find v($out) at=219n > /dev/null
@@ -169,7 +191,7 @@ foreach out OUTP OUTN
   meas tran t20 when v($out)=$&v20 cross=1 > /dev/null
   meas tran t80 when v($out)=$&v80 cross=1 > /dev/null
   let slew_vus = abs(v80 - v20)/(t80 - t20)/1e6
-  if $held_ok eq 1
+  if $start_ok eq 1
     echo "slew_vus = $&slew_vus"
   end
 end
@@ -179,16 +201,22 @@ end
 * the drawn 1.29 pF times the output slope. I(VDDO) carries both output PMOS
 * and their copies.
 meas tran vddo_rest avg i(Vddo) from=15n to=19n > /dev/null
-let vddo_ratio = vecmin(i(Vddo))/vddo_rest
+meas tran vddo_peak min i(Vddo) from=20n to=219n > /dev/null
+let vddo_ratio = vddo_peak/vddo_rest
 let stage_p = abs(i(Vprobe_p) + 1.29p*deriv(v(OUTP)))/$iq_side
 let stage_n = abs(i(Vprobe_n) + 1.29p*deriv(v(OUTN)))/$iq_side
-let pin_p = vecmax(abs(i(Vprobe_p)))/$iq_side
-let pin_n = vecmax(abs(i(Vprobe_n)))/$iq_side
-let stage_p_max = vecmax(stage_p)
-let stage_n_max = vecmax(stage_n)
+let pin_p = abs(i(Vprobe_p))/$iq_side
+let pin_n = abs(i(Vprobe_n))/$iq_side
+meas tran stage_p_max max stage_p from=20n to=219n > /dev/null
+meas tran stage_n_max max stage_n from=20n to=219n > /dev/null
+meas tran pin_p_max max pin_p from=20n to=219n > /dev/null
+meas tran pin_n_max max pin_n from=20n to=219n > /dev/null
 echo "output-stage peak OUTP $&stage_p_max IQ, OUTN $&stage_n_max IQ in the step"
-echo "pin current peak OUTP $&pin_p IQ, OUTN $&pin_n IQ in the step"
+echo "pin current peak OUTP $&pin_p_max IQ, OUTN $&pin_n_max IQ in the step"
 echo "I(VDDO) peak $&vddo_ratio times its rest value in the step"
+
+* plot data for doc/openloop_step.gp
+wrdata openloop_step.dat v(OUTP) v(OUTN) stage_p stage_n
 
 * output-stage transfer
 * Both outputs are held at VCM and the differential input is swept over the
@@ -196,6 +224,7 @@ echo "I(VDDO) peak $&vddo_ratio times its rest value in the step"
 * fine steps about the balance point, where the gates move.
 alterparam rforce=1e-3
 alterparam rdchold=1e-3
+alterparam kdm=0
 alterparam vforce=$vcm_end
 alterparam kservo=1
 alterparam gate_cm=$gate_q

@@ -228,6 +228,9 @@ set transfer [run_folder $spec_tt openloop tt]
 draw doc/ota_transfer.gp [dict create data $transfer/ota_transfer.dat \
     out doc/ota_transfer.png]
 
+draw doc/openloop_step.gp [dict create data $openloop/openloop_step.dat \
+    out doc/openloop_step.png]
+
 draw doc/trim_codes.gp [dict create data $data picks $picks out doc/trim_codes.png]
 
 # drawn core
@@ -249,6 +252,6 @@ if {![file isfile $WORK/core_layout.png]} {
 }
 file copy -force $WORK/core_layout.png doc/core_layout.png
 
-foreach png {settle openloop ota_transfer trim_codes core_layout} {
+foreach png {settle openloop openloop_step ota_transfer trim_codes core_layout} {
     puts "plots: doc/$png.png [file size doc/$png.png] bytes"
 }
