@@ -687,6 +687,30 @@ the run. The held point moves by microvolts with Cc through the clocked run,
 which is all that the split changes in a DC sweep. The fine sweep now runs
 with itl2 = 500, and the bench passes at the four corners.
 
+4.13 Held open-loop point off the clocked outputs
+-------------------------------------------------
+
+Once the openloop bench compared its held point with the clocked run, the
+extracted core failed the check at every corner: the held outputs lay
+0.18 V (tt) to 2.34 V (ss_cold) from the clocked ones in all, with the
+gates within 40 mV. At 110 dB a microvolt at the inputs moves the outputs
+by a volt, and holding the clocked input differential as read from the
+transient does not resolve that. A servo now trims the held input
+differential through the same 1 TH inductors until the outputs sit at the
+clocked ones. It acts at DC only. In the slew transient the servo stopped
+the first time steps ("timestep too small" at 3e-14 s, ss_hot and ff_hot),
+so the transient keeps the input differential that the servo found and
+runs without it, and the bench checks that the step starts from the
+clocked outputs. The held points now lie within 0.8 mV and the step starts
+within 2.3 mV of the clocked outputs at the four corners (openloop bench,
+``signoff sim`` at each corner, extracted ota and cmfb).
+
+The servoed point of the transfer run also failed at ss_cold on the
+redrawn core. Newton missed it, and ngspice's transient operating point
+left VCTRL floating, because an inductor hold is open there. The transfer
+run now adds resistive holds of 1 mohm on the inputs and VCTRL, which are
+open (1 Pohm) in the other runs.
+
 5 Drawn core
 ============
 
@@ -781,6 +805,18 @@ each corner). With the middle gap cut to one empty slot, FOLDP coupled
 1.16 fF to XN against 0.13 fF from FOLDN to XP, so two slots stay. A first
 cut of the last row left the middle of the folding sources 28 um from an
 N-well tie (LU.a), and the replica source there now sits between ties.
+
+5.7 Folding sources of an odd count
+-----------------------------------
+
+With 13 fingers each, MFSP and MFSN cannot be split evenly about their
+diode in a row whose halves are mirror images, so each side holds 7 units
+of one and 6 of the other, as before. One attempt drew them as 14 fingers
+each (35 uA, 7 a side). On the extracted core the loop bench then found no
+held reset-phase point at any corner, with the outputs 3.2 V from the
+clocked state at tt, and printed no autozero margin (``signoff sim`` of the
+loop bench at the four corners). The attempt was taken back, and the split
+stays open until the first stage's folding current is settled.
 
 6 Corner crossings
 ==================
