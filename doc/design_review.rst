@@ -279,3 +279,60 @@ Each is listed with its fix and the run that covers it.
      - the project's rule check measures the farthest point of every N+ area
      - rules_lu_inside and rules_lu_outside in ``make unit``, and
        ``make rules`` on ota and cmfb
+
+5 Findings of the review of the built design
+============================================
+
+The built design was read again as a design review, and seven findings and
+five findings of the plan for the later stages followed. The table below
+lists those that the fourth stage closes or records, with the run that covers
+each. The others (V1, V3, V4, V6, N1, N2, N4 and N5) belong to later stages
+and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V2
+     - the effective FVF ratio m / n reached 0.476 at ss_cold and code 0
+       against the latch bound of 0.5, and one trimmed sample read -13.6 %
+     - medium
+     - FVF bias devices of 5 units against 15 (m = 3 drawn), IB raised by
+       a PTAT share in the bias cell (design notes 1.10 and 2.9)
+     - project rows fvf_ratio (trim bench at codes 0 and 15, at most 0.4)
+       and iq_trimmed_10 (20 samples a corner, within 10 %) in the sign-off
+       run of section 5.2 of the datasheet
+   * - V5
+     - the folding sources were 7 and 6 units a side, and partner nets were
+       wired unequally, up to 26 % on the CMFB's sense nodes
+     - low
+     - rows drawn as mirrored halves from the schematic's sizes, partner
+       tracks and risers mirrored, own-size dummies at array ends, rule
+       cases at every threshold (design notes 5.6); the folding sources
+       keep 13 fingers and stay 7 and 6 a side (design notes 5.7, listed as
+       open)
+     - project row core_symmetry in zap_ota (0.56 % worst), DRC and LVS in
+       zap_ota, ``make rules`` and its known-answer cases in ``make unit``
+   * - V7
+     - the sign-off run took 37 minutes on 8 cores and about 255
+       CPU-minutes
+     - medium
+     - column mismatch samples on zap_core, a 5 ns step in the column
+       bench, shorter trim decks, and a CPU budget per bench (design notes
+       4.10, 4.11 and 8)
+     - the time of the whole ``.ci/run`` in the README
+   * - N3
+     - matching the drain voltages of the FVF devices would remove the
+       boost, and a phase-dependent cut of Cc is bounded by the gain-1 loop
+     - medium
+     - the ratio margin taken from the drawn ratios with MBx near triode;
+       no phase-dependent Cc; three first-stage boost attempts recorded
+       (design notes 1.12), none adopted
+     - openloop bench: output-stage transfer (largest push and pull over IQ)
+       and the output-stage current in the step, printed at every corner;
+       slew stays on the pending list
