@@ -186,16 +186,26 @@ proc log_file {name text} {
     close $out
 }
 
-proc simulate {name} {
+# The block and column runs share nothing, so they run at once, one thread
+# each, which halves the bench's time where cores are free.
+proc simulate {names} {
     global work
-    set deck [file join $work $name.sp]
-    if {[catch {exec ngspice -b $deck 2>@1} log]} {
-        log_file $name.log $log
-        error "ngspice failed on $name, see $name.log"
+    foreach name $names {
+        set pipe($name) [open "|ngspice -b [list [file join $work $name.sp]] 2>@1"]
     }
-    log_file $name.log $log
-    if {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
-        error "ngspice reported: $line"
+    set failures {}
+    foreach name $names {
+        set log [read $pipe($name)]
+        set failed [catch {close $pipe($name)}]
+        log_file $name.log $log
+        if {$failed} {
+            lappend failures "ngspice failed on $name, see $name.log"
+        } elseif {[regexp -line {^.*(Error|error:|Fatal).*$} $log line]} {
+            lappend failures "ngspice reported on $name: $line"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
     }
 }
 
@@ -212,8 +222,7 @@ cd $work
 if {[catch {
     write_column_deck column.sp
     write_block_deck block.sp
-    simulate block
-    simulate column
+    simulate {block column}
     set block  [model_measure::read_table block.dat]
     set column [model_measure::read_table column.dat]
 } message]} {

@@ -1019,9 +1019,9 @@ that row. Every binding bench runs on the extracted ota and cmfb.
      - 2.73
      - 27.3
    * - trim
-     - 4 corners, 20 samples each
-     - 0.87
-     - 69.7
+     - 4 corners, 20 samples each, and the 4 corner runs of fvf_ratio
+     - 0.60
+     - 50.4
    * - model
      - 4 corners, fault cf_column_side at 4
      - 2.90
@@ -1070,14 +1070,20 @@ that row. Every binding bench runs on the extracted ota and cmfb.
      - 1, fault escape_gate_on_input (lvs)
      - 0.33
      - 0.4
+   * - core_symmetry
+     - 4 corners, reading the extraction
+     - 0.01
+     - 0.1
    * - total
      -
      -
-     - 180.7
+     - 161.5
 
 Before the split of section 4.11 the column bench took 144.5 CPU-minutes
 (14 runs of 10.3 minutes), and the whole about 266. A trim sample took 52 s
-alone here and about 70 s in a loaded CI run, which would add 24 minutes. Two
+alone and about 70 s in a loaded CI run before its decks were shortened
+(section 4.10), and now takes 30 s at tt and 40 to 42 s at the other corners
+in runs of two. Two
 further cuts are left, a larger maximum step in the model bench and the held
 run of a corner on zap_core, which would save about 2 minutes a
 corner. At 8 cores the longest single run is a column corner near 8 minutes.
