@@ -33,6 +33,8 @@ if {[auto_execok gnuplot] eq ""} {
     if {[catch {exec apt-get install -y gnuplot-nox >@ stdout 2>@ stderr}]} {
         fail "apt-get could not install gnuplot-nox"
     }
+    # auto_execok keeps its first answer, so the new binary needs a fresh look
+    unset -nocomplain ::auto_execs(gnuplot)
     if {[auto_execok gnuplot] eq ""} {
         fail "gnuplot is still missing after installing gnuplot-nox"
     }
