@@ -283,14 +283,17 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 --------------------
 
 The table below gives each row of the specification and of the project's own
-configuration with its limit and its worst value. Every value comes from the
-whole sign-off run (``.ci/run``) on a clean clone of commit 7c1846a of
-2026-12-25, in which ota and cmfb were simulated from their extracted layouts,
+configurations with its limit and its worst value. Every value comes from the
+whole sign-off run (``.ci/run``) on a clean clone of commit 0bb7524 of
+2026-12-26, in which ota and cmfb were simulated from their extracted layouts,
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
-level, and the other leaves from their schematics. The column rows come from
-the column bench on zap_column, with the trim code shifted in through TSCK,
-TSI and TLD and with INIT and TRIM[3:0] driven by ctrl alone. The worst value is taken over the corners of section 5.1 or over
-the mismatch samples, and the corner is given where it is one.
+level, and the other leaves from their schematics. The column corner rows come
+from the column bench on zap_column, with the trim code shifted in through
+TSCK, TSI and TLD and with INIT and TRIM[3:0] driven by ctrl alone. Its
+mismatch samples run on zap_core with INIT and TRIM[3:0] driven by the bench,
+since the controller's cells carry no matched device. The worst value is taken
+over the corners of section 5.1 or over the mismatch samples, and the corner
+is given where it is one.
 
 .. list-table::
    :header-rows: 1
@@ -304,31 +307,31 @@ the mismatch samples, and the corner is given where it is one.
      - Bench
    * - CDS error
      - within 16 mV
-     - -1.63 mV
+     - -1.70 mV
      - tt
      - extracted ota and cmfb
      - column
    * - CDS error, every corner
      - within 16 mV
-     - -2.99 mV
+     - -3.08 mV
      - ff_hot
      - extracted ota and cmfb
      - column
    * - CDS error, 10 mismatch samples
      - within 16 mV
-     - -5.30 to +4.89 mV
+     - -4.83 to +2.40 mV
      - tt
      - extracted ota and cmfb
      - column
    * - Wake-up error 3 us after EN
      - within 1.5 mV
-     - -0.015 mV
+     - -0.028 mV
      - ff_hot
      - extracted ota and cmfb
      - column
    * - Enabled supply current
      - at most 300 uA
-     - 234 uA
+     - 238 uA
      - tt
      - extracted ota and cmfb
      - column
@@ -340,43 +343,43 @@ the mismatch samples, and the corner is given where it is one.
      - pd
    * - Column line residual at the end of PHA
      - within 50 uV
-     - 13 uV
+     - 15 uV
      - ss_hot
      - extracted ota and cmfb
      - column
    * - Settling error of the 1.6 V step at 300 ns
      - within 1.5 mV
-     - -0.048 mV
-     - ss_cold
+     - -0.082 mV
+     - ss_hot
      - extracted ota and cmfb
      - settle
    * - Open-loop DC gain
      - at least 60 dB
-     - 96.7 dB
+     - 97.5 dB
      - ff_hot
      - extracted ota and cmfb
      - openloop
    * - Amplify-phase phase margin
      - at least 55 deg
-     - 86.1 deg
+     - 89.6 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - Autozero-loop phase margin
-     - at least 45 deg
-     - 49.6 deg
+     - at least 45 deg (own row at least 55 deg)
+     - 57.7 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - CMFB phase margin, both phases
      - at least 45 deg
-     - 74.4 deg
+     - 77.6 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - VCM buffer loop margin, boost on
      - at least 45 deg
-     - 74.7 deg
+     - 74.6 deg
      - ff_hot
      - extracted ota and cmfb as load
      - vcm
@@ -387,20 +390,26 @@ the mismatch samples, and the corner is given where it is one.
      - extracted ota as load
      - bias_start
    * - IQ after trim, 20 samples
-     - within 15 %
-     - -13.6 to +8.0 %
+     - within 15 % (own row within 10 %)
+     - -6.2 to +6.5 %
      - every corner
      - extracted ota and cmfb
      - trim
    * - IQ at the reset code, 20 samples
      - reported
-     - -21.3 to +22.0 %
+     - -19.4 to +24.7 %
      - every corner
+     - extracted ota and cmfb
+     - trim
+   * - Effective FVF ratio m / n at codes 0 and 15 (own row)
+     - at most 0.4
+     - 0.381
+     - ss_cold
      - extracted ota and cmfb
      - trim
    * - IQ ratio of codes 1000 and 0001 loaded through the chain
      - 1.413 to 1.727
-     - 1.520 to 1.544
+     - 1.526 to 1.546
      - ss_cold
      - extracted ota and cmfb
      - column
@@ -412,13 +421,13 @@ the mismatch samples, and the corner is given where it is one.
      - column
    * - Model output against the transistors at the end of PHA
      - within 3 mV
-     - -0.140 mV
+     - -0.110 mV
      - ss_hot
      - model
      - model
    * - Open-loop gain fitted from the closed-loop gain
      - at least 60 dB
-     - 105.3 dB (120 dB ceiling at the other corners)
+     - 96.4 dB (120 dB ceiling at the other corners)
      - ff_hot
      - model fit
      - model
@@ -448,10 +457,16 @@ the mismatch samples, and the corner is given where it is one.
      - ctrl_flow
    * - DC gain of the drawn core
      - at least 60 dB
-     - 103.8 dB
+     - 99.5 dB
      - ff_hot
      - extracted ota and cmfb, bias from the bench
      - core_gain
+   * - Partner-net wiring imbalance of the drawn core (own row)
+     - at most 3 %
+     - 0.56 %
+     - no corner
+     - extracted ota and cmfb
+     - core_symmetry
    * - DRC and LVS of ota and cmfb
      - zero errors, match
      - pass
@@ -466,16 +481,21 @@ the mismatch samples, and the corner is given where it is one.
      - openloop
    * - Input noise estimate (stretch)
      - at most 150 uV
-     - 379 uV, unmet
+     - 377 uV, unmet
      - ff_hot
      - extracted ota and cmfb, .noise estimate
      - noise
 
 The two stretch rows are printed and gate nothing. The slew rate is set by
 the first stage, whose 35 uA tail steers at most half its current into each
-1.29 pF compensation capacitor. The class-AB boost of the output stage, which
-the transfer of section 6.3 shows, therefore does not act in the open-loop
-step. The noise estimate is described in section 8.
+side's 1.29 pF of compensation. In the open-loop step the output stage peaks
+at 3.5 to 4.2 times IQ and I(VDDO) at 2.5 to 3.6 times its rest value, while
+the transfer of section 6.3 reaches 41 to 62 times IQ, so the class-AB boost
+hardly acts in the step. In the settle bench I(VDDO) peaks at 1.7 to 1.8
+times its rest value. Three attempts at a first stage that slews beyond its
+quiescent current reached 118 to 246 V/us on the schematic but upset the
+column's loops, and none was adopted. The noise estimate is described in
+section 8.
 
 5.3 Model and controller
 ------------------------
@@ -499,50 +519,53 @@ and are never stored.
      - Wake-up (ns)
      - Model error (mV)
    * - tt
-     - -1.635
-     - 27.31
-     - 7.283
-     - 1.732
-     - 702
-     - -0.073 to -0.012
+     - -1.659
+     - 30.04
+     - 7.245
+     - 2.736
+     - 813
+     - -0.013 to -0.009
    * - ss_cold
-     - -0.724
-     - 20.87
-     - 6.095
-     - 1.884
-     - 868
-     - -0.090 to -0.025
+     - -0.746
+     - 24.70
+     - 6.069
+     - 3.536
+     - 1015
+     - -0.034 to -0.022
    * - ss_hot
-     - -0.919
-     - 22.81
-     - 5.727
-     - 1.788
-     - 908
-     - -0.140 to -0.091
+     - -0.953
+     - 23.60
+     - 5.701
+     - 3.020
+     - 1016
+     - -0.110 to -0.080
    * - ff_hot
-     - -2.940
-     - 34.89
-     - 8.858
-     - 1.475
-     - 658
-     - -0.003 to +0.005
+     - -2.974
+     - 36.13
+     - 8.806
+     - 2.067
+     - 771
+     - -0.014 to -0.005
 
-The static transfer is read at 11 levels with PHA held. At tt, ss_cold and
+The static transfer is read at 11 levels with PHA held. At ss_cold and
 ss_hot the closed-loop gain reaches Cs/Cf within the capacitor ratio's
-accuracy of about 1e-4, so the open-loop gain cannot be resolved and the fit
-holds it at a ceiling of 120 dB. The 120 dB of those corners is that bound,
-not a measured gain. At ff_hot the fitted gain runs from 1.37e5 to 1.78e5
-across the swing.
+accuracy of about 1e-4 at most levels, so the open-loop gain cannot be
+resolved there and the fit holds it at a ceiling of 120 dB. The 120 dB of
+those corners is that bound, not a measured gain. At tt the fitted gain runs
+from 2.9e5 to 4.3e5 across the swing (111.2 dB from the bench's fit of the
+whole ladder), and at ff_hot from 5.9e4 to 6.7e4 (96.4 dB).
 
 ``make linearity`` sweeps the model over 64 levels from 0 to 0.4 V of column
 step at tt, with the parameters of its own model bench run. In the run of
-2026-12-25 on the working tree that became commit 45bb6fc the error against 4 (Vrst - Vsig) was -1.635 to
--1.64 mV at every level, which is Voff, and the worst integral nonlinearity
-was below 0.0001 mV, because the tt transfer stands at the ceiling. The same
-sweep on the ss_cold, ss_hot and ff_hot parameters of single-corner runs on
-the working tree read 0.0002, 0.0003 and 0.0022 mV. The record therefore
-shows no nonlinearity that the model can resolve, and it does not show the
-transistors' own nonlinearity below that resolution.
+2026-12-26 on the working tree of commit 0bb7524 the error against
+4 (Vrst - Vsig) ran from -1.659 to -1.684 mV, which is Voff and the gain
+shortfall of the fitted transfer, and the worst integral nonlinearity was
+-0.0030 mV at level 59 (0.00019 % of the 1.6 V full scale). An earlier
+sweep, on parameters that stood at the ceiling at tt, read below
+0.0001 mV there and 0.0002, 0.0003 and 0.0022 mV on the ss_cold, ss_hot and
+ff_hot parameters of single-corner runs. The record therefore shows a few
+microvolts of nonlinearity at most, and it does not show the transistors' own
+nonlinearity below the model bench's resolution.
 
 The controller bench runs ctrl around the model in Icarus with 81 checks
 (INIT edges with a short EN-low pulse and EN low in PHA, RDY, shifting,
@@ -560,12 +583,12 @@ count of each is printed by the bench.
 6 Typical curves
 ================
 
-The curves of sections 6.1 to 6.4 are drawn by ``make plots``, which runs the
+The curves of sections 6.1 to 6.5 are drawn by ``make plots``, which runs the
 settle, openloop and trim benches and the trim plot deck with ``signoff sim``
 outside CI and draws the results with gnuplot. The settle and openloop
 benches write their plot data as they run, and the trim plot deck steps the
 code at each corner's own supply and temperature. The runs were made on
-2026-12-25 on the working tree that followed commit 019ac9e, without
+2026-12-26 on the working tree of commit d5fcb72, without
 mismatch, with ota and cmfb extracted from their layouts and the other leaves
 from their schematics.
 
@@ -574,7 +597,7 @@ from their schematics.
 
 The figure shows the differential output of the settle bench's 1.6 V step at
 tt (left) and its difference from the value 2 us after the step, with the
-1.5 mV band (right). The error at 300 ns reads -0.003 mV in this run.
+1.5 mV band (right). The error at 300 ns reads -0.006 mV in this run.
 
 .. figure:: settle.png
 
@@ -586,8 +609,8 @@ tt (left) and its difference from the value 2 us after the step, with the
 
 The figure shows the differential gain and phase of the OTA with its CMFB and
 1 pF on each output, with the loop closed at DC only. In this run at tt the
-DC gain is 110.4 dB and the unity-gain frequency 42.3 MHz, where the phase is
--107.5 degrees.
+DC gain is 109.8 dB and the unity-gain frequency 50.7 MHz, where the phase is
+-96.6 degrees.
 
 .. figure:: openloop.png
 
@@ -599,14 +622,33 @@ DC gain is 110.4 dB and the unity-gain frequency 42.3 MHz, where the phase is
 
 The figure shows the current of each output, in multiples of its quiescent
 current, against the differential input from the balance point, with both
-outputs held at VCM. The steep rise of the pushing side is the FVF boost.
+outputs held at VCM. The steep rise of the pushing side is the FVF boost. In
+this run the pushing side reaches 58.4 times IQ and the pulling side 35.5
+times IQ.
 
 .. figure:: ota_transfer.png
 
    Output-stage transfer at tt, openloop bench, ota and cmfb extracted, bias
    schematic.
 
-6.4 Quiescent current against trim code
+6.4 Open-loop step
+------------------
+
+The figure shows both outputs after a 1 V differential input step in open
+loop, with 1 pF on each output, and the current of each output stage in
+multiples of IQ, taken as the output pin current plus the drawn 1.29 pF of
+Cc times the output slope. The outputs slew at 13.5 and 14.2 V/us, because
+the first stage steers at most half its tail current into each side's Cc.
+The output stage follows that current at about 1.2 times IQ and peaks at
+3.8 times IQ only at the edge, far below the 58 times of section 6.3, so the
+FVF boost does not act in the step.
+
+.. figure:: openloop_step.png
+
+   Open-loop step at tt, openloop bench, ota and cmfb extracted, bias
+   schematic.
+
+6.5 Quiescent current against trim code
 ---------------------------------------
 
 The figure shows the output stage's share of I(VDDO) at each code, with each
@@ -619,11 +661,18 @@ corner's process at 3.3 V and 27 C through the procedure of section 7.
    IQ against trim code at four corners, trim_codes deck and trim bench, ota
    and cmfb extracted, other leaves schematic, no mismatch.
 
-6.5 Drawn core
+6.6 Drawn core
 --------------
 
 The figure shows the drawn ota (left) and cmfb (right) as the layout script
-builds them.
+builds them from the sizes of the schematic netlists. Each row is drawn as
+two mirrored halves with every P device and net exchanged for its N partner,
+and partner tracks and risers are placed as mirror images. On the extracted
+netlists the wiring capacitance of every partner pair (INP and INN, FOLDP and
+FOLDN, GATEP and GATEN, SINKP and SINKN, YP and YN, XP and XN, OUTP and OUTN,
+and the CMFB's ROP, RON, RCP and RCN) agrees within 0.56 %, and each coupling
+to the other side agrees with its partner's within 1 fF (core_symmetry
+bench). The ota measures 19438 um2 and the cmfb 1999 um2.
 
 .. figure:: core_layout.png
 
@@ -693,11 +742,13 @@ The trim bench of the sign-off run uses the same procedure. It simulates the
 16 codes at 3.3 V and 27 C on each corner's process and mismatch sample,
 writes the currents in this file format, picks the code through the
 procedure and judges IQ at that code at the corner's own supply and
-temperature. Over 20 samples at each corner IQ lay within -13.6 to +8.0 % of
-nominal after trim, against -21.3 to +22.0 % at the reset code (section 5.2).
-At tt without mismatch the procedure picked code 7, and IQ read 63.89 uA
-(-0.17 %) against 67.17 uA (+4.96 %) at code 8 (``signoff sim
-signoff/zap_column.toml trim --corner tt --samples 0``, 2026-12-25).
+temperature. Over 20 samples at each corner IQ lay within -6.2 to +6.5 % of
+nominal after trim, against -19.4 to +24.7 % at the reset code (section 5.2).
+In the same run at tt without mismatch the procedure picked code 7, and IQ
+read 63.15 uA (-1.33 %) against 66.42 uA (+3.78 %) at code 8. The same
+judge run reads the effective FVF ratio m / n = IQ / (n IB + IQ), with IB
+read on the boost bias line, at codes 0 and 15, from 0.345 (ss_hot) to
+0.381 (ss_cold), against the latch bound of 0.5.
 
 8 Noise estimate
 ================
@@ -712,13 +763,13 @@ differential rms voltage:
   the autozero sample and scaled by the input capacitance over Cs,
 - kT/C of the autozero sample on 1.35 pF on both sides.
 
-The estimate is 302 uV at ss_cold, 342 uV at tt and 379 uV at ff_hot (noise
-bench, extracted ota and cmfb, ``signoff sim`` at each corner), against the
-stretch row of 150 uV, which is unmet. At ff_hot the autozero sample
-contributes 349 uV, the amplify phase 93 uV and kT/C 116 uV. The autozero
-sample is set by the compensation capacitance Cc, which the autozero-loop
-margin holds (49.6 degrees at ff_hot against 45), and a larger Cc would also
-lower the slew rate further.
+The estimate is 311 uV at ss_cold, 347 uV at tt, 348 uV at ss_hot and 377 uV
+at ff_hot (noise bench, extracted ota and cmfb, sign-off run of section 5.2),
+against the stretch row of 150 uV, which is unmet. At ff_hot the autozero
+sample contributes 346 uV, the amplify phase 94 uV and kT/C 116 uV. The
+autozero sample is set by the compensation capacitance Cc, which the
+autozero-loop margin holds (57.7 degrees at ff_hot against the project's own
+55), and a larger Cc would also lower the slew rate further.
 
 9 Verification status
 =====================
@@ -726,10 +777,15 @@ lower the slew rate further.
 The following was simulated or checked in the sign-off run of section 5.2:
 
 - every binding transistor row of section 5.2 at the four corners, with ota
-  and cmfb extracted from their layouts, and the column rows on zap_column
-  with ctrl at transistor level driving INIT and TRIM[3:0],
-- the CDS error over 10 mismatch samples and IQ after trim over 20 mismatch
-  samples at each corner,
+  and cmfb extracted from their layouts, and the column corner rows on
+  zap_column with ctrl at transistor level driving INIT and TRIM[3:0],
+- the CDS error over 10 mismatch samples on zap_core, with INIT and
+  TRIM[3:0] from the bench, and IQ after trim over 20 mismatch samples at
+  each corner, within the specification's 15 % and the project's 10 %,
+- the effective FVF ratio at codes 0 and 15 at every corner, and the
+  held operating points of the openloop and loop benches against the
+  clocked state,
+- the partner-net balance of the extracted ota and cmfb,
 - the trim bus through the ratio of codes 1000 and 0001 and the chain
   through a pattern read back at TSO, at every corner,
 - the model against the transistors at every corner, the controller bench
@@ -751,6 +807,11 @@ row and missed only the trim ratio (0.656 at tt).
 The following was not verified or is not met:
 
 - the slew rate and noise stretch rows, which are unmet,
+- an even split of the folding sources about their diode, which their 13
+  fingers each do not allow in mirrored halves (7 and 6 units a side),
+- the effective FVF ratio over mismatch, which the mismatch samples of the
+  same run read up to 0.412 at ss_cold (one of 20 samples above 0.4), while
+  the row judges the corners without mismatch,
 - the PDK's chip-level density and coverage rules on the routed ctrl, which
   are left to the chip's fill,
 - a swap of TRIM1 and TRIM2, which leaves codes 0001 and 1000 unchanged and

@@ -1087,3 +1087,8 @@ in runs of two. Two
 further cuts are left, a larger maximum step in the model bench and the held
 run of a corner on zap_core, which would save about 2 minutes a
 corner. At 8 cores the longest single run is a column corner near 8 minutes.
+The whole ``.ci/run`` on a clean clone of commit 0bb7524 (2026-12-26) took
+28.8 minutes and 207 CPU-minutes on 8 cores, with the model bench's two
+runs at once and the bench scheduled second. Under eight parallel runs a
+run takes up to about 1.5 times its time alone, so a trim sample took 40 to
+60 s there.
