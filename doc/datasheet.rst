@@ -427,7 +427,7 @@ is given where it is one.
      - model
    * - Open-loop gain fitted from the closed-loop gain
      - at least 60 dB
-     - 96.4 dB (120 dB ceiling at the other corners)
+     - 96.4 dB (111.2 dB at tt, 120 dB ceiling at ss_cold and ss_hot)
      - ff_hot
      - model fit
      - model

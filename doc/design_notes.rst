@@ -286,7 +286,8 @@ no more than the 20 uA of its sink through that half, and a falling output no
 more than its folding source through the other half. A larger tail or more
 current into both folding nodes therefore cannot pass about 31 V/us. A boost
 must add a sink at SINKx of the rising side and an equal source into FOLDx of
-the falling side, so that the common mode is left alone.
+the falling side, so that the common mode is left alone. The attempts ran
+before the Cc split of section 1.11, with 0.64 pF on each node.
 
 The circuit tried here had a sense pair MSNP and MSNN on its own 15 uA tail
 with two PMOS loads of 9 uA, 0.6 of the tail, so that below about 30 mV of
@@ -711,6 +712,15 @@ left VCTRL floating, because an inductor hold is open there. The transfer
 run now adds resistive holds of 1 mohm on the inputs and VCTRL, which are
 open (1 Pohm) in the other runs.
 
+4.14 Plot script missed a gnuplot it had installed
+--------------------------------------------------
+
+On a host without gnuplot, ``make plots`` installed gnuplot-nox and then
+stopped with "gnuplot is still missing", because Tcl's auto_execok keeps its
+first answer for a command. The script now clears that answer before it
+looks again. The next run of ``make plots`` drew every plot, but found
+gnuplot present, so the install path has not run again since the fix.
+
 5 Drawn core
 ============
 
@@ -1092,3 +1102,70 @@ The whole ``.ci/run`` on a clean clone of commit 0bb7524 (2026-12-26) took
 runs at once and the bench scheduled second. Under eight parallel runs a
 run takes up to about 1.5 times its time alone, so a trim sample took 40 to
 60 s there.
+
+The table below gives the wall time of each run in that sign-off run, from
+the times of its run folder's files, with eight runs sharing the cores. The
+model bench's two simulations run at once, so its CPU time is about twice its
+wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Bench
+     - Runs
+     - Minutes a run
+     - Minutes in all
+   * - column, corners
+     - 4
+     - 10.8
+     - 43.3
+   * - column, samples
+     - 10
+     - 3.6
+     - 36.3
+   * - trim
+     - 84
+     - 0.81
+     - 68.0
+   * - model
+     - 4
+     - 2.50
+     - 10.0
+   * - loop
+     - 4
+     - 2.18
+     - 8.7
+   * - settle
+     - 4
+     - 2.02
+     - 8.1
+   * - noise
+     - 4
+     - 1.31
+     - 5.3
+   * - openloop
+     - 4
+     - 1.28
+     - 5.1
+   * - bias_start
+     - 4
+     - 0.75
+     - 3.0
+   * - ctrl_flow
+     - 1
+     - 1.97
+     - 2.0
+   * - vcm
+     - 4
+     - 0.46
+     - 1.9
+   * - pd, ctrl
+     - 2
+     - 0.42, 0.06
+     - 0.5
+
+The column and trim benches take 1.3 to 1.4 times their time alone there,
+so the budget of about 200 CPU-minutes holds with little to spare, and the
+spec stage of zap_column (24.5 minutes) and its faults (3.5 minutes) set the
+28.8 minutes.

@@ -285,9 +285,9 @@ Each is listed with its fix and the run that covers it.
 
 The built design was read again as a design review, and seven findings and
 five findings of the plan for the later stages followed. The table below
-lists those that the fourth stage closes or records, with the run that covers
-each. The others (V1, V3, V4, V6, N1, N2, N4 and N5) belong to later stages
-and are not covered yet.
+lists each of them. Those that the fourth stage closes or records carry the
+run that covers them. The others are not covered yet and name the stage that
+takes them up.
 
 .. list-table::
    :header-rows: 1
@@ -336,3 +336,47 @@ and are not covered yet.
      - openloop bench: output-stage transfer (largest push and pull over IQ)
        and the output-stage current in the step, printed at every corner;
        slew stays on the pending list
+   * - V1
+     - the macro's power-down current with its controller, 422.5 nA at
+       ff_hot, is printed nowhere, since the pd bench runs zap_core
+     - high
+     - not covered yet; the fifth stage prints it and the seventh brings it
+       within 200 nA
+     - none yet
+   * - V3
+     - a swap of TRIM0 and TRIM1 reads a trim ratio of 1.4175 and passes
+     - medium
+     - not covered yet; the fifth stage steps the one-hot codes
+     - none yet
+   * - V4
+     - model_open_loop is a closed-loop gain error with a ceiling
+     - medium
+     - not covered yet; the sixth stage replaces it
+     - row model_open_loop as it stands
+   * - V6
+     - the enabled current leaves out I(VDDD), and the noise estimate adds
+       kT/C that the reset-phase .noise already holds
+     - low
+     - not covered yet; the fifth stage corrects both
+     - none yet
+   * - N1
+     - keeping the trim code twice still uses the power-down budget
+     - high
+     - not covered yet; the seventh stage holds the code once
+     - none yet
+   * - N2
+     - a row-level INIT leaves a disabled column floating
+     - high
+     - not covered yet; the seventh stage gates INIT with each column's EN
+     - none yet
+   * - N4
+     - four columns on transistors in the array bench break the CI budget
+     - medium
+     - the mismatch samples of the column already run on zap_core (design
+       notes 4.11); the array bench comes with the seventh stage
+     - the time of the whole ``.ci/run`` in the README
+   * - N5
+     - the noise budget left out the amplify-phase term
+     - medium
+     - not covered yet; the fifth stage takes the three terms at each corner
+     - noise bench prints the three terms at each corner (stretch row)

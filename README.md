@@ -63,7 +63,7 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 | IQ at the reset code, 20 samples | reported | -19.4 to +24.7 % | extracted ota and cmfb |
 | Effective FVF ratio m / n, codes 0 and 15 | at most 0.4 (own row) | 0.381 (ss_cold) | extracted ota and cmfb |
 | Model against transistors at the end of PHA | within 3 mV | -0.110 mV (ss_hot) | model, against extracted ota and cmfb |
-| Open-loop gain fitted by the model bench | at least 60 dB | 96.4 dB (ff_hot), 120 dB ceiling elsewhere | model fit of the extracted ota and cmfb |
+| Open-loop gain fitted by the model bench | at least 60 dB | 96.4 dB (ff_hot), 111.2 dB at tt, 120 dB ceiling at ss_cold and ss_hot | model fit of the extracted ota and cmfb |
 | Controller bench failures | 0 | 0 | ctrl RTL with the model |
 | Unknown outputs after reset | 0 | 0 | ctrl RTL in Icarus |
 | Controller slack, slow and fast, 5 % derate | at least 0 ns | 0.499 ns and 0.093 ns (hold) | routed ctrl |
