@@ -192,16 +192,7 @@ let vdiff = v(OUTP) - v(OUTN)
 
 set rows {
 * row r ends at r + 3 us, and its signal level follows the step table above
-let level = vector(12)
-let level[1]  = 3
-let level[2]  = 1
-let level[3]  = 2
-let level[4]  = 3
-let level[5]  = 1
-let level[6]  = 2
-let level[7]  = 1
-let level[8]  = 3
-let level[11] = 3
+compose level values 0 3 1 2 3 1 2 1 3 0 0 3
 let col_sig = vector(4)
 let col_ref = {$held_plot}.col_rst
 let col_sig[1] = {$held_plot}.col_low
@@ -284,15 +275,7 @@ echo "output-stage current $&iq_code1_ua uA at code 0001, $&iq_code8_ua uA at co
 * trim chain readback
 * After the fourth TSCK edge TSO carries the first bit shifted in, so the
 * pattern 1011 0010 shows 40 ns after edges 4 to 11.
-let pattern = vector(8)
-let pattern[0] = 1
-let pattern[1] = 0
-let pattern[2] = 1
-let pattern[3] = 1
-let pattern[4] = 0
-let pattern[5] = 0
-let pattern[6] = 1
-let pattern[7] = 0
+compose pattern values 1 0 1 1 0 0 1 0
 let tso_errors = 0
 let bit = 0
 while bit < 8
