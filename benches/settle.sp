@@ -41,7 +41,7 @@ Xadc_n OUTN VSS cparasitic C=1p
 
 .control
 set wr_singlescale
-tran 0.5n 5.7u
+tran 2n 5.7u
 let vdiff = v(OUTP) - v(OUTN)
 meas tran out_300 find vdiff at=3.93u > /dev/null
 meas tran out_2us find vdiff at=5.63u > /dev/null

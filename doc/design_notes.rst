@@ -1042,8 +1042,8 @@ that row. Every binding bench runs on the extracted ota and cmfb.
      - 7.7
    * - settle
      - 4 corners
-     - 1.92
-     - 7.7
+     - 0.80
+     - 3.2
    * - openloop
      - 4 corners
      - 0.91
@@ -1087,7 +1087,7 @@ that row. Every binding bench runs on the extracted ota and cmfb.
    * - total
      -
      -
-     - 161.5
+     - 157.0
 
 Before the split of section 4.11 the column bench took 144.5 CPU-minutes
 (14 runs of 10.3 minutes), and the whole about 266. A trim sample took 52 s
@@ -1168,4 +1168,8 @@ wall time.
 The column and trim benches take 1.3 to 1.4 times their time alone there,
 so the budget of about 200 CPU-minutes holds with little to spare, and the
 spec stage of zap_column (24.5 minutes) and its faults (3.5 minutes) set the
-28.8 minutes.
+28.8 minutes. A later run of the same tree took 30.3 minutes, so the
+settle bench's maximum step went from 0.5 to 2 ns, which left its error at
+-0.006 mV (tt) and -0.082 mV (ss_hot) and its I(VDDO) peak within 0.2 % and
+cut its run from about 110 to 50 s (``signoff sim`` at tt and ss_hot, two at
+once).
