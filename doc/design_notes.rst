@@ -1172,4 +1172,5 @@ spec stage of zap_column (24.5 minutes) and its faults (3.5 minutes) set the
 settle bench's maximum step went from 0.5 to 2 ns, which left its error at
 -0.006 mV (tt) and -0.082 mV (ss_hot) and its I(VDDO) peak within 0.2 % and
 cut its run from about 110 to 50 s (``signoff sim`` at tt and ss_hot, two at
-once).
+once). The whole ``.ci/run`` on commit bfbb213 then took 28.3 minutes and
+204 CPU-minutes, with the same figures.
