@@ -6,8 +6,10 @@
 * This is an estimate, because ngspice has no periodic noise analysis and its
 * devices are silent in transient. The deck prints the integrated output noise
 * of the amplify phase (OUTP - OUTN) and of the reset phase (INP - INN), both
-* over 100 kHz to 1 GHz, and benches/noise_estimate.tcl refers them to the
-* column and adds the sampled kT/C. The spectra start at 100 kHz, because the
+* over 100 kHz to 1 GHz, and the share of the reset-phase total that comes
+* from the four autozero gates. benches/noise_estimate.tcl refers them to the
+* column and adds only the part of the sampled kT/C that the gates' share
+* leaves out. The spectra start at 100 kHz, because the
 * autozero and the double sampling at the 1 MHz row rate remove slower noise,
 * 1/f included. rshunt = 1e14 ohm lets the held reset-phase point converge at
 * ff with -20 C and 3.6 V; its noise above 100 kHz is too small to show in the
@@ -94,8 +96,19 @@ foreach phase 0 1
   if out_error < 0.05
     reset
     if $phase eq 0
-      noise v(INP,INN) Vcol dec 20 100k 1g
+      noise v(INP,INN) Vcol dec 20 100k 1g 1
       echo "noise autozero: $&onoise_total"
+      * autozero gates
+      * The share adds the gates' noise sources one by one. The per-device total
+      * that ngspice prints for the psp103 devices does not match their sources,
+      * and flicker is left out, since a gate carries no drain current.
+      foreach gate xmnazn.nsg13_hv_nmos xmnazp.nsg13_hv_nmos xmpazn.nsg13_hv_pmos xmpazp.nsg13_hv_pmos
+        foreach term idid igig rgate rbulk rwell rjund rjuns ibd ibs
+          unlet share
+          let share = onoise_total_n.xdut.xcds_sw.{$gate}_{$term}
+          echo "noise gate.{$gate}.{$term}: $&share"
+        end
+      end
     else
       noise v(OUTP,OUTN) Vcol dec 20 100k 1g
       echo "noise amplify: $&onoise_total"

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 namespace eval noise_measure {
-    namespace export read_value estimate
+    namespace export read_value gate_share estimate
 }
 
 # CDS stage
@@ -35,23 +35,62 @@ proc noise_measure::read_value {text name} {
     return [expr {double([lindex $values 0])}]
 }
 
+# autozero gates' share
+# The deck prints one line for each of the nine noise sources of the four
+# gates, and their powers add.
+set noise_measure::GATE_LINES 36
+
+proc noise_measure::gate_share {text} {
+    variable GATE_LINES
+    set number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
+    set power 0.0
+    set count 0
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*noise gate\.} $line]} {
+            continue
+        }
+        if {![regexp {^\s*noise gate\.\S+:\s+(\S+)\s*$} $line -> value]
+            || ![regexp "^$number\$" $value]} {
+            error "unreadable noise line: $line"
+        }
+        if {$value < 0} {
+            error "negative noise total: $line"
+        }
+        set power [expr {$power + double($value)**2}]
+        incr count
+    }
+    if {$count != $GATE_LINES} {
+        error "expected $GATE_LINES noise lines of the autozero gates, found $count"
+    }
+    return [expr {sqrt($power)}]
+}
+
 # input-referred estimate
 # Three terms add in power, all referred to the column in volts rms: the
-# amplify-phase output noise over the gain, the reset-phase noise on the OTA
-# inputs frozen by the autozero sample and scaled by (Cs + Cf + Cp) / Cs, and
-# kT/C of that sample on both sides.
-proc noise_measure::estimate {amplify_v autozero_v kelvin} {
+# amplify-phase output noise over the gain, the rest of the reset-phase noise
+# on the OTA inputs, and the autozero gates' kT/C, both frozen by the sample
+# and scaled by (Cs + Cf + Cp) / Cs. The reset-phase .noise already holds the
+# gates' share, so kT/C of the input capacitors on both sides is added only
+# where it exceeds that share.
+proc noise_measure::estimate {amplify_v autozero_v gates_v kelvin} {
     variable GAIN
     variable C_INPUT
     variable C_SAMPLE
     variable BOLTZMANN
-    if {$amplify_v < 0 || $autozero_v < 0 || $kelvin <= 0} {
+    if {$amplify_v < 0 || $autozero_v < 0 || $gates_v < 0 || $kelvin <= 0} {
         error "noise totals must be positive and the temperature above 0 K"
     }
-    set scale [expr {$C_INPUT / $C_SAMPLE}]
+    if {$gates_v > $autozero_v} {
+        error "the autozero gates' share exceeds the reset-phase total"
+    }
+    set scale  [expr {$C_INPUT / $C_SAMPLE}]
+    set ktc_in [expr {sqrt(2.0 * $BOLTZMANN * $kelvin / $C_INPUT)}]
+    set added  [expr {sqrt(max(0.0, $ktc_in**2 - $gates_v**2))}]
+
     set amplify  [expr {$amplify_v / $GAIN}]
-    set autozero [expr {$autozero_v * $scale}]
-    set ktc      [expr {sqrt(2.0 * $BOLTZMANN * $kelvin / $C_INPUT) * $scale}]
+    set autozero [expr {sqrt($autozero_v**2 - $gates_v**2) * $scale}]
+    set ktc      [expr {sqrt($gates_v**2 + $added**2) * $scale}]
     set total    [expr {sqrt($amplify**2 + $autozero**2 + $ktc**2)}]
-    return [dict create amplify $amplify autozero $autozero ktc $ktc total $total]
+    return [dict create amplify $amplify autozero $autozero ktc $ktc \
+        gates [expr {$gates_v * $scale}] added [expr {$added * $scale}] total $total]
 }
