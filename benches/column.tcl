@@ -57,44 +57,85 @@ Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd} 11.05u {vddd} 11.051u 0 11.15u 0
 Ren   en_src   EN {rdrive}
 }
 
-set controller {
+# trim chain bursts, times in ns
+# A burst shifts its bits MSB first on TSCK edges 50 ns apart, with TSI
+# changing 25 ns before each rising edge, and TLD rises at its load time.
+# The first burst shifts the readback pattern 1011 0010 and then code 8
+# before EN. After the rows, codes 0000, 0001, 0010, 0100 and 1000 each stand
+# for 1.25 us, and each next code is shifted while the one before is read,
+# since only TLD reaches the trim lines.
+set BURSTS {
+    {200   {1 0 1 1 0 0 1 0 1 0 0 0}  800}
+    {14050 {0 0 0 0}                14250}
+    {14600 {0 0 0 1}                15500}
+    {15850 {0 0 1 0}                16750}
+    {17100 {0 1 0 0}                18000}
+    {18350 {1 0 0 0}                19250}
+}
+set CODE_SETTLE 250
+set CODE_WINDOW 1000
+
+proc level {bit} {
+    return [expr {$bit ? "{vddd}" : "0"}]
+}
+
+# PWL source over a list of time and level pairs, wrapped as a deck line
+proc pwl_source {name nodes points} {
+    set line "$name $nodes PWL(0 0"
+    set text ""
+    foreach {time value} $points {
+        set item " ${time}n $value"
+        if {[string length $line] + [string length $item] > 78} {
+            append text $line "\n"
+            set line "+"
+        }
+        append line $item
+    }
+    return "$text$line)\n"
+}
+
+proc chain_sources {bursts} {
+    set sck {}
+    set si {}
+    set ld {}
+    set data 0
+    foreach burst $bursts {
+        lassign $burst start bits load
+        set edge $start
+        foreach bit $bits {
+            if {$bit != $data} {
+                lappend si [expr {$edge - 25}] [level $data] [expr {$edge - 24}] [level $bit]
+                set data $bit
+            }
+            lappend sck $edge 0 [expr {$edge + 1}] [level 1] [expr {$edge + 25}] [level 1] \
+                [expr {$edge + 26}] 0
+            incr edge 50
+        }
+        if {$data} {
+            lappend si [expr {$edge - 25}] [level 1] [expr {$edge - 24}] 0
+            set data 0
+        }
+        lappend ld $load 0 [expr {$load + 1}] [level 1] [expr {$load + 25}] [level 1] \
+            [expr {$load + 26}] 0
+    }
+    append text [pwl_source Vsck "sck_src 0" $sck] "Rsck   sck_src  TSCK {rdrive}\n"
+    append text [pwl_source Vsi "si_src  0" $si] "Rsi    si_src   TSI {rdrive}\n"
+    append text [pwl_source Vld "ld_src  0" $ld] "Rld    ld_src   TLD {rdrive}\n"
+    return $text
+}
+
+set controller "
 * controller reset and trim chain
-* TSCK pulses every 50 ns in three bursts. The first shifts twelve bits,
-* the readback pattern 1011 0010 and then code 8 (MSB first), before EN; TLD
-* loads the code. The other two load codes 0001 and 1000 after the rows, for
-* the output-stage current ratio.
 Vrst   rst_src  0 PWL(0 0 150n 0 151n {vddd})
 Rrst   rst_src  RST_N {rdrive}
-Vsck   sck_src  0 PWL(0 0 200n 0 201n {vddd} 225n {vddd} 226n 0 250n 0
-+ 251n {vddd} 275n {vddd} 276n 0 300n 0 301n {vddd} 325n {vddd} 326n 0 350n 0
-+ 351n {vddd} 375n {vddd} 376n 0 400n 0 401n {vddd} 425n {vddd} 426n 0 450n 0
-+ 451n {vddd} 475n {vddd} 476n 0 500n 0 501n {vddd} 525n {vddd} 526n 0 550n 0
-+ 551n {vddd} 575n {vddd} 576n 0 600n 0 601n {vddd} 625n {vddd} 626n 0 650n 0
-+ 651n {vddd} 675n {vddd} 676n 0 700n 0 701n {vddd} 725n {vddd} 726n 0 750n 0
-+ 751n {vddd} 775n {vddd} 776n 0 14.05u 0 14.051u {vddd} 14.075u {vddd}
-+ 14.076u 0 14.1u 0 14.101u {vddd} 14.125u {vddd} 14.126u 0 14.15u 0
-+ 14.151u {vddd} 14.175u {vddd} 14.176u 0 14.2u 0 14.201u {vddd}
-+ 14.225u {vddd} 14.226u 0 15.55u 0 15.551u {vddd} 15.575u {vddd} 15.576u 0
-+ 15.6u 0 15.601u {vddd} 15.625u {vddd} 15.626u 0 15.65u 0 15.651u {vddd}
-+ 15.675u {vddd} 15.676u 0 15.7u 0 15.701u {vddd} 15.725u {vddd} 15.726u 0)
-Rsck   sck_src  TSCK {rdrive}
-Vsi    si_src   0 PWL(0 0 175n 0 176n {vddd} 225n {vddd} 226n 0 275n 0
-+ 276n {vddd} 375n {vddd} 376n 0 475n 0 476n {vddd} 525n {vddd} 526n 0
-+ 575n 0 576n {vddd} 625n {vddd} 626n 0 14.175u 0 14.176u {vddd}
-+ 14.25u {vddd} 14.251u 0 15.525u 0 15.526u {vddd} 15.575u {vddd} 15.576u 0)
-Rsi    si_src   TSI {rdrive}
-Vld    ld_src   0 PWL(0 0 800n 0 801n {vddd} 825n {vddd} 826n 0 14.25u 0
-+ 14.251u {vddd} 14.275u {vddd} 14.276u 0 15.75u 0 15.751u {vddd}
-+ 15.775u {vddd} 15.776u 0)
-Rld    ld_src   TLD {rdrive}
-
+[chain_sources $BURSTS]
 * trim chain lines
 * TSCK and TLD run along the whole row of columns, so each carries 0.5 pF of
-* line. With bare gate loads a mismatch sample stopped with "timestep too
-* small" at a TSCK edge.
+* line. With bare gate loads a mismatch sample stopped with \"timestep too
+* small\" at a TSCK edge.
 Xsck_line TSCK VSS cparasitic C=0.5p
 Xld_line  TLD  VSS cparasitic C=0.5p
-}
+"
 
 set bench_init {
 * INIT and trim code 8 from the bench
@@ -238,12 +279,12 @@ echo "wake_err_mv = $&pulse_err_mv"
 echo "output common mode 2.0 us after EN: $&cm_wake_v V, reference row: $&cm_ref_v V"
 echo "wake row after the 100 ns EN-low pulse differs by $&pulse_err_mv mV"
 
-* supply current over row 7
+* every supply and the column sink, over row 7
 meas tran i_vdda avg i(Vdda) from=9u to=10u > /dev/null
 meas tran i_vddo avg i(Vddo) from=9u to=10u > /dev/null
 meas tran i_vpix avg i(Vpix) from=9u to=10u > /dev/null
 meas tran i_vddd avg i(Vddd) from=9u to=10u > /dev/null
-let idd_ua = -(i_vdda + i_vddo + i_vpix)*1e6
+let idd_ua = -(i_vdda + i_vddo + i_vddd + i_vpix)*1e6
 let iddd_ua = -i_vddd*1e6
 let isink_ua = -i_vpix*1e6
 echo "idd_ua = $&idd_ua"
@@ -261,16 +302,38 @@ meas tran rdy_row1  find v(RDY) at=3.999u > /dev/null
 let init_fall_us = init_fall*1e6
 echo "INIT $&init_on V at 2.9 us, $&init_off V at 3.1 us, first falls at $&init_fall_us us; RDY $&rdy_row1 V at the end of row 1"
 
-* output-stage currents at codes 0001 and 1000
-* Each is the mean of I(VDDO) over one whole row, from 0.25 us after its load, and
-* the output devices carry n / (n + 1) of it, n = 10.
-meas tran i_code1 avg i(Vddo) from=14.5u to=15.5u > /dev/null
-meas tran i_code8 avg i(Vddo) from=16u to=17u > /dev/null
-let iq_code1_ua = -i_code1*1e6*10/11
-let iq_code8_ua = -i_code8*1e6*10/11
-let trim_ratio = i_code8/i_code1
+* output-stage currents at codes 0000, 0001, 0010, 0100 and 1000
+* Each is the mean of I(VDDO) over one whole row from 0.25 us after its load,
+* and the output devices carry n / (n + 1) of it, n = 10. Bit k steps the
+* current by 2^k times bit 0 in a sound bus, and by half or twice that, or
+* not at all, with two bits swapped or one stuck.
+compose window values WINDOWS
+compose weight values 1 2 4 8
+let iq_ua = vector(5)
+let code = 0
+while code < 5
+  let t_from = window[code]
+  let t_to = t_from + WIDTH
+  meas tran i_code avg i(Vddo) from=$&t_from to=$&t_to > /dev/null
+  let iq_ua[code] = -i_code*1e6*10/11
+  let code = code + 1
+end
+let code0_ua = iq_ua[0]
+let code1_ua = iq_ua[1]
+let code8_ua = iq_ua[4]
+let bit0_ua = code1_ua - code0_ua
+echo "output-stage current $&code0_ua uA at code 0000, bit 0 steps it by $&bit0_ua uA"
+let bit = 1
+while bit < 4
+  let step_ua = iq_ua[bit+1] - iq_ua[0]
+  let trim_bit_step = step_ua/(weight[bit]*bit0_ua)
+  echo "trim_bit_step = $&trim_bit_step"
+  echo "bit $&bit steps the current by $&step_ua uA"
+  let bit = bit + 1
+end
+let trim_ratio = code8_ua/code1_ua
 echo "trim_ratio = $&trim_ratio"
-echo "output-stage current $&iq_code1_ua uA at code 0001, $&iq_code8_ua uA at code 1000, 1.57 from the DAC weights"
+echo "output-stage current $&code1_ua uA at code 0001, $&code8_ua uA at code 1000, 1.57 from the DAC weights"
 
 * trim chain readback
 * After the fourth TSCK edge TSO carries the first bit shifted in, so the
@@ -296,7 +359,7 @@ echo "tso_errors = $&tso_errors"
 
 proc write_deck {path} {
     global env root sample MAX_STEP supplies controller bench_init pixel column_dut
-    global core_dut runs rows checks
+    global core_dut runs rows checks BURSTS CODE_SETTLE CODE_WINDOW
     if {$sample} {
         set title "column: zap_core with INIT and the trim code from the bench, mismatch sample"
         set top zap_core
@@ -305,12 +368,16 @@ proc write_deck {path} {
         set parts [list $supplies $bench_init $pixel $core_dut]
         set tail ""
     } else {
-        set title "column: zap_column with its controller, wake-up and eight rows"
+        set title "column: zap_column with its controller, wake-up, eight rows and five trim codes"
         set top zap_column
-        set stop 17u
+        set windows {}
+        foreach burst [lrange $BURSTS 1 end] {
+            lappend windows "[expr {[lindex $burst 2] + $CODE_SETTLE}]n"
+        }
+        set stop "[expr {[lindex $BURSTS end 2] + $CODE_SETTLE + $CODE_WINDOW}]n"
         set vcm xdut.xcore.VCM
         set parts [list $supplies $controller $pixel $column_dut]
-        set tail $checks
+        set tail [string map [list WINDOWS $windows WIDTH ${CODE_WINDOW}n] $checks]
     }
     set control [string map [list STOP $stop MAX_STEP $MAX_STEP] $runs]
     append control [string map [list VCM_NODE $vcm] $rows] $tail ".endc\n.end\n"
