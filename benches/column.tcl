@@ -2,7 +2,8 @@
 # column.tcl: column bench, corners on zap_column, samples on zap_core
 # ==============================================================================
 
-# A corner run simulates zap_column with ctrl at transistor level. A mismatch
+# A corner run simulates its rows on zap_column with ctrl at transistor level,
+# after a held run on zap_core that gives the settled column levels. A mismatch
 # sample simulates zap_core with INIT and TRIM[3:0] driven from the bench,
 # since the controller's standard cells carry no matched device. INIT falls
 # where ctrl releases it, at the second falling ROWCLK edge after EN. The trim
@@ -207,8 +208,8 @@ Vss VSS 0 0
 .save v(OUTP) v(OUTN) v(COL) v(xdut.VCM) i(Vdda) i(Vddo) i(Vddd) i(Vpix)
 }
 
-# held run, then the rows; STOP is the end of the row run
-set runs {
+# held run; a corner prints its levels for the rows deck
+set held_run {
 .control
 set wr_singlescale
 
@@ -222,8 +223,17 @@ meas tran col_rst   find v(COL) at=3.6u   > /dev/null
 meas tran col_low   find v(COL) at=5.99u  > /dev/null
 meas tran col_mid   find v(COL) at=8.49u  > /dev/null
 meas tran col_full  find v(COL) at=10.99u > /dev/null
-set held_plot = $curplot
+}
 
+set held_levels {
+echo "held col_rst: $&col_rst"
+echo "held col_low: $&col_low"
+echo "held col_mid: $&col_mid"
+echo "held col_full: $&col_full"
+}
+
+# rows; STOP is the end of the row run
+set rows_run {
 * rows
 alterparam held=0
 reset
@@ -235,10 +245,10 @@ set rows {
 * row r ends at r + 3 us, and its signal level follows the step table above
 compose level values 0 3 1 2 3 1 2 1 3 0 0 3
 let col_sig = vector(4)
-let col_ref = {$held_plot}.col_rst
-let col_sig[1] = {$held_plot}.col_low
-let col_sig[2] = {$held_plot}.col_mid
-let col_sig[3] = {$held_plot}.col_full
+let col_ref = COL_RST
+let col_sig[1] = COL_LOW
+let col_sig[2] = COL_MID
+let col_sig[3] = COL_FULL
 
 * steady rows
 let row = 2
@@ -357,39 +367,32 @@ echo "tso_errors = $&tso_errors"
 # Deck
 # ------------------------------------------------------------------------------
 
-proc write_deck {path} {
-    global env root sample MAX_STEP supplies controller bench_init pixel column_dut
-    global core_dut runs rows checks BURSTS CODE_SETTLE CODE_WINDOW
-    if {$sample} {
-        set title "column: zap_core with INIT and the trim code from the bench, mismatch sample"
-        set top zap_core
-        set stop 14u
-        set vcm xdut.VCM
-        set parts [list $supplies $bench_init $pixel $core_dut]
-        set tail ""
-    } else {
-        set title "column: zap_column with its controller, wake-up, eight rows and five trim codes"
-        set top zap_column
-        set windows {}
-        foreach burst [lrange $BURSTS 1 end] {
-            lappend windows "[expr {[lindex $burst 2] + $CODE_SETTLE}]n"
-        }
-        set stop "[expr {[lindex $BURSTS end 2] + $CODE_SETTLE + $CODE_WINDOW}]n"
-        set vcm xdut.xcore.VCM
-        set parts [list $supplies $controller $pixel $column_dut]
-        set tail [string map [list WINDOWS $windows WIDTH ${CODE_WINDOW}n] $checks]
-    }
-    set control [string map [list STOP $stop MAX_STEP $MAX_STEP] $runs]
-    append control [string map [list VCM_NODE $vcm] $rows] $tail ".endc\n.end\n"
-
+# The held run of a corner simulates zap_core with INIT and code 8 from the
+# bench, in a deck of its own. The column levels do not depend on the
+# controller, and at tt the held run took 72 s of CPU on zap_core against
+# 224 s on zap_column.
+proc write_deck {path parts top title control} {
+    global env root
     set deck [open $path w]
     puts $deck "* $title"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/spice/$top.spice"
     puts $deck [join $parts ""]
-    puts -nonewline $deck $control
+    puts -nonewline $deck "$control.endc\n.end\n"
     close $deck
+}
+
+proc held_control {} {
+    global held_run MAX_STEP
+    return [string map [list MAX_STEP $MAX_STEP] $held_run]
+}
+
+proc rows_control {stop vcm levels} {
+    global rows_run rows MAX_STEP
+    set control [string map [list STOP $stop MAX_STEP $MAX_STEP] $rows_run]
+    append control [string map [concat [list VCM_NODE $vcm] $levels] $rows]
+    return $control
 }
 
 # ------------------------------------------------------------------------------
@@ -398,24 +401,72 @@ proc write_deck {path} {
 
 # Every measure feeds a figure, so a failed one voids the run, as it would in
 # a plain deck.
-cd $work
-write_deck column.sp
-set failed [catch {exec ngspice -b column.sp 2>@1} log]
-set out [open column.log w]
-puts $out $log
-close $out
-puts $log
-if {$failed} {
-    puts stderr "column: ngspice failed, see column.log"
-    exit 1
-}
-foreach pattern {{(?i)^\s*(error|fatal)\M} {(?i)timestep too small} {(?i)^\s*\.?meas\w*\s+\w+\s+\S+.*failed!} {(?i)simulation\(s\) aborted}} {
-    if {[regexp -line $pattern $log line]} {
-        puts stderr "column: $line"
+proc simulate {name} {
+    set failed [catch {exec ngspice -b $name.sp 2>@1} log]
+    set out [open $name.log w]
+    puts $out $log
+    close $out
+    puts $log
+    if {$failed} {
+        puts stderr "column: ngspice failed, see $name.log"
         exit 1
     }
+    foreach pattern {{(?i)^\s*(error|fatal)\M} {(?i)timestep too small} {(?i)^\s*\.?meas\w*\s+\w+\s+\S+.*failed!} {(?i)simulation\(s\) aborted}} {
+        if {[regexp -line $pattern $log line]} {
+            puts stderr "column: $line"
+            exit 1
+        }
+    }
+    if {![regexp -line {^Doing analysis at TEMP} $log]} {
+        puts stderr "column: $name.sp ran no analysis"
+        exit 1
+    }
+    return $log
 }
-if {![regexp -line {^Doing analysis at TEMP} $log]} {
-    puts stderr "column: the deck ran no analysis"
-    exit 1
+
+cd $work
+set level_names {COL_RST col_rst COL_LOW col_low COL_MID col_mid COL_FULL col_full}
+
+if {$sample} {
+    set levels {}
+    foreach {key name} $level_names {
+        lappend levels $key "{\$held_plot}.$name"
+    }
+    set control [held_control]
+    append control "set held_plot = \$curplot\n"
+    append control [rows_control 14u xdut.VCM $levels]
+    write_deck column.sp [list $supplies $bench_init $pixel $core_dut] zap_core \
+        "column: zap_core with INIT and the trim code from the bench, mismatch sample" \
+        $control
+    simulate column
+    exit 0
 }
+
+# held levels of a corner
+write_deck column_held.sp [list $supplies $bench_init $pixel $core_dut] zap_core \
+    "column: held column levels on zap_core with INIT and code 8 from the bench" \
+    "[held_control]$held_levels"
+set log [simulate column_held]
+set levels {}
+foreach {key name} $level_names {
+    if {![regexp -line "^held $name: (\\S+)\\s*\$" $log -> value]
+        || ![string is double -strict $value]} {
+        puts stderr "column: no held level $name in column_held.log"
+        exit 1
+    }
+    lappend levels $key $value
+}
+
+# rows and trim codes of a corner
+set windows {}
+foreach burst [lrange $BURSTS 1 end] {
+    lappend windows "[expr {[lindex $burst 2] + $CODE_SETTLE}]n"
+}
+set stop "[expr {[lindex $BURSTS end 2] + $CODE_SETTLE + $CODE_WINDOW}]n"
+set control ".control\nset wr_singlescale\n"
+append control [rows_control $stop xdut.xcore.VCM $levels]
+append control [string map [list WINDOWS $windows WIDTH ${CODE_WINDOW}n] $checks]
+write_deck column.sp [list $supplies $controller $pixel $column_dut] zap_column \
+    "column: zap_column with its controller, wake-up, eight rows and five trim codes" \
+    $control
+simulate column

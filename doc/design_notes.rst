@@ -721,6 +721,30 @@ first answer for a command. The script now clears that answer before it
 looks again. The next run of ``make plots`` drew every plot, but found
 gnuplot present, so the install path has not run again since the fix.
 
+4.15 Noise estimate counted the autozero gates twice
+----------------------------------------------------
+
+The estimate added kT/C of 1.35 pF on both sides to a reset-phase .noise
+that already holds the autozero gates' thermal noise on the same
+capacitors. With a noise summary on the reset-phase run, the gates' own
+sources give 66.1 uV of the 256.2 uV on the inputs at ff_hot, against
+85.6 uV of kT/C, and the OTA and the bias give the rest. The sum over all
+sources matches the total within 1 %. The per-device totals that ngspice
+prints for the psp103 devices are far larger than the sum of their sources,
+so the bench adds the gates' sources one by one.
+
+The integration band was left at 100 kHz to 1 GHz. Up to 10 GHz, 100 GHz
+and 1 THz the reset-phase total reads 268.2, 273.6 and 278.2 uV and keeps
+growing by about the same amount per decade, which is the devices' high
+frequency noise and not a sampled kT/C.
+
+The estimate now adds kT/C only for the part that the gates' share leaves
+out, and prints the three terms with the gates' share inside the kT/C term.
+At ff_hot it reads 365.7 uV against 376.5 uV before (amplify phase
+93.5 uV, autozero sample 334.2 uV, kT/C 115.5 uV, of which the gates give
+89.2 uV and 73.4 uV is added; noise bench, ``signoff sim`` at ff_hot,
+extracted ota and cmfb).
+
 5 Drawn core
 ============
 
@@ -1002,6 +1026,48 @@ while more capacitance on ROWCLK, a 100 ohm ROWCLK source, gmin and maxord
 did not. TSCK and TLD are lines shared by the whole row of columns, so the
 bench now loads each with 0.5 pF of line. The first microsecond then ran at
 the four corners and the ten samples.
+
+7.10 Trim bits swapped on the core's line
+-----------------------------------------
+
+TRIM0 and TRIM1 exchanged on the Xcore line of zap_column read a trim ratio
+of 1.4175 at tt, inside the 1.413 to 1.727 band of trim_bus_ratio, and
+every column row stayed met. Codes 0001 and 1000 are mirror images, so a
+swap of two bits moves their ratio by less than the band. The column
+bench's corner runs now load codes 0000, 0001, 0010, 0100 and 1000 after
+the rows, each for 1.25 us, and read the mean of I(VDDO) over one whole row
+from 0.25 us after each load. The next code is shifted in while the one
+before is read, since only TLD reaches the trim lines. Bit k's step over
+2^k times bit 0's step is the figure trim_bit_step of the new row
+trim_bit_steps, within 10 % of 1.
+
+At tt the bits read 0.996, 0.992 and 0.988 (bit 0 steps the output stage by
+3.33 uA from 40.10 uA at code 0000; column bench, ``signoff sim`` at tt,
+extracted ota and cmfb, commit 97e6ecd). Two copies of that commit, each with
+a change on the Xcore line of spice/zap_column.spice, ran the same bench at
+tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 36
+
+   * - Copy
+     - trim_ratio
+     - trim_bit_step
+     - Rows
+   * - TRIM0 and TRIM1 swapped
+     - 1.4212
+     - 0.251, 0.498, 0.496
+     - trim_bit_steps missed, every other column row met
+   * - TRIM1 tied to VSS
+     - 1.5295
+     - 0.0011, 0.992, 0.988
+     - trim_bit_steps missed, every other column row met
+
+A swap doubles bit 0's step and halves every ratio, or quarters bit 1's,
+and a stuck bit leaves its step near zero. The two copies are not planted
+faults of the sign-off run, because a fault reruns its row's bench at each
+of its four corners, about 35 CPU-minutes for the column bench.
 
 8 Simulation time
 =================

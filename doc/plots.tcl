@@ -124,10 +124,10 @@ proc figure_in {path name} {
     return $value
 }
 
-set spec_tt [simulate tt {settle openloop plot_trim trim}]
+set spec_tt [simulate tt {settle openloop plot_trim trim noise}]
 set trim_specs [dict create tt $spec_tt]
 foreach corner [lrange $CORNERS 1 end] {
-    dict set trim_specs $corner [simulate $corner {plot_trim trim}]
+    dict set trim_specs $corner [simulate $corner {plot_trim trim noise}]
 }
 
 # ------------------------------------------------------------------------------
@@ -193,6 +193,29 @@ foreach corner $CORNERS {
 close $file
 
 # ------------------------------------------------------------------------------
+# Noise terms
+# ------------------------------------------------------------------------------
+
+set noise_data $WORK/noise_terms.dat
+set file [open $noise_data w]
+puts $file "# index  amplify  autozero  kT/C  total (uV)  corner"
+set index 0
+foreach corner $CORNERS {
+    set folder [run_folder [dict get $trim_specs $corner] noise $corner]
+    set text [read_text $folder/post.log]
+    set number {[-+]?[0-9]+\.?[0-9]*}
+    if {![regexp -line "^estimate: amplify phase ($number) uV, autozero sample ($number) uV,\
+            kT/C ($number) uV\$" $text -> amplify autozero ktc]} {
+        fail "no estimate line in $folder/post.log"
+    }
+    set total [figure_in $folder/post.log in_uv]
+    puts $file [format "%-6d %8.1f %9.1f %6.1f %7.1f  %s" $index $amplify $autozero \
+        $ktc $total $corner]
+    incr index
+}
+close $file
+
+# ------------------------------------------------------------------------------
 # gnuplot
 # ------------------------------------------------------------------------------
 
@@ -235,6 +258,8 @@ draw doc/openloop_step.gp [dict create data $openloop/openloop_step.dat \
 
 draw doc/trim_codes.gp [dict create data $data picks $picks out doc/trim_codes.png]
 
+draw doc/noise_terms.gp [dict create data $noise_data out doc/noise_terms.png]
+
 # drawn core
 # The layout script's GDS comes from make layout, and plot_core.tcl draws it
 # with the gnuplot installed above.
@@ -254,6 +279,6 @@ if {![file isfile $WORK/core_layout.png]} {
 }
 file copy -force $WORK/core_layout.png doc/core_layout.png
 
-foreach png {settle openloop openloop_step ota_transfer trim_codes core_layout} {
+foreach png {settle openloop openloop_step ota_transfer trim_codes noise_terms core_layout} {
     puts "plots: doc/$png.png [file size doc/$png.png] bytes"
 }
