@@ -199,6 +199,39 @@ EN low cuts every branch of the bias generator, the OTA and the column sink,
 and ROWCLK is gated in the VDDD domain so that nothing on VDDA toggles.
 Wake-up from power-down follows section 4.2.
 
+ctrl stays powered to hold the trim code, so the macro draws more in
+power-down than its five analog blocks. The table below gives both at
+ff_hot, with RST_N released, code 8 loaded and EN low (pd bench, extracted
+ota and cmfb, sign-off run of section 5.2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Power-down current at ff_hot
+     - VDDA + VDDO
+     - VDDD
+     - Total
+   * - five analog blocks with level shifters and clkgen
+     - 14.5 nA
+     - 43.3 nA
+     - 57.8 nA
+   * - macro with ctrl, row clock running
+     - 14.5 nA
+     - 407.7 nA
+     - 422.2 nA
+   * - macro with ctrl, row clock stopped
+     - 14.5 nA
+     - 295.5 nA
+     - 310.0 nA
+
+The macro's figure is set by the leakage of ctrl's 11 flip-flops
+(sg13g2_dfrbpq_1), about 21 nA each at ff_hot. The three that the row clock
+reaches in power-down, the EN synchroniser and RDY, draw about 59 nA each
+while clocked. The macro as delivered therefore exceeds the specification's
+200 nA, which the row ipd judges on the five analog blocks alone. No row
+judges the macro's figure yet.
+
 4.4 Trim
 --------
 
@@ -759,9 +792,16 @@ Three terms are added in power, each referred to the column as a
 differential rms voltage:
 
 - the output noise of the amplify phase from .noise, divided by the gain of 4,
-- the OTA's own noise on its inputs in the reset phase from .noise, frozen by
-  the autozero sample and scaled by the input capacitance over Cs,
-- kT/C of the autozero sample on 1.35 pF on both sides.
+- the OTA's and the bias generator's noise on the OTA inputs in the reset
+  phase from .noise, frozen by the autozero sample and scaled by the input
+  capacitance over Cs,
+- kT/C of the autozero sample on 1.35 pF on both sides, scaled the same way.
+
+The reset-phase .noise already holds the autozero gates' thermal noise on
+the input capacitors, read from the gates' own noise sources. The kT/C term
+is that share, raised to the full kT/C of 1.35 pF where the share falls short
+of it, so that nothing is counted twice. Both .noise runs span 100 kHz to
+1 GHz.
 
 The estimate is 311 uV at ss_cold, 347 uV at tt, 348 uV at ss_hot and 377 uV
 at ff_hot (noise bench, extracted ota and cmfb, sign-off run of section 5.2),

@@ -1069,6 +1069,50 @@ and a stuck bit leaves its step near zero. The two copies are not planted
 faults of the sign-off run, because a fault reruns its row's bench at each
 of its four corners, about 35 CPU-minutes for the column bench.
 
+7.11 Power-down current of the macro
+------------------------------------
+
+The pd bench ran zap_core alone, so its figure ipd left out ctrl, which
+stays powered in power-down to hold the trim code. The bench now also runs
+two copies of zap_column, each on supplies of its own, with RST_N released,
+code 8 shifted in and loaded and EN low, one with the row clock running and
+one with it stopped, and two lone sg13g2_dfrbpq_1 flip-flops, one clocked by
+the row clock. All are read over one row period, 1.1 to 2.1 us. At ff_hot
+(pd bench, ``signoff sim`` at ff_hot, extracted ota and cmfb):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Circuit
+     - VDDA (nA)
+     - VDDO (nA)
+     - VDDD (nA)
+     - Total (nA)
+   * - five analog blocks (zap_core, row ipd)
+     - 13.7
+     - 0.9
+     - 43.3
+     - 57.8
+   * - macro, row clock running
+     - 13.7
+     - 0.9
+     - 407.7
+     - 422.2
+   * - macro, row clock stopped
+     - 13.7
+     - 0.9
+     - 295.5
+     - 310.0
+
+A flip-flop leaks 20.9 nA unclocked and draws 58.6 nA clocked at 1 MHz.
+The controller's 11 flip-flops thus hold about 230 nA of the 252 nA that
+ctrl adds with the clock stopped, and the three flip-flops of the EN
+synchroniser and RDY, which the row clock reaches while they are held in
+reset, add the 112 nA of the running clock. The macro draws twice the
+specification's 200 nA. The row ipd names the five blocks and stays met,
+and no row judges the macro's figure, which stands on the pending list.
+
 8 Simulation time
 =================
 
