@@ -153,3 +153,77 @@ C {lab_pin.sym} 420 870 0 0 {name=l86 lab=INN}
 C {lab_pin.sym} 420 930 0 0 {name=l87 lab=VCM}
 C {lab_pin.sym} 420 900 0 0 {name=l88 lab=VDDA}
 T {PMOS half, 2x NMOS width} 470 890 0 0 0.2 0.2 {}
+T {Reset-phase load, 2 pF across the outputs through 1 kohm per side} 0 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MNLDP l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1140 0 0 {name=l201 lab=PAZ}
+C {lab_pin.sym} 20 1110 0 0 {name=l202 lab=OUTP}
+C {lab_pin.sym} 20 1170 0 0 {name=l203 lab=SWP}
+C {lab_pin.sym} 20 1140 0 0 {name=l204 lab=VSS}
+T {half the autozero gate} 70 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1140 0 0 {name=MPLDP l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1140 0 0 {name=l205 lab=PAZB}
+C {lab_pin.sym} 420 1110 0 0 {name=l206 lab=OUTP}
+C {lab_pin.sym} 420 1170 0 0 {name=l207 lab=SWP}
+C {lab_pin.sym} 420 1140 0 0 {name=l208 lab=VDDA}
+T {PMOS half, 2x NMOS width} 470 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1140 0 0 {name=RLDP w=2e-6 l=5e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {lab_pin.sym} 800 1110 0 0 {name=l209 lab=SWP}
+C {lab_pin.sym} 800 1170 0 0 {name=l210 lab=LDP}
+T {damps the load, about 1.2 kohm with the gate} 830 1130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MNLDN l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1260 0 0 {name=l211 lab=PAZ}
+C {lab_pin.sym} 20 1230 0 0 {name=l212 lab=OUTN}
+C {lab_pin.sym} 20 1290 0 0 {name=l213 lab=SWN}
+C {lab_pin.sym} 20 1260 0 0 {name=l214 lab=VSS}
+T {matches MNLDP} 70 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1260 0 0 {name=MPLDN l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1260 0 0 {name=l215 lab=PAZB}
+C {lab_pin.sym} 420 1230 0 0 {name=l216 lab=OUTN}
+C {lab_pin.sym} 420 1290 0 0 {name=l217 lab=SWN}
+C {lab_pin.sym} 420 1260 0 0 {name=l218 lab=VDDA}
+T {PMOS half, 2x NMOS width} 470 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 1260 0 0 {name=RLDN w=2e-6 l=5e-6 b=0 model=rppd body=VSS spiceprefix=X m=1}
+C {lab_pin.sym} 800 1230 0 0 {name=l219 lab=SWN}
+C {lab_pin.sym} 800 1290 0 0 {name=l220 lab=LDN}
+T {matches RLDP} 830 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1200 0 0 {name=CLD1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1170 0 0 {name=l221 lab=LDP}
+C {lab_pin.sym} 1000 1230 0 0 {name=l222 lab=LDN}
+T {0.25 pF unit} 1030 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=CLD2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1170 0 0 {name=l223 lab=LDP}
+C {lab_pin.sym} 1200 1230 0 0 {name=l224 lab=LDN}
+T {0.25 pF unit} 1230 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1200 0 0 {name=CLD3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l225 lab=LDP}
+C {lab_pin.sym} 1400 1230 0 0 {name=l226 lab=LDN}
+T {0.25 pF unit} 1430 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1200 0 0 {name=CLD4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 1170 0 0 {name=l227 lab=LDP}
+C {lab_pin.sym} 1600 1230 0 0 {name=l228 lab=LDN}
+T {0.25 pF unit} 1630 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1800 1200 0 0 {name=CLD5 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1170 0 0 {name=l229 lab=LDN}
+C {lab_pin.sym} 1800 1230 0 0 {name=l230 lab=LDP}
+T {0.25 pF unit} 1830 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=CLD6 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 1170 0 0 {name=l231 lab=LDN}
+C {lab_pin.sym} 2000 1230 0 0 {name=l232 lab=LDP}
+T {0.25 pF unit} 2030 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2200 1200 0 0 {name=CLD7 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 1170 0 0 {name=l233 lab=LDN}
+C {lab_pin.sym} 2200 1230 0 0 {name=l234 lab=LDP}
+T {0.25 pF unit} 2230 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 1200 0 0 {name=CLD8 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2400 1170 0 0 {name=l235 lab=LDN}
+C {lab_pin.sym} 2400 1230 0 0 {name=l236 lab=LDP}
+T {0.25 pF unit} 2430 1190 0 0 0.2 0.2 {}
+T {Bottom plates of the load, half on each side} 2800 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1200 0 0 {name=CBLDP model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 2800 1170 0 0 {name=l237 lab=LDP}
+C {lab_pin.sym} 2800 1230 0 0 {name=l238 lab=VSS}
+T {4 units at 25 fF} 2830 1190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3000 1200 0 0 {name=CBLDN model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 3000 1170 0 0 {name=l239 lab=LDN}
+C {lab_pin.sym} 3000 1230 0 0 {name=l240 lab=VSS}
+T {4 units at 25 fF} 3030 1190 0 0 0.2 0.2 {}

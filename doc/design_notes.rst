@@ -352,6 +352,153 @@ attempt must limit that incremental gain (a degenerated sense pair, a wider
 dead zone) and show the loops stable with the boost half on, before the
 open-loop figures count.
 
+1.13 Reset-phase noise and a damped load in the autozero phase
+--------------------------------------------------------------
+
+The noise estimate read 336.6, 300.4, 333.5 and 365.7 uV at tt, ss_cold,
+ss_hot and ff_hot against the 150 uV stretch row, and most of it is the
+autozero term (noise bench, extracted ota and cmfb). A spectrum of the
+reset-phase .noise at ff_hot put 82 % of its power above 50 MHz, in a peak
+near 100 MHz at about twice the flat density, well above the autozero
+loop's crossover of 59 MHz. The sources are spread over the first stage: the
+input pair holds 20 % of the power, the folding sources 18 %, the NMOS sinks
+and the NMOS cascodes 12 % each, and the bias cell's reference resistor R1
+7 %, through a common-mode to differential path that was not traced.
+
+The band-limiting changes below were screened at ff_hot with the extracted
+netlist edited by hand, each change present in both phases, reading the
+autozero term of the noise bench and the autozero margin of the loop bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 56 22 22
+
+   * - Change at ff_hot, extracted, edited by hand
+     - autozero term
+     - autozero margin
+   * - none
+     - 334.2 uV
+     - 57.7 deg
+   * - three times each Cc (0.75 and 3.12 pF per side)
+     - 263.6 uV
+     - 96.0 deg
+   * - three times the folding-node Cc alone
+     - 290.7 uV
+     -
+   * - three times the cascode-source Cc alone
+     - 307.3 uV
+     -
+   * - 2 pF across the outputs
+     - 284.1 uV
+     - 34.6 deg
+   * - 5 pF across the outputs
+     - 257.4 uV
+     -
+   * - 2 pF from each output to VSS
+     - 302.0 uV
+     -
+   * - 2 pF across the outputs through 500 ohm per side
+     - 239.5 uV
+     -
+   * - 2 pF across the outputs through 1 kohm per side
+     - 244.3 uV
+     - 57.5 deg
+   * - 2 pF across the outputs through 2 kohm per side
+     - 264.0 uV
+     - 63.3 deg
+   * - 4 pF across the outputs through 500 ohm per side
+     - 214.9 uV
+     -
+   * - 4 pF across the outputs through 1 kohm per side
+     - 231.3 uV
+     -
+
+Three times the compensation cut the crossover to 18.6 MHz but left the peak
+near 100 MHz, so the term fell by only a fifth, and a compensation switched
+in the reset phase alone would need phase ports on the ota and a redraw. A
+load across the outputs moves the peak down to about 55 MHz, where it is
+narrower, but alone it costs 23 degrees of margin. A resistor in series with
+the load damps the peak and gives the margin back, and the term falls by a
+quarter.
+
+The load is therefore switched in with the autozero phase in cds_sw, which
+is not drawn, so the ota and cmfb are unchanged. During PHA the load floats
+and keeps the differential level of the last autozero, so at the next PAZ it
+pulls the outputs towards that level, which helps the 0.8 V return.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 34 42
+
+   * - Device
+     - Size
+     - Reason
+   * - MNLDP, MNLDN
+     - 5/0.45 um, 2 fingers, gate PAZ
+     - half the autozero gate
+   * - MPLDP, MPLDN
+     - 10/0.40 um, 4 fingers, gate PAZB
+     - PMOS half at twice the NMOS width
+   * - RLDP, RLDN
+     - rppd 2 by 5 um
+     - 1.1 kohm with the gate at ff_hot and 1.4 kohm at ss_cold, damps the load
+   * - CLD1 to CLD8
+     - eight 0.25 pF cap_cmim units from LDP to LDN, half of them reversed
+     - 2 pF across the outputs, four bottom plates on each side
+   * - CBLDP, CBLDN
+     - 100 fF each
+     - bottom-plate estimate of four units
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Extracted ota and cmfb, signoff sim
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - noise estimate
+     - 262.2 uV
+     - 238.6 uV
+     - 275.0 uV
+     - 286.5 uV
+   * - amplify-phase term
+     - 83.3 uV
+     - 74.5 uV
+     - 87.2 uV
+     - 93.5 uV
+   * - autozero term
+     - 225.0 uV
+     - 204.8 uV
+     - 233.8 uV
+     - 244.9 uV
+   * - kT/C term
+     - 105.8 uV
+     - 97.1 uV
+     - 115.5 uV
+     - 115.5 uV
+   * - autozero margin
+     - 65.7 deg
+     - 70.9 deg
+     - 67.5 deg
+     - 58.5 deg
+   * - amplify-phase margin
+     - 90.7 deg
+     - 91.3 deg
+     - 90.7 deg
+     - 89.6 deg
+   * - common-mode margin
+     - 79.5 to 84.8 deg
+     - 80.9 to 85.8 deg
+     - 80.4 to 85.1 deg
+     - 77.4 to 82.9 deg
+
+The amplify-phase and kT/C terms are those of the unchanged circuit. The
+autozero margin falls by 7 degrees at tt and stays above 55 degrees at every
+corner. The settle, openloop and column rows were read with sections 1.14
+and 1.15 in place rather than for this change alone.
+
 2 Bias and VCM
 ==============
 
