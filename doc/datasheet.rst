@@ -171,6 +171,10 @@ target of 5 to 10 ns of non-overlap at each edge.
 
 In PHR the autozero switches join each OTA input to its output, so Cf is
 shorted, the OTA offset is stored and Cs charges to the column's reset level.
+With the autozero switches a 2 pF load, damped by about 1 kohm a side, is
+switched across the outputs, which narrows the band of the noise that the
+autozero sample freezes (section 8); in PHA it floats and keeps the level of
+the last autozero.
 The reference-side input capacitor is tied to VSS. The end of PHR is the
 sampling instant. In PHA the pixel moves the column to its signal level and
 the output settles to OUTP - OUTN = 4 (Vrst - Vsig), which the ADC samples at
@@ -362,13 +366,14 @@ is given where it is one.
      - ff_hot
      - extracted ota and cmfb
      - column
-   * - Enabled supply current
+   * - Enabled supply current, VDDA, VDDO and VDDD with ctrl
      - at most 300 uA
      - 238 uA
      - tt
      - extracted ota and cmfb
      - column
-   * - Power-down current
+   * - Power-down current of the five analog blocks (section 4.3 gives the
+       macro with ctrl)
      - at most 200 nA
      - 57 nA
      - ff_hot
@@ -444,6 +449,13 @@ is given where it is one.
      - 1.413 to 1.727
      - 1.526 to 1.546
      - ss_cold
+     - extracted ota and cmfb
+     - column
+   * - Step in IQ of trim bits 1 to 3 over 2^k times that of bit 0, codes
+       0000, 0001, 0010, 0100 and 1000 loaded through the chain (own row)
+     - 0.9 to 1.1
+     - TBSTEP
+     - TBCORNER
      - extracted ota and cmfb
      - column
    * - Pattern shifted through the chain and read at TSO
@@ -621,7 +633,7 @@ settle, openloop and trim benches and the trim plot deck with ``signoff sim``
 outside CI and draws the results with gnuplot. The settle and openloop
 benches write their plot data as they run, and the trim plot deck steps the
 code at each corner's own supply and temperature. The runs were made on
-2026-12-26 on the working tree of commit d5fcb72, without
+2026-12-26 on the working tree of commit 63ba38a, without
 mismatch, with ota and cmfb extracted from their layouts and the other leaves
 from their schematics.
 
@@ -803,13 +815,24 @@ is that share, raised to the full kT/C of 1.35 pF where the share falls short
 of it, so that nothing is counted twice. Both .noise runs span 100 kHz to
 1 GHz.
 
-The estimate is 311 uV at ss_cold, 347 uV at tt, 348 uV at ss_hot and 377 uV
-at ff_hot (noise bench, extracted ota and cmfb, sign-off run of section 5.2),
+The estimate is 238.6 uV at ss_cold, 262.2 uV at tt, 275.0 uV at ss_hot and
+286.5 uV at ff_hot (noise bench, extracted ota and cmfb, NOISERUN),
 against the stretch row of 150 uV, which is unmet. At ff_hot the autozero
-sample contributes 346 uV, the amplify phase 94 uV and kT/C 116 uV. The
-autozero sample is set by the compensation capacitance Cc, which the
-autozero-loop margin holds (57.7 degrees at ff_hot against the project's own
-55), and a larger Cc would also lower the slew rate further.
+sample contributes 244.9 uV, the amplify phase 93.5 uV and kT/C 115.5 uV, of
+which 89.2 uV is the autozero gates' share in the reset-phase .noise. The
+plot below gives the three terms at each corner (``make plots``, section 6).
+
+.. image:: noise_terms.png
+   :alt: Noise terms against corner
+
+The autozero sample is the OTA's first-stage noise over the band of the
+autozero loop. The damped load of section 4.1 narrows that band and took the
+estimate at ff_hot from 365.7 to 286.5 uV. Longer folding sources and Cs and
+Cf in 0.5 pF units lowered it further, to 251.8 uV at ff_hot with both, but
+the folding sources left the held operating points of the amplify phase
+unsolved at ss_hot, and the larger capacitors left the column line unsettled in the ss
+corners and the autozero margin under 55 degrees at ff_hot, so neither was
+taken (zap-column design notes, sections 1.13 to 1.15).
 
 9 Verification status
 =====================
@@ -826,8 +849,9 @@ The following was simulated or checked in the sign-off run of section 5.2:
   held operating points of the openloop and loop benches against the
   clocked state,
 - the partner-net balance of the extracted ota and cmfb,
-- the trim bus through the ratio of codes 1000 and 0001 and the chain
-  through a pattern read back at TSO, at every corner,
+- the trim bus bit by bit, through the IQ steps of codes 0000, 0001, 0010,
+  0100 and 1000 loaded through the chain and the ratio of codes 1000 and
+  0001, and the chain through a pattern read back at TSO, at every corner,
 - the model against the transistors at every corner, the controller bench
   around the model, the reset test, and ctrl's routed layout and slack at
   the slow and fast corners,
@@ -842,11 +866,16 @@ Outside the sign-off run, each block's shortest bench ran at the corner
 crossings of supply, temperature and passives, on the schematics before ota
 and cmfb were drawn, and the loop and noise benches again on the extracted ota
 and cmfb. A copy of zap_column with the trim bus reversed kept every column
-row and missed only the trim ratio (0.656 at tt).
+row and missed only the trim ratio (0.656 at tt), before the trim bit steps
+were read. Copies with TRIM0 and TRIM1 swapped, and with TRIM1 tied to VSS,
+miss the trim bit steps at tt (zap-column design notes, section 7.10).
 
 The following was not verified or is not met:
 
 - the slew rate and noise stretch rows, which are unmet,
+- the macro's power-down current with ctrl (section 4.3), 422 nA at ff_hot
+  with the row clock running, above the 200 nA that the row ipd judges on
+  the five analog blocks, which no row judges yet,
 - an even split of the folding sources about their diode, which their 13
   fingers each do not allow in mirrored halves (7 and 6 units a side),
 - the effective FVF ratio over mismatch, which the mismatch samples of the
@@ -854,8 +883,6 @@ The following was not verified or is not met:
   the row judges the corners without mismatch,
 - the PDK's chip-level density and coverage rules on the routed ctrl, which
   are left to the chip's fill,
-- a swap of TRIM1 and TRIM2, which leaves codes 0001 and 1000 unchanged and
-  shows in no row,
 - the clock and hold buffers that the flow adds to ctrl, since the column
   simulates the netlist of the project's own synthesis,
 - the leaves bias, clkgen, lvlshift, col_isrc and cds_sw, which are not drawn

@@ -496,8 +496,161 @@ pulls the outputs towards that level, which helps the 0.8 V return.
 
 The amplify-phase and kT/C terms are those of the unchanged circuit. The
 autozero margin falls by 7 degrees at tt and stays above 55 degrees at every
-corner. The settle, openloop and column rows were read with sections 1.14
-and 1.15 in place rather than for this change alone.
+corner. With this change alone the column, model, loop and settle benches
+held every row at each corner, and so did the pd bench at ff_hot (``signoff sim
+... --samples 0``, extracted ota and cmfb, 2026-12-26): the CDS error reads
+-3.43 mV at ff_hot against -3.08 mV before, the column residual at most
+15 uV, and ipd 58.2 nA against 57.8 nA, the load's switches adding their
+leakage. The change was taken (sign-off run RUNREF).
+
+1.14 Long folding sources (second noise attempt)
+------------------------------------------------
+
+The second attempt lowers the excess factor of the folding devices, the
+second source of the reset-phase noise in section 1.13. The PMOS folding
+sources MFSP and MFSN, their bias diode MPB and the replica feed MRPS were
+lengthened from 1.0 to 3.0 um at the same widths, so the sources carry the
+same 32.5 uA at a larger overdrive and a smaller gm, and the drawn core's
+folding group was split by a well tie, since at that length its middle units
+would lie more than 20 um from one (LU.a). The NMOS sinks were left as they
+were, and no degeneration resistor was tried. The change stands on section
+1.13 (noise and loop benches on the attempt's netlists, which did not land,
+``signoff sim ... --samples 0`` at each corner, extracted ota and cmfb,
+2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Extracted ota and cmfb, signoff sim
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - noise estimate
+     - 253.1 uV
+     - 230.5 uV
+     - no value
+     - 276.0 uV
+   * - amplify-phase term
+     - 79.2 uV
+     - 71.0 uV
+     - no value
+     - 88.8 uV
+   * - autozero term
+     - 215.8 uV
+     - 196.6 uV
+     - no value
+     - 234.4 uV
+   * - kT/C term
+     - 105.8 uV
+     - 97.1 uV
+     - no value
+     - 115.5 uV
+   * - autozero margin
+     - 65.2 deg
+     - 70.4 deg
+     - no value
+     - 58.0 deg
+   * - amplify-phase margin
+     - 90.6 deg
+     - 91.2 deg
+     - no value
+     - 89.5 deg
+
+The estimate falls by 10.5 uV at ff_hot, mostly in the autozero term. At
+ss_hot the held operating point of the amplify phase did not converge in
+the noise bench, nor the held points of the loop bench ("Transient op
+failed, timestep too small"), so the attempt fails the noise and loop rows
+there and was not taken. The cause was not traced.
+
+1.15 Cs and Cf in 0.5 pF units (third noise attempt)
+----------------------------------------------------
+
+The third attempt doubles the capacitor unit of Cs and Cf from 12.9 to
+18.2 um a side (0.25 to 0.5 pF), with the bottom-plate loads doubled beside
+them, so Cs is 2 pF, Cf 0.5 pF and the gain stays 4 on unit ratios. It
+stands on sections 1.13 and 1.14 (runs on the attempt's netlists, which did
+not land; benches as in section 1.14 and the column bench at each corner,
+2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Extracted ota and cmfb, signoff sim
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - noise estimate
+     - 228.4 uV
+     - 205.5 uV
+     - 235.9 uV
+     - 251.8 uV
+   * - amplify-phase term
+     - 77.4 uV
+     - 69.2 uV
+     - 80.9 uV
+     - 86.9 uV
+   * - autozero term
+     - 201.5 uV
+     - 180.9 uV
+     - 206.0 uV
+     - 221.8 uV
+   * - kT/C term
+     - 74.8 uV
+     - 68.7 uV
+     - 81.7 uV
+     - 81.7 uV
+   * - autozero margin
+     - 60.0 deg
+     - 64.8 deg
+     - 60.8 deg
+     - 53.1 deg
+   * - column line residual
+     - 15 uV
+     - 94 uV
+     - 95 uV
+     - 3 uV
+   * - settling error at 300 ns
+     - -0.006 mV
+     - -0.079 mV
+     - -0.081 mV
+     - -0.002 mV
+
+The kT/C term falls by the expected square root of two, but the autozero
+term, which now dominates, falls by only 5 %: the OTA's own noise over the
+autozero loop's band does not depend on the size of the capacitors it is
+sampled on. Twice the load on the column line leaves 94 and 95 uV of
+residual at the end of PHA in the ss corners against the 50 uV of
+col_settling, and the larger load in PAZ takes the autozero margin at
+ff_hot under the project's 55 degree row. A longer damping resistor in the
+load of section 1.13 gives the margin back at some cost in noise (ff_hot,
+noise and loop benches):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Damping resistor per side
+     - noise estimate
+     - autozero margin
+   * - rppd 2 by 5 um (section 1.13)
+     - 251.8 uV
+     - 53.1 deg
+   * - rppd 2 by 8 um
+     - 255.4 uV
+     - 55.5 deg
+   * - rppd 2 by 12 um
+     - 260.2 uV
+     - 57.2 deg
+
+The column residual would need a faster column line, a larger col_isrc
+current for the pixel's source follower, which was not tried, so the
+attempt was not taken.
+Scaling Cs and Cf buys at most the kT/C term, about a sixth of the estimate's
+power at ff_hot, and the autozero term alone stays above the 150 uV row.
 
 2 Bias and VCM
 ==============
@@ -1266,8 +1419,9 @@ and no row judges the macro's figure, which stands on the pending list.
 The table gives each bench's CPU time for one run at tt, alone on the
 machine (``signoff sim ... --samples 0`` under ``/usr/bin/time``, user and
 system time, 2026-12-25), with pd at ff_hot, its only corner, and the column
-samples from a run of two. A fault reruns its row's bench at every corner of
-that row. Every binding bench runs on the extracted ota and cmfb.
+samples from a run of two. The column corner and pd rows were run again on
+2026-12-26 on commit 63ba38a beside two runs of ``make plots``. A fault
+reruns its row's bench at every corner of that row. Every binding bench runs on the extracted ota and cmfb.
 
 .. list-table::
    :header-rows: 1
@@ -1278,9 +1432,10 @@ that row. Every binding bench runs on the extracted ota and cmfb.
      - CPU-min a run
      - CPU-min
    * - column, corners
-     - 4 corners on zap_column
-     - 7.85
-     - 31.4
+     - 4 corners on zap_column, each with its held run on zap_core and the
+       five trim codes (section 7.10)
+     - 7.19
+     - 28.8
    * - column, samples
      - 10 samples at tt on zap_core
      - 2.73
@@ -1326,9 +1481,10 @@ that row. Every binding bench runs on the extracted ota and cmfb.
      - 1.02
      - 1.0
    * - pd
-     - ff_hot, fault ungated_rowclk at ff_hot
-     - 0.27
-     - 0.5
+     - ff_hot with the macro's two copies (section 7.11), fault
+       ungated_rowclk at ff_hot
+     - 2.05
+     - 4.1
    * - ctrl
      - 1, fault ctrl_early_init
      - 0.06
@@ -1344,16 +1500,16 @@ that row. Every binding bench runs on the extracted ota and cmfb.
    * - total
      -
      -
-     - 157.0
+     - 158.0
 
 Before the split of section 4.11 the column bench took 144.5 CPU-minutes
 (14 runs of 10.3 minutes), and the whole about 266. A trim sample took 52 s
 alone and about 70 s in a loaded CI run before its decks were shortened
 (section 4.10), and now takes 30 s at tt and 40 to 42 s at the other corners
-in runs of two. Two
-further cuts are left, a larger maximum step in the model bench and the held
-run of a corner on zap_core, which would save about 2 minutes a
-corner. At 8 cores the longest single run is a column corner near 8 minutes.
+in runs of two. The held run of a column corner now runs on zap_core, which
+more than pays for the five trim codes that the corner runs load after their
+rows, and a larger maximum step in the model bench is left. At 8 cores the
+longest single run is a column corner near 8 minutes.
 The whole ``.ci/run`` on a clean clone of commit 0bb7524 (2026-12-26) took
 28.8 minutes and 207 CPU-minutes on 8 cores, with the model bench's two
 runs at once and the bench scheduled second. Under eight parallel runs a

@@ -285,9 +285,9 @@ Each is listed with its fix and the run that covers it.
 
 The built design was read again as a design review, and seven findings and
 five findings of the plan for the later stages followed. The table below
-lists each of them. Those that the fourth stage closes or records carry the
-run that covers them. The others are not covered yet and name the stage that
-takes them up.
+lists each of them. Those that the fourth and fifth stages close or record
+carry the run that covers them. The others are not covered yet and name the
+stage that takes them up.
 
 .. list-table::
    :header-rows: 1
@@ -340,14 +340,21 @@ takes them up.
      - the macro's power-down current with its controller, 422.5 nA at
        ff_hot, is printed nowhere, since the pd bench runs zap_core
      - high
-     - not covered yet; the fifth stage prints it and the seventh brings it
-       within 200 nA
-     - none yet
+     - the pd bench runs zap_column with ctrl at transistor level, RST_N
+       released, code 1000 loaded and EN low, with the row clock running
+       and stopped, and the datasheet states both figures with the
+       flip-flop leakage that sets them (design notes 7.11); the seventh
+       stage brings it within 200 nA, and it stays on the pending list
+     - pd bench in RUNREF (macro lines beside ipd)
    * - V3
      - a swap of TRIM0 and TRIM1 reads a trim ratio of 1.4175 and passes
      - medium
-     - not covered yet; the fifth stage steps the one-hot codes
-     - none yet
+     - the column bench's corner runs load codes 0000, 0001, 0010, 0100 and
+       1000 through the chain and read each bit's step in IQ; copies with
+       TRIM0 and TRIM1 swapped and with TRIM1 tied to VSS miss it at tt
+       (design notes 7.10)
+     - project row trim_bit_steps at every corner in RUNREF, beside
+       trim_bus_ratio
    * - V4
      - model_open_loop is a closed-loop gain error with a ceiling
      - medium
@@ -357,8 +364,10 @@ takes them up.
      - the enabled current leaves out I(VDDD), and the noise estimate adds
        kT/C that the reset-phase .noise already holds
      - low
-     - not covered yet; the fifth stage corrects both
-     - none yet
+     - idd_enabled counts I(VDDD) with ctrl's; the estimate adds kT/C only
+       where the autozero gates' share of the reset-phase .noise falls short
+       of it, and its text names the terms it adds (design notes 4.15)
+     - rows idd_enabled and noise in RUNREF
    * - N1
      - keeping the trim code twice still uses the power-down budget
      - high
@@ -378,5 +387,9 @@ takes them up.
    * - N5
      - the noise budget left out the amplify-phase term
      - medium
-     - not covered yet; the fifth stage takes the three terms at each corner
-     - noise bench prints the three terms at each corner (stretch row)
+     - the noise bench prints the amplify-phase, autozero and kT/C terms at
+       each corner; three attempts on the autozero term are recorded (design
+       notes 1.13 to 1.15), the first adopted, and the row stays pending
+       with its best figure
+     - noise bench at every corner in RUNREF, and noise_stretch on the
+       pending list
