@@ -16,7 +16,8 @@ Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
 * boost bias probe, positive into the bias cell
 Vprobe_ibst IBST_OTA IBST 0
 
-Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS cds_sw
+Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS PHR PHRB
++ cds_sw
 Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST_OTA INITB_H INIT_H
 + VDDA VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb

@@ -19,6 +19,8 @@ C {ipin.sym} -300 -80 0 0 {name=p9 lab=INIT}
 C {ipin.sym} -300 -40 0 0 {name=p10 lab=INITB}
 C {iopin.sym} -300 0 0 0 {name=p11 lab=VDDA}
 C {iopin.sym} -300 40 0 0 {name=p12 lab=VSS}
+C {ipin.sym} -300 80 0 0 {name=p13 lab=PHR}
+C {ipin.sym} -300 120 0 0 {name=p14 lab=PHRB}
 T {Cs_col, 4 units COL to INN} 0 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CS1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -290 0 0 {name=l13 lab=INN}
@@ -153,15 +155,15 @@ C {lab_pin.sym} 420 870 0 0 {name=l86 lab=INN}
 C {lab_pin.sym} 420 930 0 0 {name=l87 lab=VCM}
 C {lab_pin.sym} 420 900 0 0 {name=l88 lab=VDDA}
 T {PMOS half, 2x NMOS width} 470 890 0 0 0.2 0.2 {}
-T {Reset-phase load, 2 pF across the outputs through 1 kohm per side} 0 1040 0 0 0.2 0.2 {}
+T {Reset-phase load, 2 pF across the outputs through 1 kohm per side, on PHR, which opens after PAZ has sampled} 0 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1140 0 0 {name=MNLDP l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1140 0 0 {name=l201 lab=PAZ}
+C {lab_pin.sym} -20 1140 0 0 {name=l201 lab=PHR}
 C {lab_pin.sym} 20 1110 0 0 {name=l202 lab=OUTP}
 C {lab_pin.sym} 20 1170 0 0 {name=l203 lab=SWP}
 C {lab_pin.sym} 20 1140 0 0 {name=l204 lab=VSS}
 T {half the autozero gate} 70 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1140 0 0 {name=MPLDP l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1140 0 0 {name=l205 lab=PAZB}
+C {lab_pin.sym} 380 1140 0 0 {name=l205 lab=PHRB}
 C {lab_pin.sym} 420 1110 0 0 {name=l206 lab=OUTP}
 C {lab_pin.sym} 420 1170 0 0 {name=l207 lab=SWP}
 C {lab_pin.sym} 420 1140 0 0 {name=l208 lab=VDDA}
@@ -171,13 +173,13 @@ C {lab_pin.sym} 800 1110 0 0 {name=l209 lab=SWP}
 C {lab_pin.sym} 800 1170 0 0 {name=l210 lab=LDP}
 T {damps the load, about 1.2 kohm with the gate} 830 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1260 0 0 {name=MNLDN l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1260 0 0 {name=l211 lab=PAZ}
+C {lab_pin.sym} -20 1260 0 0 {name=l211 lab=PHR}
 C {lab_pin.sym} 20 1230 0 0 {name=l212 lab=OUTN}
 C {lab_pin.sym} 20 1290 0 0 {name=l213 lab=SWN}
 C {lab_pin.sym} 20 1260 0 0 {name=l214 lab=VSS}
 T {matches MNLDP} 70 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 1260 0 0 {name=MPLDN l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1260 0 0 {name=l215 lab=PAZB}
+C {lab_pin.sym} 380 1260 0 0 {name=l215 lab=PHRB}
 C {lab_pin.sym} 420 1230 0 0 {name=l216 lab=OUTN}
 C {lab_pin.sym} 420 1290 0 0 {name=l217 lab=SWN}
 C {lab_pin.sym} 420 1260 0 0 {name=l218 lab=VDDA}

@@ -171,10 +171,10 @@ target of 5 to 10 ns of non-overlap at each edge.
 
 In PHR the autozero switches join each OTA input to its output, so Cf is
 shorted, the OTA offset is stored and Cs charges to the column's reset level.
-With the autozero switches a 2 pF load, damped by about 1 kohm a side, is
-switched across the outputs, which narrows the band of the noise that the
-autozero sample freezes (section 8); in PHA it floats and keeps the level of
-the last autozero.
+In PHR a 2 pF load, damped by about 1 kohm a side, is switched across the
+outputs, which narrows the band of the noise that the autozero sample
+freezes (section 8). Its switches open with PHR, after PAZ has sampled, and
+in PHA it floats and keeps the level of the last reset phase.
 The reference-side input capacitor is tied to VSS. The end of PHR is the
 sampling instant. In PHA the pixel moves the column to its signal level and
 the output settles to OUTP - OUTN = 4 (Vrst - Vsig), which the ADC samples at

@@ -421,10 +421,13 @@ narrower, but alone it costs 23 degrees of margin. A resistor in series with
 the load damps the peak and gives the margin back, and the term falls by a
 quarter.
 
-The load is therefore switched in with the autozero phase in cds_sw, which
-is not drawn, so the ota and cmfb are unchanged. During PHA the load floats
-and keeps the differential level of the last autozero, so at the next PAZ it
-pulls the outputs towards that level, which helps the 0.8 V return.
+The load is therefore switched in with the reset phase in cds_sw, which is
+not drawn, so the ota and cmfb are unchanged. Its switches follow PHR, which
+clkgen lets fall after PAZ, so the load is in place at the sampling instant but
+its switches open on outputs that no longer reach the sampled inputs. They
+first followed PAZ, and moving them to PHR moved the CDS error at tt from
+-1.864 to -1.625 mV (column bench at tt). During PHA the load floats and
+keeps the differential level of the last reset phase.
 
 .. list-table::
    :header-rows: 1
@@ -434,10 +437,10 @@ pulls the outputs towards that level, which helps the 0.8 V return.
      - Size
      - Reason
    * - MNLDP, MNLDN
-     - 5/0.45 um, 2 fingers, gate PAZ
+     - 5/0.45 um, 2 fingers, gate PHR
      - half the autozero gate
    * - MPLDP, MPLDN
-     - 10/0.40 um, 4 fingers, gate PAZB
+     - 10/0.40 um, 4 fingers, gate PHRB
      - PMOS half at twice the NMOS width
    * - RLDP, RLDN
      - rppd 2 by 5 um
@@ -501,7 +504,11 @@ held every row at each corner, and so did the pd bench at ff_hot (``signoff sim
 ... --samples 0``, extracted ota and cmfb, 2026-12-26): the CDS error reads
 -3.43 mV at ff_hot against -3.08 mV before, the column residual at most
 15 uV, and ipd 58.2 nA against 57.8 nA, the load's switches adding their
-leakage. The change was taken (sign-off run RUNREF).
+leakage. The change was taken, with the switches then moved to PHR as
+below (sign-off run RUNREF). There the worst of the ten mismatch samples
+reads MMWORST mV against -4.83 mV before. The added devices change what the
+fixed seeds draw for the devices after them, so the samples are other
+columns than before, and no run separated the load's own share.
 
 1.14 Long folding sources (second noise attempt)
 ------------------------------------------------
