@@ -191,6 +191,8 @@ OUTN, both OTA inputs and the output-side plates of the CMFB capacitors at VCM.
 Every capacitor therefore holds its operating charge when the first PHR
 begins. With EN rising at the start of a PHR, INIT is released 2.0 us later,
 the next PHR is a full autozero, and the row completed 3 us after EN is valid.
+VCM comes within 1 mV of its level 1.0 to 1.6 us after EN (the wake-up
+parameter of section 5.3), before INIT is released.
 RDY rises at the start of that row's PHA and stays high while EN is high, so
 it is steady when the ADC samples at the end of each PHA. EN low clears the
 synchroniser and RDY at once and asserts INIT, so even a short EN-low pulse
@@ -223,7 +225,7 @@ ota and cmfb, sign-off run of section 5.2).
    * - macro with ctrl, row clock running
      - 14.5 nA
      - 407.7 nA
-     - 422.2 nA
+     - 422.3 nA
    * - macro with ctrl, row clock stopped
      - 14.5 nA
      - 295.5 nA
@@ -321,7 +323,7 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 
 The table below gives each row of the specification and of the project's own
 configurations with its limit and its worst value. Every value comes from the
-whole sign-off run (``.ci/run``) on a clean clone of commit 0bb7524 of
+whole sign-off run (``.ci/run``) on a clean clone of commit c8dbb79 of
 2026-12-26, in which ota and cmfb were simulated from their extracted layouts,
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
 level, and the other leaves from their schematics. The column corner rows come
@@ -344,38 +346,38 @@ is given where it is one.
      - Bench
    * - CDS error
      - within 16 mV
-     - -1.70 mV
+     - -1.63 mV
      - tt
      - extracted ota and cmfb
      - column
    * - CDS error, every corner
      - within 16 mV
-     - -3.08 mV
+     - -3.00 mV
      - ff_hot
      - extracted ota and cmfb
      - column
    * - CDS error, 10 mismatch samples
      - within 16 mV
-     - -4.83 to +2.40 mV
+     - -8.44 to +1.54 mV
      - tt
      - extracted ota and cmfb
      - column
    * - Wake-up error 3 us after EN
      - within 1.5 mV
-     - -0.028 mV
+     - -0.026 mV
      - ff_hot
      - extracted ota and cmfb
      - column
    * - Enabled supply current, VDDA, VDDO and VDDD with ctrl
      - at most 300 uA
-     - 238 uA
+     - 238.6 uA
      - tt
      - extracted ota and cmfb
      - column
    * - Power-down current of the five analog blocks (section 4.3 gives the
        macro with ctrl)
      - at most 200 nA
-     - 57 nA
+     - 57.8 nA
      - ff_hot
      - extracted ota and cmfb
      - pd
@@ -405,19 +407,19 @@ is given where it is one.
      - loop
    * - Autozero-loop phase margin
      - at least 45 deg (own row at least 55 deg)
-     - 57.7 deg
+     - 58.5 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - CMFB phase margin, both phases
      - at least 45 deg
-     - 77.6 deg
+     - 77.4 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - VCM buffer loop margin, boost on
      - at least 45 deg
-     - 74.6 deg
+     - 73.9 deg
      - ff_hot
      - extracted ota and cmfb as load
      - vcm
@@ -429,13 +431,13 @@ is given where it is one.
      - bias_start
    * - IQ after trim, 20 samples
      - within 15 % (own row within 10 %)
-     - -6.2 to +6.5 %
+     - -7.3 to +6.6 %
      - every corner
      - extracted ota and cmfb
      - trim
    * - IQ at the reset code, 20 samples
      - reported
-     - -19.4 to +24.7 %
+     - -12.9 to +27.5 %
      - every corner
      - extracted ota and cmfb
      - trim
@@ -454,8 +456,8 @@ is given where it is one.
    * - Step in IQ of trim bits 1 to 3 over 2^k times that of bit 0, codes
        0000, 0001, 0010, 0100 and 1000 loaded through the chain (own row)
      - 0.9 to 1.1
-     - TBSTEP
-     - TBCORNER
+     - 0.986 to 0.997
+     - ff_hot
      - extracted ota and cmfb
      - column
    * - Pattern shifted through the chain and read at TSO
@@ -526,7 +528,7 @@ is given where it is one.
      - openloop
    * - Input noise estimate (stretch)
      - at most 150 uV
-     - 377 uV, unmet
+     - 286.5 uV, unmet
      - ff_hot
      - extracted ota and cmfb, .noise estimate
      - noise
@@ -564,33 +566,33 @@ and are never stored.
      - Wake-up (ns)
      - Model error (mV)
    * - tt
-     - -1.659
+     - -1.594
      - 30.04
      - 7.245
-     - 2.736
-     - 813
-     - -0.013 to -0.009
+     - 2.732
+     - 1604
+     - -0.010 to -0.005
    * - ss_cold
-     - -0.746
+     - -0.706
      - 24.70
      - 6.069
-     - 3.536
-     - 1015
-     - -0.034 to -0.022
+     - 3.529
+     - 1605
+     - -0.034 to -0.021
    * - ss_hot
-     - -0.953
+     - -0.920
      - 23.60
      - 5.701
-     - 3.020
-     - 1016
-     - -0.110 to -0.080
+     - 3.015
+     - 1605
+     - -0.110 to -0.081
    * - ff_hot
-     - -2.974
+     - -2.880
      - 36.13
      - 8.806
-     - 2.067
-     - 771
-     - -0.014 to -0.005
+     - 2.064
+     - 1008
+     - -0.013 to -0.002
 
 The static transfer is read at 11 levels with PHA held. At ss_cold and
 ss_hot the closed-loop gain reaches Cs/Cf within the capacitor ratio's
@@ -787,8 +789,8 @@ The trim bench of the sign-off run uses the same procedure. It simulates the
 16 codes at 3.3 V and 27 C on each corner's process and mismatch sample,
 writes the currents in this file format, picks the code through the
 procedure and judges IQ at that code at the corner's own supply and
-temperature. Over 20 samples at each corner IQ lay within -6.2 to +6.5 % of
-nominal after trim, against -19.4 to +24.7 % at the reset code (section 5.2).
+temperature. Over 20 samples at each corner IQ lay within -7.3 to +6.6 % of
+nominal after trim, against -12.9 to +27.5 % at the reset code (section 5.2).
 In the same run at tt without mismatch the procedure picked code 7, and IQ
 read 63.15 uA (-1.33 %) against 66.42 uA (+3.78 %) at code 8. The same
 judge run reads the effective FVF ratio m / n = IQ / (n IB + IQ), with IB
@@ -815,24 +817,25 @@ is that share, raised to the full kT/C of 1.35 pF where the share falls short
 of it, so that nothing is counted twice. Both .noise runs span 100 kHz to
 1 GHz.
 
-The estimate is 238.6 uV at ss_cold, 262.2 uV at tt, 275.0 uV at ss_hot and
-286.5 uV at ff_hot (noise bench, extracted ota and cmfb, NOISERUN),
-against the stretch row of 150 uV, which is unmet. At ff_hot the autozero
-sample contributes 244.9 uV, the amplify phase 93.5 uV and kT/C 115.5 uV, of
-which 89.2 uV is the autozero gates' share in the reset-phase .noise. The
-plot below gives the three terms at each corner (``make plots``, section 6).
+The estimate is 238.6 uV at ss_cold, 262.2 uV at tt, 275.0 uV at ss_hot
+and 286.5 uV at ff_hot (noise bench, extracted ota and cmfb, sign-off run
+of section 5.2), against the stretch row of 150 uV, which is unmet. At
+ff_hot the autozero sample contributes 244.9 uV, the amplify phase 93.5 uV
+and kT/C 115.5 uV, of which 90.6 uV is the autozero gates' share in the
+reset-phase .noise. The plot below gives the three terms at each corner
+(``make plots``, section 6).
 
 .. image:: noise_terms.png
    :alt: Noise terms against corner
 
 The autozero sample is the OTA's first-stage noise over the band of the
-autozero loop. The damped load of section 4.1 narrows that band and took the
-estimate at ff_hot from 365.7 to 286.5 uV. Longer folding sources and Cs and
-Cf in 0.5 pF units lowered it further, to 251.8 uV at ff_hot with both, but
-the folding sources left the held operating points of the amplify phase
-unsolved at ss_hot, and the larger capacitors left the column line unsettled in the ss
-corners and the autozero margin under 55 degrees at ff_hot, so neither was
-taken (zap-column design notes, sections 1.13 to 1.15).
+autozero loop. The damped load of section 4.1 narrows that band and took
+the estimate at ff_hot from 365.7 to 286.5 uV. Longer folding sources and Cs
+and Cf in 0.5 pF units lowered it further, to 251.8 uV at ff_hot with both,
+but the folding sources left the held operating points of the amplify phase
+unsolved at ss_hot, and the larger capacitors left the column line unsettled
+in the ss corners and the autozero margin under 55 degrees at ff_hot,
+so neither was taken (zap-column design notes, sections 1.13 to 1.15).
 
 9 Verification status
 =====================

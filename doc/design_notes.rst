@@ -421,13 +421,20 @@ narrower, but alone it costs 23 degrees of margin. A resistor in series with
 the load damps the peak and gives the margin back, and the term falls by a
 quarter.
 
-The load is therefore switched in with the reset phase in cds_sw, which is
-not drawn, so the ota and cmfb are unchanged. Its switches follow PHR, which
-clkgen lets fall after PAZ, so the load is in place at the sampling instant but
-its switches open on outputs that no longer reach the sampled inputs. They
-first followed PAZ, and moving them to PHR moved the CDS error at tt from
--1.864 to -1.625 mV (column bench at tt). During PHA the load floats and
-keeps the differential level of the last reset phase.
+The load is therefore switched in with the reset phase in cds_sw, which
+is not drawn, so the ota and cmfb are unchanged. Its switches follow PHR,
+which clkgen lets fall after PAZ, so the load is in place at the sampling
+instant but its switches open on outputs that no longer reach the sampled
+inputs. They first followed PAZ, and moving them to PHR moved the CDS
+error at tt from -1.864 to -1.625 mV (column bench at tt). On PAZ the load
+floated under INIT, when clkgen holds PAZ low, and the held point of the vcm
+bench did not converge at tt and ss_cold (sign-off run on commit aad94f1);
+on PHR it is joined to the precharged outputs in each PHR under INIT. The
+model bench's wake-up time, EN to VCM within 1 mV, rose from 815 to 1604
+ns at tt and from 1018 to 1605 ns at ss_hot with the move, still before
+INIT is released 2.0 us after EN, and the wake-up row held (-0.026 mV at
+ff_hot). During PHA the load floats and keeps the differential level of
+the last reset phase.
 
 .. list-table::
    :header-rows: 1
@@ -498,17 +505,18 @@ keeps the differential level of the last reset phase.
      - 77.4 to 82.9 deg
 
 The amplify-phase and kT/C terms are those of the unchanged circuit. The
-autozero margin falls by 7 degrees at tt and stays above 55 degrees at every
-corner. With this change alone the column, model, loop and settle benches
-held every row at each corner, and so did the pd bench at ff_hot (``signoff sim
-... --samples 0``, extracted ota and cmfb, 2026-12-26): the CDS error reads
--3.43 mV at ff_hot against -3.08 mV before, the column residual at most
-15 uV, and ipd 58.2 nA against 57.8 nA, the load's switches adding their
-leakage. The change was taken, with the switches then moved to PHR as
-below (sign-off run RUNREF). There the worst of the ten mismatch samples
-reads MMWORST mV against -4.83 mV before. The added devices change what the
-fixed seeds draw for the devices after them, so the samples are other
-columns than before, and no run separated the load's own share.
+autozero margin falls by 7 degrees at tt and stays above 55 degrees at
+every corner. With this change alone the column, model, loop and settle
+benches held every row at each corner, and so did the pd bench at ff_hot
+(``signoff sim ... --samples 0``, extracted ota and cmfb, 2026-12-26):
+the CDS error reads -3.43 mV at ff_hot against -3.08 mV before, the column
+residual at most 15 uV, and ipd 58.2 nA against 57.8 nA, the load's switches
+adding their leakage. The change was taken, with the switches then moved to
+PHR as described above (sign-off run on commit c8dbb79). There the worst
+of the ten mismatch samples reads -8.44 mV against -4.83 mV before. The
+added devices change what the fixed seeds draw for the devices after them,
+so the samples are other columns than before, and no run separated the
+load's own share.
 
 1.14 Long folding sources (second noise attempt)
 ------------------------------------------------
@@ -1424,11 +1432,12 @@ and no row judges the macro's figure, which stands on the pending list.
 =================
 
 The table gives each bench's CPU time for one run at tt, alone on the
-machine (``signoff sim ... --samples 0`` under ``/usr/bin/time``, user and
-system time, 2026-12-25), with pd at ff_hot, its only corner, and the column
-samples from a run of two. The column corner and pd rows were run again on
-2026-12-26 on commit 63ba38a beside two runs of ``make plots``. A fault
-reruns its row's bench at every corner of that row. Every binding bench runs on the extracted ota and cmfb.
+machine (``signoff sim ... --samples 0`` under ``/usr/bin/time``, user
+and system time, 2026-12-25), with pd at ff_hot, its only corner, and the
+column samples from a run of two. The column corner and pd rows were run
+again on 2026-12-26 on commit 63ba38a beside two runs of ``make plots``. A
+fault reruns its row's bench at every corner of that row. Every binding
+bench runs on the extracted ota and cmfb.
 
 .. list-table::
    :header-rows: 1
@@ -1517,8 +1526,8 @@ in runs of two. The held run of a column corner now runs on zap_core, which
 more than pays for the five trim codes that the corner runs load after their
 rows, and a larger maximum step in the model bench is left. At 8 cores the
 longest single run is a column corner near 8 minutes.
-The whole ``.ci/run`` on a clean clone of commit 0bb7524 (2026-12-26) took
-28.8 minutes and 207 CPU-minutes on 8 cores, with the model bench's two
+The whole ``.ci/run`` on a clean clone of commit c8dbb79 (2026-12-26) took
+21.9 minutes and 158 CPU-minutes on 8 cores, with the model bench's two
 runs at once and the bench scheduled second. Under eight parallel runs a
 run takes up to about 1.5 times its time alone, so a trim sample took 40 to
 60 s there.
@@ -1538,57 +1547,58 @@ wall time.
      - Minutes in all
    * - column, corners
      - 4
-     - 10.8
-     - 43.3
+     - 7.84
+     - 31.4
    * - column, samples
      - 10
-     - 3.6
-     - 36.3
+     - 2.61
+     - 26.1
    * - trim
      - 84
-     - 0.81
-     - 68.0
+     - 0.65
+     - 54.2
    * - model
      - 4
-     - 2.50
-     - 10.0
+     - 2.00
+     - 8.0
    * - loop
      - 4
-     - 2.18
-     - 8.7
+     - 1.65
+     - 6.6
    * - settle
      - 4
-     - 2.02
-     - 8.1
+     - 0.64
+     - 2.5
    * - noise
      - 4
-     - 1.31
-     - 5.3
+     - 1.01
+     - 4.0
    * - openloop
      - 4
-     - 1.28
-     - 5.1
+     - 0.90
+     - 3.6
    * - bias_start
      - 4
-     - 0.75
-     - 3.0
+     - 0.58
+     - 2.3
    * - ctrl_flow
      - 1
-     - 1.97
-     - 2.0
+     - 1.32
+     - 1.3
    * - vcm
      - 4
-     - 0.46
-     - 1.9
+     - 0.39
+     - 1.6
    * - pd, ctrl
      - 2
-     - 0.42, 0.06
-     - 0.5
+     - 2.01, 0.07
+     - 2.1
 
-The column and trim benches take 1.3 to 1.4 times their time alone there,
-so the budget of about 200 CPU-minutes holds with little to spare, and the
-spec stage of zap_column (24.5 minutes) and its faults (3.5 minutes) set the
-28.8 minutes. A later run of the same tree took 30.3 minutes, so the
+In that run the spec stage of zap_column took 18.3 minutes and its faults
+3.0 minutes. In the run on commit 0bb7524, before the column corners' held
+runs moved to zap_core, the whole took 28.8 minutes and 207 CPU-minutes, the
+column and trim benches 1.3 to 1.4 times their time alone. A later run of
+that tree took 30.3 minutes, so the
 settle bench's maximum step went from 0.5 to 2 ns, which left its error at
 -0.006 mV (tt) and -0.082 mV (ss_hot) and its I(VDDO) peak within 0.2 % and
 cut its run from about 110 to 50 s (``signoff sim`` at tt and ss_hot, two at

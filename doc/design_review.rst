@@ -345,7 +345,8 @@ stage that takes them up.
        and stopped, and the datasheet states both figures with the
        flip-flop leakage that sets them (design notes 7.11); the seventh
        stage brings it within 200 nA, and it stays on the pending list
-     - pd bench in RUNREF (macro lines beside ipd)
+     - pd bench in the sign-off run on commit c8dbb79 (macro lines beside
+       ipd)
    * - V3
      - a swap of TRIM0 and TRIM1 reads a trim ratio of 1.4175 and passes
      - medium
@@ -353,8 +354,8 @@ stage that takes them up.
        1000 through the chain and read each bit's step in IQ; copies with
        TRIM0 and TRIM1 swapped and with TRIM1 tied to VSS miss it at tt
        (design notes 7.10)
-     - project row trim_bit_steps at every corner in RUNREF, beside
-       trim_bus_ratio
+     - project row trim_bit_steps at every corner, beside trim_bus_ratio,
+       in the sign-off run on commit c8dbb79
    * - V4
      - model_open_loop is a closed-loop gain error with a ceiling
      - medium
@@ -367,7 +368,7 @@ stage that takes them up.
      - idd_enabled counts I(VDDD) with ctrl's; the estimate adds kT/C only
        where the autozero gates' share of the reset-phase .noise falls short
        of it, and its text names the terms it adds (design notes 4.15)
-     - rows idd_enabled and noise in RUNREF
+     - rows idd_enabled and noise in the sign-off run on commit c8dbb79
    * - N1
      - keeping the trim code twice still uses the power-down budget
      - high
@@ -391,5 +392,5 @@ stage that takes them up.
        each corner; three attempts on the autozero term are recorded (design
        notes 1.13 to 1.15), the first adopted, and the row stays pending
        with its best figure
-     - noise bench at every corner in RUNREF, and noise_stretch on the
-       pending list
+     - noise bench at every corner in the sign-off run on commit c8dbb79,
+       and noise_stretch on the pending list

@@ -29,12 +29,11 @@ a phase generator and level shifters complete the core. The macro runs from
 ## Results
 
 The table below gives the figures of the last whole sign-off run on a clean
-clone (`.ci/run` on commit bfbb213, 2026-12-26, whose figures equal those of
-the run on 0bb7524 that the datasheet names). In the column configuration
-ota and cmfb are simulated from their extracted layouts (capacitance only),
-ctrl from its synthesised netlist of the PDK's standard cells at transistor
-level, and the other leaves from their schematics. The column corner rows
-come from the column bench on zap_column, with the trim code shifted in and
+clone (`.ci/run` on commit c8dbb79, 2026-12-26, which the datasheet names).
+In the column configuration ota and cmfb are simulated from their extracted
+layouts (capacitance only), ctrl from its synthesised netlist of the PDK's
+standard cells at transistor level, and the other leaves from their schematics.
+The column corner rows come from the column bench on zap_column, with the trim code shifted in and
 INIT and TRIM driven by ctrl, and its mismatch samples from zap_core with
 INIT and TRIM driven by the bench. Each figure is the worst value over the
 corners tt, ss_cold, ss_hot and ff_hot, or over the mismatch samples, unless
@@ -44,24 +43,25 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| CDS error, tt | within 16 mV | -1.70 mV | extracted ota and cmfb |
-| CDS error, every corner | within 16 mV | -3.08 mV (ff_hot) | extracted ota and cmfb |
-| CDS error, 10 mismatch samples at tt | within 16 mV | -4.83 to +2.40 mV | extracted ota and cmfb |
-| Wake-up error 3 us after EN | within 1.5 mV | -0.028 mV (ff_hot) | extracted ota and cmfb |
-| Enabled supply current, tt | at most 300 uA | 238 uA | extracted ota and cmfb |
-| Power-down current, ff_hot | at most 200 nA | 57 nA | extracted ota and cmfb |
+| CDS error, tt | within 16 mV | -1.63 mV | extracted ota and cmfb |
+| CDS error, every corner | within 16 mV | -3.00 mV (ff_hot) | extracted ota and cmfb |
+| CDS error, 10 mismatch samples at tt | within 16 mV | -8.44 to +1.54 mV | extracted ota and cmfb |
+| Wake-up error 3 us after EN | within 1.5 mV | -0.026 mV (ff_hot) | extracted ota and cmfb |
+| Enabled supply current with VDDD, tt | at most 300 uA | 238.6 uA | extracted ota and cmfb |
+| Power-down current of the five analog blocks, ff_hot | at most 200 nA | 57.8 nA | extracted ota and cmfb |
 | Column line residual at the end of PHA | within 50 uV | 15 uV (ss_hot) | extracted ota and cmfb |
 | IQ ratio of codes 1000 and 0001 through the trim chain | 1.413 to 1.727 | 1.526 (ss_cold) to 1.546 | extracted ota and cmfb |
+| IQ step of trim bits 1 to 3 over 2^k times bit 0, codes loaded through the chain (own row) | 0.9 to 1.1 | 0.986 (ff_hot) to 0.997 | extracted ota and cmfb |
 | Pattern read back at TSO | no bit wrong | 0 | transistor-level ctrl |
 | Settling error at 300 ns | within 1.5 mV | -0.082 mV (ss_hot) | extracted ota and cmfb |
 | Open-loop DC gain | at least 60 dB | 97.5 dB (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin | at least 55 deg | 89.6 deg (ff_hot) | extracted ota and cmfb |
-| Autozero-loop phase margin | at least 45 deg, own row 55 deg | 57.7 deg (ff_hot) | extracted ota and cmfb |
-| CMFB phase margin, both phases | at least 45 deg | 77.6 deg (ff_hot) | extracted ota and cmfb |
-| VCM buffer loop margin | at least 45 deg | 74.6 deg (ff_hot, boost on) | extracted ota and cmfb as load |
+| Autozero-loop phase margin | at least 45 deg, own row 55 deg | 58.5 deg (ff_hot) | extracted ota and cmfb |
+| CMFB phase margin, both phases | at least 45 deg | 77.4 deg (ff_hot) | extracted ota and cmfb |
+| VCM buffer loop margin | at least 45 deg | 73.9 deg (ff_hot, boost on) | extracted ota and cmfb as load |
 | Bias start-up | at most 1.0 us | 0.35 us (ss_cold) | extracted ota as load |
-| IQ after trim, 20 samples | within 15 %, own row 10 % | -6.2 to +6.5 % | extracted ota and cmfb |
-| IQ at the reset code, 20 samples | reported | -19.4 to +24.7 % | extracted ota and cmfb |
+| IQ after trim, 20 samples | within 15 %, own row 10 % | -7.3 to +6.6 % | extracted ota and cmfb |
+| IQ at the reset code, 20 samples | reported | -12.9 to +27.5 % | extracted ota and cmfb |
 | Effective FVF ratio m / n, codes 0 and 15 | at most 0.4 (own row) | 0.381 (ss_cold) | extracted ota and cmfb |
 | Model against transistors at the end of PHA | within 3 mV | -0.110 mV (ss_hot) | model, against extracted ota and cmfb |
 | Open-loop gain fitted by the model bench | at least 60 dB | 96.4 dB (ff_hot), 111.2 dB at tt, 120 dB ceiling at ss_cold and ss_hot | model fit of the extracted ota and cmfb |
@@ -73,20 +73,26 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 | Partner-net wiring imbalance (zap_ota) | at most 3 % (own row) | 0.56 % | extracted ota and cmfb |
 | DRC and LVS of ota and cmfb (zap_ota) | zero errors, match | pass | layout |
 | Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | extracted ota and cmfb |
-| Input noise estimate (stretch) | at most 150 uV | 377 uV (ff_hot), unmet | extracted ota and cmfb, .noise estimate |
+| Input noise estimate (stretch) | at most 150 uV | 286.5 uV (ff_hot), unmet | extracted ota and cmfb, .noise estimate |
 
 In the open-loop step the output stage peaks at 3.5 to 4.2 times IQ and
 I(VDDO) at 2.5 to 3.6 times its rest value, while the output-stage transfer
 reaches 41 to 62 times IQ, so the first stage still limits the slew. Three
-attempts at a boosted first stage are recorded in the design notes. The two
-stretch rows stand in `signoff/pending` with their figures, and so do the
-folding sources' uneven split about their diode, the PDK's chip-level
+attempts at a boosted first stage are recorded in the design notes, and
+three on the autozero term of the noise estimate, of which the first, a
+damped load switched across the outputs in the reset phase, was taken. In
+power-down the macro with ctrl draws 422.3 nA at ff_hot with the row clock
+running and 310.0 nA with it stopped, above the 200 nA that the row ipd
+judges on the five analog blocks; the leakage of ctrl's 11 flip-flops sets
+it, and no row judges it yet (datasheet, section 4.3). The two stretch rows
+stand in `signoff/pending` with their figures, and so do the macro's
+power-down current, the folding sources' uneven split about their diode, the PDK's chip-level
 density and coverage rules, which the routed 100 um controller cannot meet
 and which ctrl_flow.violations leaves out until the chip's fill, and a
 statement of the plan on the drift of IQ that the trim bench contradicts.
 The planted faults (an ungated row clock, a column-side Cf drawn too large,
 INIT released one edge early, and the layout fault of zap_ota) are each
-caught. The last whole `.ci/run` took 28.3 minutes and 204 CPU-minutes on 8
+caught. The last whole `.ci/run` took 21.9 minutes and 158 CPU-minutes on 8
 cores, and both configurations ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
