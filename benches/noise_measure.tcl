@@ -16,23 +16,28 @@ set noise_measure::BOLTZMANN 1.380649e-23
 # The deck prints "noise NAME: VALUE" once per quantity. ngspice reports the
 # integrated noise of .noise (onoise_total) as an rms value in volts, so it is
 # used as it is and never square-rooted.
-proc noise_measure::read_value {text name} {
+proc noise_measure::values_of {text pattern} {
     set number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
     set values {}
     foreach line [split $text "\n"] {
-        if {![regexp "^\\s*noise [string map {. \\.} $name]:" $line]} {
+        if {![regexp "^\\s*noise $pattern" $line]} {
             continue
         }
         if {![regexp {^\s*noise \S+:\s+(\S+)\s*$} $line -> value]
             || ![regexp "^$number\$" $value]} {
             error "unreadable noise line: $line"
         }
-        lappend values $value
+        lappend values [expr {double($value)}]
     }
+    return $values
+}
+
+proc noise_measure::read_value {text name} {
+    set values [values_of $text "[string map {. \\.} $name]:"]
     if {[llength $values] != 1} {
         error "expected one noise line for $name, found [llength $values]"
     }
-    return [expr {double([lindex $values 0])}]
+    return [lindex $values 0]
 }
 
 # autozero gates' share
@@ -42,25 +47,16 @@ set noise_measure::GATE_LINES 36
 
 proc noise_measure::gate_share {text} {
     variable GATE_LINES
-    set number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
-    set power 0.0
-    set count 0
-    foreach line [split $text "\n"] {
-        if {![regexp {^\s*noise gate\.} $line]} {
-            continue
-        }
-        if {![regexp {^\s*noise gate\.\S+:\s+(\S+)\s*$} $line -> value]
-            || ![regexp "^$number\$" $value]} {
-            error "unreadable noise line: $line"
-        }
-        if {$value < 0} {
-            error "negative noise total: $line"
-        }
-        set power [expr {$power + double($value)**2}]
-        incr count
+    set values [values_of $text {gate\.}]
+    if {[llength $values] != $GATE_LINES} {
+        error "expected $GATE_LINES noise lines of the autozero gates, found [llength $values]"
     }
-    if {$count != $GATE_LINES} {
-        error "expected $GATE_LINES noise lines of the autozero gates, found $count"
+    set power 0.0
+    foreach value $values {
+        if {$value < 0} {
+            error "negative noise total of an autozero gate: $value"
+        }
+        set power [expr {$power + $value**2}]
     }
     return [expr {sqrt($power)}]
 }

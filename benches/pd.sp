@@ -87,7 +87,7 @@ Xadc_stop_n OUTN_STOP VSS cparasitic C=1p
 * Lone flip-flops
 * ------------------------------------------------------------------------------
 
-* D low, reset released, Q loaded
+* D low, reset released, Q open
 Vddd_clocked VDDD_CLOCKED 0 PWL(0 0 100n {vddd})
 Vddd_held    VDDD_HELD    0 PWL(0 0 100n {vddd})
 Xflop_clocked Q_CLOCKED ROWCLK VSS RST_N VDDD_CLOCKED VSS sg13g2_dfrbpq_1
