@@ -29,7 +29,8 @@ a phase generator and level shifters complete the core. The macro runs from
 ## Results
 
 The table below gives the figures of the last whole sign-off run on a clean
-clone (`.ci/run` on commit c8dbb79, 2026-12-26, which the datasheet names).
+clone (`.ci/run` on commit bb7b26d, 2026-12-26, whose figures equal those of
+the run on c8dbb79 that the datasheet names).
 In the column configuration ota and cmfb are simulated from their extracted
 layouts (capacitance only), ctrl from its synthesised netlist of the PDK's
 standard cells at transistor level, and the other leaves from their schematics.
@@ -92,7 +93,7 @@ and which ctrl_flow.violations leaves out until the chip's fill, and a
 statement of the plan on the drift of IQ that the trim bench contradicts.
 The planted faults (an ungated row clock, a column-side Cf drawn too large,
 INIT released one edge early, and the layout fault of zap_ota) are each
-caught. The last whole `.ci/run` took 21.9 minutes and 158 CPU-minutes on 8
+caught. The last whole `.ci/run` took 22.6 minutes and 164 CPU-minutes on 8
 cores, and both configurations ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
