@@ -31,7 +31,6 @@ set MAX_STEP 5n
 
 set supplies {
 .param held   = 0
-.param vfdr   = {vdd-0.2}
 .param tedge  = 1n
 .param rdrive = 1k
 
@@ -42,7 +41,7 @@ set supplies {
 Vdda  VDDA 0 PWL(0 0 100n {vdd})
 Vddo  VDDO 0 PWL(0 0 100n {vdd})
 Vddd  VDDD 0 PWL(0 0 100n {vddd})
-Vpix  VPIX 0 PWL(0 0 100n {vdd})
+Vpix  VPIX 0 PWL(0 0 100n {vpixel})
 
 * row clock, running from the start; in the held run it stays high from 3.6 us
 Vrow_run  row_run  0 PULSE(0 {vddd} 0.6u {tedge} {tedge} 398n 1u)
@@ -56,6 +55,7 @@ Rrow row_src ROWCLK {rdrive}
 Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd} 11.05u {vddd} 11.051u 0 11.15u 0
 + 11.151u {vddd})
 Ren   en_src   EN {rdrive}
+Rgain VSS      GAIN {rdrive}
 }
 
 # trim chain bursts, times in ns
@@ -174,17 +174,13 @@ Vstep_held step_held 0 PWL(0 0 3.62u 0 3.625u 0.12 6u 0.12 6.005u 0.30
 Bfd fd_src 0 V = {vfdr} - {held}*v(step_held) - (1-{held})*v(step_run)
 Rfd fd_src FD 10k
 
-* bench pixel
-XMsf     VPIX FD   pix_s VSS sg13_hv_nmos w=4u l=0.5u ng=1
-XMsel    pix_s VPIX COL  VSS sg13_hv_nmos w=4u l=0.45u ng=1
-Xfd_cap  FD   VSS cparasitic C=5f
-Xline    COL  VSS cparasitic C=2p
+Xpixel VPIX FD COL VSS bench_pixel
 }
 
 set column_dut {
 * column, ADC load and the next column's chain input
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN RST_N TSCK TSI TLD TSO RDY
-+ zap_column
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN RST_N TSCK TSI TLD TSO
++ RDY zap_column
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Xtso   TSO  VSS cparasitic C=10f
@@ -198,8 +194,8 @@ Vss VSS 0 0
 
 set core_dut {
 * analog core and ADC load
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2
++ TRIM3 zap_core
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Vss VSS 0 0
@@ -378,6 +374,7 @@ proc write_deck {path parts top title control} {
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/spice/$top.spice"
+    puts $deck ".include $root/benches/pixel.spice"
     puts $deck [join $parts ""]
     puts -nonewline $deck "$control.endc\n.end\n"
     close $deck

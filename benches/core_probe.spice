@@ -23,13 +23,13 @@
 .param hold_in = 0  hold_vctrl = 0  rhold_in = 1e15  rhold_c = 1e15
 
 .subckt core_probe VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA
-+ PHAB PHR PHRB PAZ PAZB INP INN VCTRL VCM
++ PHAB PHR PHRB PAZ PAZB GAIN_H GAINB_H INP INN VCTRL VCM
 
 Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN IBNC IBP IBPC IBST IBCOL VCM
 + VCM bias
 Xcol_isrc COL IBCOL EN_H ENB_H VDDA VSS col_isrc
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS PHR PHRB
-+ cds_sw
++ GAIN_H GAINB_H cds_sw
 Xota INP INN OTAP OTAN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb

@@ -74,6 +74,7 @@ proc deck_top {deck title} {
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/spice/zap_core.spice"
+    puts $deck ".include $root/benches/pixel.spice"
     puts $deck ""
     puts $deck "* supplies, ramped from 0 V, EN at 1 us, INIT released at 3.0 us"
     puts $deck "Vdda VDDA 0 PWL(0 0 100n {vdd})"
@@ -85,7 +86,8 @@ proc deck_top {deck title} {
     puts $deck "Ren   en_src   EN   {rdrive}"
     puts $deck "Rinit init_src INIT {rdrive}"
     puts $deck ""
-    puts $deck "* trim code 8"
+    puts $deck "* gain 4, trim code 8"
+    puts $deck "Rgain  0    GAIN  {rdrive}"
     puts $deck "Rtrim0 0    TRIM0 {rdrive}"
     puts $deck "Rtrim1 0    TRIM1 {rdrive}"
     puts $deck "Rtrim2 0    TRIM2 {rdrive}"
@@ -94,8 +96,8 @@ proc deck_top {deck title} {
 }
 
 proc deck_bottom {deck step stop saves file} {
-    puts $deck "Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3"
-    puts $deck "+ zap_core"
+    puts $deck "Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2"
+    puts $deck "+ TRIM3 zap_core"
     puts $deck "Xadc_p OUTP VSS cparasitic C=1p"
     puts $deck "Xadc_n OUTN VSS cparasitic C=1p"
     puts $deck ""
@@ -116,15 +118,11 @@ proc deck_bottom {deck step stop saves file} {
 # The source follower, row select and 2 pF line of the column bench. FD falls
 # from its reset level by the PWL points given, with 5 ns edges.
 proc deck_pixel {deck points} {
-    puts $deck ".param vfdr = {vdd-0.2}"
-    puts $deck "Vpix VPIX 0 PWL(0 0 100n {vdd})"
+    puts $deck "Vpix VPIX 0 PWL(0 0 100n {vpixel})"
     puts $deck "Vstep step 0 PWL([join $points])"
     puts $deck "Bfd fd_src 0 V = {vfdr} - v(step)"
     puts $deck "Rfd fd_src FD 10k"
-    puts $deck "XMsf    VPIX  FD   pix_s VSS sg13_hv_nmos w=4u l=0.5u ng=1"
-    puts $deck "XMsel   pix_s VPIX COL   VSS sg13_hv_nmos w=4u l=0.45u ng=1"
-    puts $deck "Xfd_cap FD    VSS cparasitic C=5f"
-    puts $deck "Xline   COL   VSS cparasitic C=2p"
+    puts $deck "Xpixel VPIX FD COL VSS bench_pixel"
     puts $deck ""
 }
 

@@ -28,7 +28,7 @@ Vcol col_src 0 PWL(0 {(1-run)*(vdd-1.4)} 100n {vdd-1.4}) AC 1
 Rcol col_src COL 1k noisy=0
 
 Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
-+ PAZ PAZB INP INN VCTRL VCM core_probe
++ PAZ PAZB VSS VDDA INP INN VCTRL VCM core_probe
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 Btemp temp_c 0 V = temper

@@ -39,8 +39,8 @@ Rtrim3 VDDD TRIM3 {rdrive}
 Vcol col_src 0 {vdd-1.4}
 Rcol col_src COL 1k
 
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN VSS INIT TRIM0 TRIM1 TRIM2
++ TRIM3 zap_core
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
@@ -75,9 +75,9 @@ Vcol_stop col_stop_src 0 {vdd-1.4}
 Rcol_stop col_stop_src COL_STOP 1k
 
 Xmacro_run VDDA_RUN VDDO_RUN VDDD_RUN VSS COL_RUN OUTP_RUN OUTN_RUN ROWCLK EN
-+ RST_N TSCK TSI TLD TSO_RUN RDY_RUN zap_column
++ VSS RST_N TSCK TSI TLD TSO_RUN RDY_RUN zap_column
 Xmacro_stop VDDA_STOP VDDO_STOP VDDD_STOP VSS COL_STOP OUTP_STOP OUTN_STOP
-+ ROWCLK_STOP EN RST_N TSCK TSI TLD TSO_STOP RDY_STOP zap_column
++ ROWCLK_STOP EN VSS RST_N TSCK TSI TLD TSO_STOP RDY_STOP zap_column
 Xadc_run_p  OUTP_RUN  VSS cparasitic C=1p
 Xadc_run_n  OUTN_RUN  VSS cparasitic C=1p
 Xadc_stop_p OUTP_STOP VSS cparasitic C=1p

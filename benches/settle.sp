@@ -31,8 +31,8 @@ Rtrim3 VDDD TRIM3 {rdrive}
 Vcol col_src 0 PWL(0 {vdd-1.4} 3.63u {vdd-1.4} 3.632u {vdd-1.8})
 Rcol col_src COL 1k
 
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN VSS INIT TRIM0 TRIM1 TRIM2
++ TRIM3 zap_core
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 

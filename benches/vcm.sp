@@ -58,7 +58,7 @@ Xbias EN_H ENB_H VSS VSS VSS VDDA VDDA VSS IBN IBNC IBP IBPC IBST IBCOL VCM
 + VCMS bias
 Xcol_isrc COL IBCOL EN_H ENB_H VDDA VSS col_isrc
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS PHR PHRB
-+ cds_sw
++ VSS VDDA cds_sw
 Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb

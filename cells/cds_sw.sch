@@ -21,6 +21,8 @@ C {iopin.sym} -300 0 0 0 {name=p11 lab=VDDA}
 C {iopin.sym} -300 40 0 0 {name=p12 lab=VSS}
 C {ipin.sym} -300 80 0 0 {name=p13 lab=PHR}
 C {ipin.sym} -300 120 0 0 {name=p14 lab=PHRB}
+C {ipin.sym} -300 160 0 0 {name=p15 lab=GAIN}
+C {ipin.sym} -300 200 0 0 {name=p16 lab=GAINB}
 T {Cs_col, 4 units COL to INN} 0 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 -260 0 0 {name=CS1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -290 0 0 {name=l13 lab=INN}
@@ -55,7 +57,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=CR4 model=cap_cmim w=12.9e-6 l=12.9
 C {lab_pin.sym} 600 -90 0 0 {name=l27 lab=INP}
 C {lab_pin.sym} 600 -30 0 0 {name=l28 lab=VSS}
 T {matches CS4} 630 -70 0 0 0.2 0.2 {}
-T {Cf, one unit each side} 1000 -360 0 0 0.2 0.2 {}
+T {Cf, one fixed unit each side} 1000 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1000 -260 0 0 {name=CFN model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -290 0 0 {name=l29 lab=INN}
 C {lab_pin.sym} 1000 -230 0 0 {name=l30 lab=OUTP}
@@ -229,3 +231,85 @@ C {sg13g2_pr/cap_cpara.sym} 3000 1200 0 0 {name=CBLDN model=cparasitic C=100f sp
 C {lab_pin.sym} 3000 1170 0 0 {name=l239 lab=LDN}
 C {lab_pin.sym} 3000 1230 0 0 {name=l240 lab=VSS}
 T {4 units at 25 fF} 3030 1190 0 0 0.2 0.2 {}
+T {Gain-1 units of Cf, switched in by GAIN} 0 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1540 0 0 {name=CFN2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1510 0 0 {name=l301 lab=FGN}
+C {lab_pin.sym} 1000 1570 0 0 {name=l302 lab=OUTP}
+T {matches CFN} 1030 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1540 0 0 {name=CFN3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1510 0 0 {name=l303 lab=FGN}
+C {lab_pin.sym} 1200 1570 0 0 {name=l304 lab=OUTP}
+T {0.25 pF unit} 1230 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1540 0 0 {name=CFN4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1510 0 0 {name=l305 lab=FGN}
+C {lab_pin.sym} 1400 1570 0 0 {name=l306 lab=OUTP}
+T {0.25 pF unit} 1430 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1740 0 0 {name=CFP2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1710 0 0 {name=l307 lab=FGP}
+C {lab_pin.sym} 1000 1770 0 0 {name=l308 lab=OUTN}
+T {matches CFN} 1030 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1740 0 0 {name=CFP3 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 1710 0 0 {name=l309 lab=FGP}
+C {lab_pin.sym} 1200 1770 0 0 {name=l310 lab=OUTN}
+T {0.25 pF unit} 1230 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 1740 0 0 {name=CFP4 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1710 0 0 {name=l311 lab=FGP}
+C {lab_pin.sym} 1400 1770 0 0 {name=l312 lab=OUTN}
+T {0.25 pF unit} 1430 1730 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=MNGN l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1540 0 0 {name=l313 lab=GAIN}
+C {lab_pin.sym} 20 1510 0 0 {name=l314 lab=FGN}
+C {lab_pin.sym} 20 1570 0 0 {name=l315 lab=INN}
+C {lab_pin.sym} 20 1540 0 0 {name=l316 lab=VSS}
+T {1 kohm, pole near 200 MHz with 0.75 pF} 70 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1540 0 0 {name=MPGN l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1540 0 0 {name=l317 lab=GAINB}
+C {lab_pin.sym} 420 1510 0 0 {name=l318 lab=INN}
+C {lab_pin.sym} 420 1570 0 0 {name=l319 lab=FGN}
+C {lab_pin.sym} 420 1540 0 0 {name=l320 lab=VDDA}
+T {PMOS half, 2x NMOS width} 470 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1640 0 0 {name=MNSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1640 0 0 {name=l321 lab=GAINB}
+C {lab_pin.sym} 20 1610 0 0 {name=l322 lab=FGN}
+C {lab_pin.sym} 20 1670 0 0 {name=l323 lab=OUTP}
+C {lab_pin.sym} 20 1640 0 0 {name=l324 lab=VSS}
+T {shorts the units in gain 4} 70 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1640 0 0 {name=MPSN l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1640 0 0 {name=l325 lab=GAIN}
+C {lab_pin.sym} 420 1610 0 0 {name=l326 lab=OUTP}
+C {lab_pin.sym} 420 1670 0 0 {name=l327 lab=FGN}
+C {lab_pin.sym} 420 1640 0 0 {name=l328 lab=VDDA}
+T {PMOS half, 2x NMOS width} 470 1630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=MNGP l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1760 0 0 {name=l329 lab=GAIN}
+C {lab_pin.sym} 20 1730 0 0 {name=l330 lab=FGP}
+C {lab_pin.sym} 20 1790 0 0 {name=l331 lab=INP}
+C {lab_pin.sym} 20 1760 0 0 {name=l332 lab=VSS}
+T {matches MNGN} 70 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1760 0 0 {name=MPGP l=0.40u w=10u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1760 0 0 {name=l333 lab=GAINB}
+C {lab_pin.sym} 420 1730 0 0 {name=l334 lab=INP}
+C {lab_pin.sym} 420 1790 0 0 {name=l335 lab=FGP}
+C {lab_pin.sym} 420 1760 0 0 {name=l336 lab=VDDA}
+T {matches MPGN} 470 1750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1860 0 0 {name=MNSP l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1860 0 0 {name=l337 lab=GAINB}
+C {lab_pin.sym} 20 1830 0 0 {name=l338 lab=FGP}
+C {lab_pin.sym} 20 1890 0 0 {name=l339 lab=OUTN}
+C {lab_pin.sym} 20 1860 0 0 {name=l340 lab=VSS}
+T {matches MNSN} 70 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1860 0 0 {name=MPSP l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1860 0 0 {name=l341 lab=GAIN}
+C {lab_pin.sym} 420 1830 0 0 {name=l342 lab=OUTN}
+C {lab_pin.sym} 420 1890 0 0 {name=l343 lab=FGP}
+C {lab_pin.sym} 420 1860 0 0 {name=l344 lab=VDDA}
+T {matches MPSN} 470 1850 0 0 0.2 0.2 {}
+T {Bottom plates of the gain-1 units} 1800 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1800 1540 0 0 {name=CBFN model=cparasitic C=75f spiceprefix=X}
+C {lab_pin.sym} 1800 1510 0 0 {name=l346 lab=OUTP}
+C {lab_pin.sym} 1800 1570 0 0 {name=l347 lab=VSS}
+T {3 units at 25 fF} 1830 1530 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1540 0 0 {name=CBFP model=cparasitic C=75f spiceprefix=X}
+C {lab_pin.sym} 2000 1510 0 0 {name=l348 lab=OUTN}
+C {lab_pin.sym} 2000 1570 0 0 {name=l349 lab=VSS}
+T {3 units at 25 fF} 2030 1530 0 0 0.2 0.2 {}

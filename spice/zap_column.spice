@@ -4,16 +4,16 @@
 
 .include zap_core.spice
 
-.subckt zap_column VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN RST_N TSCK TSI
-+ TLD TSO RDY
+.subckt zap_column VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN RST_N TSCK
++ TSI TLD TSO RDY
 
 * controller, synthesised standard cells on VDDD
 Xctrl ROWCLK EN RST_N TSCK TSI TLD INIT TRIM0 TRIM1 TRIM2 TRIM3 RDY TSO VDDD
 + VSS ctrl
 
 * analog core
-Xcore VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+Xcore VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2
++ TRIM3 zap_core
 
 * controller outputs to the level shifters
 Xwire_init  INIT  VSS cparasitic C=10f

@@ -6,12 +6,13 @@
 * Support: level shifters, phases, bias and column sink
 * ------------------------------------------------------------------------------
 
-.subckt zap_support VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP IBPC IBST
-+ VCM
+.subckt zap_support VDDA VDDD VSS COL ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2
++ TRIM3 EN_H ENB_H GAIN_H GAINB_H INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN
++ IBNC IBP IBPC IBST VCM
 
 * level shifters
 Xshift_en    EN     VDDD VDDA VSS EN_H    ENB_H   lvlshift
+Xshift_gain  GAIN   VDDD VDDA VSS GAIN_H  GAINB_H lvlshift
 Xshift_init  INIT   VDDD VDDA VSS INIT_H  INITB_H lvlshift
 Xshift_trim0 TRIM0  VDDD VDDA VSS TRIM0_H TRIMB0  lvlshift
 Xshift_trim1 TRIM1  VDDD VDDA VSS TRIM1_H TRIMB1  lvlshift
@@ -49,19 +50,19 @@ Xwire_pazb  PAZB   VSS cparasitic C=20f
 * Core
 * ------------------------------------------------------------------------------
 
-.subckt zap_core VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1
-+ TRIM2 TRIM3
+.subckt zap_core VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN INIT TRIM0
++ TRIM1 TRIM2 TRIM3
 
-Xsupport VDDA VDDD VSS COL ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H ENB_H
-+ INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP IBPC IBST VCM
-+ zap_support
+Xsupport VDDA VDDD VSS COL ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2 TRIM3 EN_H
++ ENB_H GAIN_H GAINB_H INIT_H INITB_H PHA PHAB PHR PHRB PAZ PAZB IBN IBNC IBP
++ IBPC IBST VCM zap_support
 
 * signal path
 * The OTA output stage is enabled by INIT low. While INIT is asserted it would
 * overpower the VCM buffer through the precharge gates. The rest of the OTA
 * runs on the bias currents, which EN turns off.
 Xcds_sw COL INP INN OUTP OUTN VCM PAZ PAZB INIT_H INITB_H VDDA VSS PHR PHRB
-+ cds_sw
++ GAIN_H GAINB_H cds_sw
 Xota INP INN OUTP OUTN VCTRL VCMREF IBN IBNC IBP IBPC IBST INITB_H INIT_H VDDA
 + VDDO VSS ota
 Xcmfb OUTP OUTN VCM VCMREF VCTRL PHA PHAB PHR PHRB INIT_H INITB_H VDDA VSS cmfb
