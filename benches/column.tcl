@@ -55,23 +55,26 @@ Rrow row_src ROWCLK {rdrive}
 Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd} 11.05u {vddd} 11.051u 0 11.15u 0
 + 11.151u {vddd})
 Ren   en_src   EN {rdrive}
-Rgain VSS      GAIN {rdrive}
+
+* gain 4, then gain 1 from 200 ns into the PHR before row 12
+Vgain gain_src 0 PWL(0 0 14.2u 0 14.201u {vddd})
+Rgain gain_src GAIN {rdrive}
 }
 
 # trim chain bursts, times in ns
 # A burst shifts its bits MSB first on TSCK edges 50 ns apart, with TSI
 # changing 25 ns before each rising edge, and TLD rises at its load time.
 # The first burst shifts the readback pattern 1011 0010 and then code 8
-# before EN. After the rows, codes 0000, 0001, 0010, 0100 and 1000 each stand
-# for 1.25 us, and each next code is shifted while the one before is read,
-# since only TLD reaches the trim lines.
+# before EN. After the gain-1 rows, codes 0000, 0001, 0010, 0100 and 1000 each
+# stand for 1.25 us, and each next code is shifted while the one before is
+# read, since only TLD reaches the trim lines.
 set BURSTS {
     {200   {1 0 1 1 0 0 1 0 1 0 0 0}  800}
-    {14050 {0 0 0 0}                14250}
-    {14600 {0 0 0 1}                15500}
-    {15850 {0 0 1 0}                16750}
-    {17100 {0 1 0 0}                18000}
-    {18350 {1 0 0 0}                19250}
+    {17050 {0 0 0 0}                17250}
+    {17600 {0 0 0 1}                18500}
+    {18850 {0 0 1 0}                19750}
+    {20100 {0 1 0 0}                21000}
+    {21350 {1 0 0 0}                22250}
 }
 set CODE_SETTLE 250
 set CODE_WINDOW 1000
@@ -156,7 +159,8 @@ set pixel {
 * pixel transfer steps
 * Floating-diffusion drops per row, 20 ns into each PHA. Rows 1 and 8 carry the
 * same full-scale level, so the wake-up row has a steady-state twin, and so
-* does the wake row after the EN-low pulse.
+* does the wake row after the EN-low pulse. Rows 12 to 14 are read in gain 1,
+* at drops that keep the column at 1.4 V or above at every corner.
 Vstep_run step_run 0 PWL(0 0
 + 3.62u 0 3.625u 0.45 4.05u 0.45 4.055u 0
 + 4.62u 0 4.625u 0.12 5.05u 0.12 5.055u 0
@@ -168,9 +172,13 @@ Vstep_run step_run 0 PWL(0 0
 + 10.62u 0 10.625u 0.45 11.05u 0.45 11.055u 0
 + 11.62u 0 11.625u 0.30 12.05u 0.30 12.055u 0
 + 12.62u 0 12.625u 0.30 13.05u 0.30 13.055u 0
-+ 13.62u 0 13.625u 0.45 14.05u 0.45 14.055u 0)
++ 13.62u 0 13.625u 0.45 14.05u 0.45 14.055u 0
++ 14.62u 0 14.625u 1.09 15.05u 1.09 15.055u 0
++ 15.62u 0 15.625u 0.35 16.05u 0.35 16.055u 0
++ 16.62u 0 16.625u 0.75 17.05u 0.75 17.055u 0)
 Vstep_held step_held 0 PWL(0 0 3.62u 0 3.625u 0.12 6u 0.12 6.005u 0.30
-+ 8.5u 0.30 8.505u 0.45)
++ 8.5u 0.30 8.505u 0.45 11u 0.45 11.005u 0.35 13.5u 0.35 13.505u 0.75
++ 16u 0.75 16.005u 1.09)
 Bfd fd_src 0 V = {vfdr} - {held}*v(step_held) - (1-{held})*v(step_run)
 Rfd fd_src FD 10k
 
@@ -214,18 +222,18 @@ set wr_singlescale
 * level, so a slow column line shows as CDS error instead of cancelling.
 alterparam held=1
 reset
-tran 2n 11u 0 MAX_STEP
+tran 2n HELD_STOP 0 MAX_STEP
 meas tran col_rst   find v(COL) at=3.6u   > /dev/null
 meas tran col_low   find v(COL) at=5.99u  > /dev/null
 meas tran col_mid   find v(COL) at=8.49u  > /dev/null
 meas tran col_full  find v(COL) at=10.99u > /dev/null
 }
 
-set held_levels {
-echo "held col_rst: $&col_rst"
-echo "held col_low: $&col_low"
-echo "held col_mid: $&col_mid"
-echo "held col_full: $&col_full"
+# gain-1 levels, read in the corner runs only
+set held_gain1 {
+meas tran col_low1  find v(COL) at=13.49u > /dev/null
+meas tran col_mid1  find v(COL) at=15.99u > /dev/null
+meas tran col_full1 find v(COL) at=18.49u > /dev/null
 }
 
 # rows; STOP is the end of the row run
@@ -295,6 +303,35 @@ let iddd_ua = -i_vddd*1e6
 let isink_ua = -i_vpix*1e6
 echo "idd_ua = $&idd_ua"
 echo "VDDD current $&iddd_ua uA, column sink $&isink_ua uA"
+}
+
+# gain-1 rows of a corner
+set gain_rows {
+* gain-1 rows
+* GAIN rises in the PHR before row 12, which is judged like every other row
+* of its gain.
+compose level1 values 3 1 2
+let col_sig1 = vector(4)
+let col_sig1[1] = GAIN1_LOW
+let col_sig1[2] = GAIN1_MID
+let col_sig1[3] = GAIN1_FULL
+let row = 12
+while row <= 14
+  let t_end = row*1u + 2.999u
+  let t_smp = row*1u + 2.599u
+  let signal = col_sig1[level1[row-12]]
+  meas tran out_end find vdiff at=$&t_end > /dev/null
+  meas tran col_end find v(COL) at=$&t_end > /dev/null
+  meas tran col_smp find v(COL) at=$&t_smp > /dev/null
+  let ideal  = col_ref - signal
+  let err_mv = (out_end - ideal)*1000
+  let residual_uv = (col_end - signal)*1e6
+  echo "cds_gain1_mv = $&err_mv"
+  echo "row $&row: gain 1, output $&out_end V, ideal $&ideal V, column from $&col_ref V to $&signal V"
+  echo "col_residual_gain1_uv = $&residual_uv"
+  let row = row + 1
+end
+echo "row 12 is the first row after the gain change"
 }
 
 set checks {
@@ -380,9 +417,9 @@ proc write_deck {path parts top title control} {
     close $deck
 }
 
-proc held_control {} {
+proc held_control {stop} {
     global held_run MAX_STEP
-    return [string map [list MAX_STEP $MAX_STEP] $held_run]
+    return [string map [list MAX_STEP $MAX_STEP HELD_STOP $stop] $held_run]
 }
 
 proc rows_control {stop vcm levels} {
@@ -423,13 +460,14 @@ proc simulate {name} {
 
 cd $work
 set level_names {COL_RST col_rst COL_LOW col_low COL_MID col_mid COL_FULL col_full}
+set gain1_names {GAIN1_LOW col_low1 GAIN1_MID col_mid1 GAIN1_FULL col_full1}
 
 if {$sample} {
     set levels {}
     foreach {key name} $level_names {
         lappend levels $key "{\$held_plot}.$name"
     }
-    set control [held_control]
+    set control [held_control 11u]
     append control "set held_plot = \$curplot\n"
     append control [rows_control 14u xdut.VCM $levels]
     write_deck column.sp [list $supplies $bench_init $pixel $core_dut] zap_core \
@@ -440,12 +478,16 @@ if {$sample} {
 }
 
 # held levels of a corner
+set control "[held_control 18.5u]$held_gain1"
+foreach {key name} [concat $level_names $gain1_names] {
+    append control "echo \"held $name: \$&$name\"\n"
+}
 write_deck column_held.sp [list $supplies $bench_init $pixel $core_dut] zap_core \
     "column: held column levels on zap_core with INIT and code 8 from the bench" \
-    "[held_control]$held_levels"
+    $control
 set log [simulate column_held]
 set levels {}
-foreach {key name} $level_names {
+foreach {key name} [concat $level_names $gain1_names] {
     if {![regexp -line "^held $name: (\\S+)\\s*\$" $log -> value]
         || ![string is double -strict $value]} {
         puts stderr "column: no held level $name in column_held.log"
@@ -462,8 +504,9 @@ foreach burst [lrange $BURSTS 1 end] {
 set stop "[expr {[lindex $BURSTS end 2] + $CODE_SETTLE + $CODE_WINDOW}]n"
 set control ".control\nset wr_singlescale\n"
 append control [rows_control $stop xdut.xcore.VCM $levels]
+append control [string map $levels $gain_rows]
 append control [string map [list WINDOWS $windows WIDTH ${CODE_WINDOW}n] $checks]
 write_deck column.sp [list $supplies $controller $pixel $column_dut] zap_column \
-    "column: zap_column with its controller, wake-up, eight rows and five trim codes" \
+    "column: zap_column with its controller, wake-up, rows of both gains and five trim codes" \
     $control
 simulate column

@@ -6,8 +6,9 @@ zap-column datasheet
 =============
 
 zap-column is the column readout macro of an image sensor on IHP SG13G2. It
-reads one pixel column by correlated double sampling with a gain of 4 and
-drives the column ADC's 1 pF sampling capacitors with a differential output.
+reads one pixel column by correlated double sampling with a gain of 4 for
+low light, or 1 for a full 1 V column swing, and drives the column ADC's 1 pF
+sampling capacitors with a differential output.
 The amplifier is a two-stage class-AB OTA. Its first stage is an NMOS-input
 folded cascode, and each output NMOS is driven by a flipped-voltage-follower
 nonlinear current mirror, so a large input raises the output current steeply
@@ -73,13 +74,14 @@ the bottom.
 
    pixel SF ──COL──┬──► cds_sw ──► ota ───────┬──► OUTP, OUTN ──► ADC, 1 pF per side
                    │    Cs 1 pF   ▲  ▲        │
-               col_isrc Cf 0.25pF │  └─ cmfb ◄┘
-                   ▲   (ref. Cs   │      ▲
+               col_isrc Cf 0.25   │  └─ cmfb ◄┘
+                   │    or 1 pF   │      ▲
+                   ▲   (ref. Cs   │      │
                    │    on VSS)   │      │
                    └───────── bias ──────┴─── VCM, currents, trimmed IB
-                               ▲ EN, TRIM[3:0]          ▲ phases, INIT
+                               ▲ EN, TRIM[3:0]          ▲ phases, INIT, GAIN
    ROWCLK, EN ──► clkgen (VDDD gating, level shift, non-overlap)
-   EN, INIT, TRIM[3:0] ──► lvlshift
+   EN, GAIN, INIT, TRIM[3:0] ──► lvlshift
    ROWCLK, EN, RST_N, TSCK, TSI, TLD ──► ctrl ──► INIT, TRIM[3:0], RDY, TSO
 
 The analog core zap_core contains the leaves col_isrc, cds_sw, ota, cmfb,
@@ -133,6 +135,11 @@ TRIM[3:0] are pins driven from outside in place of ctrl.
      - input
      - VDDD
      - enable, low for power-down
+   * - GAIN
+     - input
+     - VDDD
+     - gain select, low for 4 and high for 1, changed only in PHR
+       (section 4.2)
    * - RST_N
      - input
      - VDDD
@@ -177,10 +184,30 @@ freezes (section 8). Its switches open with PHR, after PAZ has sampled, and
 in PHA it floats and keeps the level of the last reset phase.
 The reference-side input capacitor is tied to VSS. The end of PHR is the
 sampling instant. In PHA the pixel moves the column to its signal level and
-the output settles to OUTP - OUTN = 4 (Vrst - Vsig), which the ADC samples at
-the end of PHA. The output common mode is held at VCM = VDDA / 2 by the CMFB.
+the output settles to OUTP - OUTN = 4 (Vrst - Vsig), or Vrst - Vsig in gain 1
+(section 4.2), which the ADC samples at the end of PHA. The output common mode is held at VCM = VDDA / 2 by the CMFB.
 
-4.2 Wake-up
+4.2 Gain
+--------
+
+GAIN selects the gain. With GAIN low, Cf is one 0.25 pF unit a side and the
+output settles to 4 (Vrst - Vsig). With GAIN high, three more units are
+switched in beside it, so Cf equals Cs at 1 pF and the output settles to
+Vrst - Vsig. A 1.0 V column step then gives a 1.0 V differential output
+step. Both gains stand on ratios of identical units. In gain 4 the three
+units are shorted on the output, so they hold no charge and load only the
+output, by 75 fF of bottom plate a side.
+
+GAIN is level-shifted like EN and drives the unit switches directly. It is
+not latched at a phase edge, so it must stay steady from the end of PHR to
+the end of PHA. It may change only in the first 200 ns of PHR, while the
+autozero switches short Cf, so switching units moves no charge between the
+plates and the autozero loop absorbs the switches' own charge before the
+sampling instant. The column bench changes GAIN 200 ns into a PHR and reads
+the next row, at 0.9 V of column step, within @@ mV of Vrst - Vsig at every
+corner (section 5.2).
+
+4.3 Wake-up
 -----------
 
 EN high restarts the bias at once, without waiting for the clock. INIT is
@@ -198,12 +225,12 @@ it is steady when the ADC samples at the end of each PHA. EN low clears the
 synchroniser and RDY at once and asserts INIT, so even a short EN-low pulse
 starts a full wake-up.
 
-4.3 Power-down
+4.4 Power-down
 --------------
 
 EN low cuts every branch of the bias generator, the OTA and the column sink,
 and ROWCLK is gated in the VDDD domain so that nothing on VDDA toggles.
-Wake-up from power-down follows section 4.2.
+Wake-up from power-down follows section 4.3.
 
 ctrl stays powered to hold the trim code, so the macro draws more in
 power-down than its five analog blocks. The table below gives both at
@@ -238,7 +265,7 @@ while clocked. The macro as delivered therefore exceeds the specification's
 200 nA, which the row ipd judges on the five analog blocks alone. No row
 judges the macro's figure yet.
 
-4.4 Trim
+4.5 Trim
 --------
 
 The boost bias IB sets the output stage's quiescent current IQ. A 4-bit code
@@ -374,7 +401,7 @@ is given where it is one.
      - tt
      - extracted ota and cmfb
      - column
-   * - Power-down current of the five analog blocks (section 4.3 gives the
+   * - Power-down current of the five analog blocks (section 4.4 gives the
        macro with ctrl)
      - at most 200 nA
      - 57.8 nA
@@ -876,7 +903,7 @@ miss the trim bit steps at tt (zap-column design notes, section 7.10).
 The following was not verified or is not met:
 
 - the slew rate and noise stretch rows, which are unmet,
-- the macro's power-down current with ctrl (section 4.3), 422 nA at ff_hot
+- the macro's power-down current with ctrl (section 4.4), 422 nA at ff_hot
   with the row clock running, above the 200 nA that the row ipd judges on
   the five analog blocks, which no row judges yet,
 - an even split of the folding sources about their diode, which their 13

@@ -1060,6 +1060,38 @@ At ff_hot it reads 365.7 uV against 376.5 uV before (amplify phase
 89.2 uV and 73.4 uV is added; noise bench, ``signoff sim`` at ff_hot,
 extracted ota and cmfb).
 
+4.16 Bench pixel below the column range
+---------------------------------------
+
+The bench pixel ran from VDDA, with FD reset 0.2 V below it and the row
+select gate on VDDA. At ss_cold and ss_hot the column sat at 1.67 and
+1.65 V at reset and at 1.30 and 1.29 V at the gain-4 full-scale level (held
+levels of the column bench, sign-off run on commit c8dbb79), so those rows
+already left the 1.4 to 2.4 V range of COL, and a gain-1 step of 1.0 V would
+have taken the line to 0.65 V. The row select gate on VDDA holds the line
+near VDDA - 1.3 V. The pixel now has its own supply at 3.6 V at every
+corner, as a pixel array has, and FD resets to 3.56 V. The line then rests
+between 2.30 V (ss_hot) and 2.40 V (ff_hot) at reset. The 0.1 V spread
+between corners leaves about 0.9 V of step inside the range at every corner,
+so the largest gain-1 row steps by about 0.9 V, and the settle bench carries
+the full 1.0 V step from a source through 1 kohm.
+
+4.17 Column line after the gain-1 full-scale step
+-------------------------------------------------
+
+The 0.9 V fall of the largest gain-1 row turns the pixel's source follower
+off, and the line falls on the sink's current alone, 9.9 uA into about
+3 pF at ss_cold. The line then ends PHA 2.74 mV from its held level at
+ss_cold, 0.36 mV at ss_hot and 0.05 mV at tt, against 15 uV or less for
+the gain-4 rows (column bench, ``signoff sim`` at each corner, extracted
+ota and cmfb). The column bench takes Vsig from its held run, so the
+residual is part of cds_gain1, which reads -4.70 mV at ss_cold against
+16 mV. A sink of twice the current was not tried. By the square law its
+source follower would drop about 0.08 V more, which at these FD levels takes
+the line below 1.4 V at ss_hot. No fix was taken. col_settling keeps its 50 uV on the gain-4 rows, for which it was
+set, and the gain-1 rows print their residual as col_residual_gain1_uv, a
+reported row.
+
 5 Drawn core
 ============
 

@@ -85,7 +85,7 @@ damped load switched across the outputs in the reset phase, was taken. In
 power-down the macro with ctrl draws 422.3 nA at ff_hot with the row clock
 running and 310.0 nA with it stopped, above the 200 nA that the row ipd
 judges on the five analog blocks; the leakage of ctrl's 11 flip-flops sets
-it, and no row judges it yet (datasheet, section 4.3). The two stretch rows
+it, and no row judges it yet (datasheet, section 4.4). The two stretch rows
 stand in `signoff/pending` with their figures, and so do the macro's
 power-down current, the folding sources' uneven split about their diode, the PDK's chip-level
 density and coverage rules, which the routed 100 um controller cannot meet
