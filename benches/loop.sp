@@ -16,7 +16,7 @@ Vcol col_src 0 PWL(0 {(1-run)*(vdd-1.4)} 100n {vdd-1.4})
 Rcol col_src COL 1k
 
 Xdut VDDA VDDO VSS COL OUTP OUTN EN_H ENB_H INIT_H INITB_H PHA PHAB PHR PHRB
-+ PAZ PAZB VSS VDDA INP INN VCTRL VCM core_probe
++ PAZ PAZB GAIN_H GAINB_H INP INN VCTRL VCM core_probe
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
@@ -25,9 +25,9 @@ Xadc_n OUTN VSS cparasitic C=1p
 .control
 set wr_singlescale
 
-* steady state with the clock running
+* steady state with the clock running, in gain 4 to 7 us and in gain 1 after
 save all
-tran 2n 7u
+tran 2n 9u
 set clocked = $curplot
 let out_cm    = (v(OUTP) + v(OUTN))/2
 let in_cm     = (v(INP) + v(INN))/2
@@ -43,30 +43,52 @@ let iq_ua = -iq_pha*1e6
 echo "held in PHA: inputs $pha_in V, VCTRL - output CM $pha_vctrl V, I(VDDO) $&iq_ua uA"
 echo "held in PHR: VCTRL - output CM $phr_vctrl V, inputs tied to the outputs by the autozero gates"
 
+* clocked state in gain 1, the last PHA
+let out_diff = v(OUTP) - v(OUTN)
+meas tran gain1_in    find in_cm     at=8.99u > /dev/null
+meas tran gain1_vctrl find vctrl_off at=8.99u > /dev/null
+meas tran gain1_first find out_diff  at=7.99u > /dev/null
+meas tran gain1_last  find out_diff  at=8.99u > /dev/null
+set gain1_in    = "$&gain1_in"
+set gain1_vctrl = "$&gain1_vctrl"
+let gain1_move_mv = (gain1_last - gain1_first)*1000
+echo "held in PHA at gain 1: inputs $gain1_in V, VCTRL - output CM $gain1_vctrl V, output moved $&gain1_move_mv mV over the last row"
+
 * small-signal runs
 * Cases 1 and 2 hold PHA, cases 3 and 4 hold PHR with the autozero gates in the
-* loop. Odd cases inject differentially, even ones in common mode. Each case is
-* one voltage and one current injection (Middlebrook). The reset-phase cases
-* run first, because their operating point does not converge when started
-* from an amplify-phase solution. Newton often fails on the reset-phase
-* points, and ngspice's transient operating point, in which the resistive
-* holds act, then finds them.
+* loop, and cases 5 and 6 hold PHA in gain 1. PHR is held in gain 4 alone,
+* since the autozero gates short Cf there. Odd cases inject differentially,
+* even ones in common mode. Each case is one voltage and one current
+* injection (Middlebrook). The reset-phase cases run first, because their
+* operating point does not converge when started from an amplify-phase
+* solution. Newton often fails on the reset-phase points, and ngspice's
+* transient operating point, in which the resistive holds act, then finds
+* them.
 save all
 alterparam run=0
 alterparam rhold_c=1e-3
 alterparam guess=1
-foreach case 3 4 1 2
-  if $case <= 2
-    alterparam rowhold=1
-    alterparam rhold_in=1e-3
-    alterparam hold_in=$pha_in
-    alterparam hold_vctrl=$pha_vctrl
-    set t_held = 6.99u
-  else
+foreach case 3 4 1 2 5 6
+  alterparam gainhold=0
+  set held_in    = $pha_in
+  set held_vctrl = $pha_vctrl
+  set t_held     = 6.99u
+  if $case >= 5
+    alterparam gainhold=1
+    set held_in    = $gain1_in
+    set held_vctrl = $gain1_vctrl
+    set t_held     = 8.99u
+  end
+  if $case >= 3 & $case <= 4
     alterparam rowhold=0
     alterparam rhold_in=1e15
     alterparam hold_vctrl=$phr_vctrl
     set t_held = 6.59u
+  else
+    alterparam rowhold=1
+    alterparam rhold_in=1e-3
+    alterparam hold_in=$held_in
+    alterparam hold_vctrl=$held_vctrl
   end
 
   * guesses from the clocked run
@@ -85,13 +107,8 @@ foreach case 3 4 1 2
   set dm = 1
   set cm = 0
   set sign = 1
-  if $case eq 2
+  if $case % 2 eq 0
     set dm = 0
-  end
-  if $case eq 4
-    set dm = 0
-  end
-  if $dm eq 0
     set cm = 1
     set sign = -1
   end
@@ -147,6 +164,9 @@ foreach case 3 4 1 2
     end
     if $case eq 3
       echo "az_pm_deg = $&margin"
+    end
+    if $case eq 5
+      echo "pm_gain1_deg = $&margin"
     end
     if $cm eq 1
       echo "cm_pm_deg = $&margin"
