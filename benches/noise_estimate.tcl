@@ -13,19 +13,32 @@ if {[catch {
     set file [open $path]
     set text [read $file]
     close $file
-    set amplify  [noise_measure::read_value $text amplify]
-    set autozero [noise_measure::read_value $text autozero]
-    set gates    [noise_measure::gate_share $text]
-    set kelvin   [noise_measure::read_value $text kelvin]
-    set terms    [noise_measure::estimate $amplify $autozero $gates $kelvin]
+    set kelvin [noise_measure::read_value $text kelvin]
 } message]} {
     puts stderr "noise_estimate: $message"
     exit 1
 }
 
-set uv [dict map {name value} $terms {format %.1f [expr {$value * 1e6}]}]
-puts "in_uv = [dict get $uv total]"
-puts "estimate: amplify phase [dict get $uv amplify] uV, autozero sample\
-    [dict get $uv autozero] uV, kT/C [dict get $uv ktc] uV"
-puts "kT/C: [dict get $uv gates] uV of the autozero gates held by the reset-phase\
-    .noise, [dict get $uv added] uV added for the rest of the sampled kT/C"
+# each gain
+# A gain whose lines are missing prints no figure, and the other gain's
+# figure still stands.
+set failed 0
+foreach {gain name label} {4 {} {} 1 _gain1 { in gain 1}} {
+    if {[catch {
+        set amplify  [noise_measure::read_value $text amplify$name]
+        set autozero [noise_measure::read_value $text autozero$name]
+        set gates    [noise_measure::gate_share $text gate$name]
+        set terms    [noise_measure::estimate $gain $amplify $autozero $gates $kelvin]
+    } message]} {
+        puts stderr "noise_estimate: gain $gain: $message"
+        set failed 1
+        continue
+    }
+    set uv [dict map {key value} $terms {format %.1f [expr {$value * 1e6}]}]
+    puts "in${name}_uv = [dict get $uv total]"
+    puts "estimate$label: amplify phase [dict get $uv amplify] uV, autozero sample\
+        [dict get $uv autozero] uV, kT/C [dict get $uv ktc] uV"
+    puts "kT/C$label: [dict get $uv gates] uV of the autozero gates held by the\
+        reset-phase .noise, [dict get $uv added] uV added for the rest of the sampled kT/C"
+}
+exit $failed
