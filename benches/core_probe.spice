@@ -2,10 +2,10 @@
 * core_probe.spice: analog path of zap_core with probes and holds
 * ==============================================================================
 
-* The analog blocks and nets of zap_core with the phases, EN and INIT driven
-* by the bench, because the level shifters and clkgen are latches that leave
-* ngspice's DC solution without a unique start. The OTA outputs reach OUTP and
-* OUTN through zero-volt probe sources. The trim code is 8.
+* The analog blocks and nets of zap_core with the phases, EN, INIT and GAIN
+* driven by the bench, because the level shifters and clkgen are latches that
+* leave ngspice's DC solution without a unique start. The OTA outputs reach
+* OUTP and OUTN through zero-volt probe sources. The trim code is 8.
 
 * Floating-node holds
 * Each floating node is held by a resistor whose value is 1 mohm where a
