@@ -832,11 +832,12 @@ transient, so the input-referred noise is an estimate and is labelled as one.
 Three terms are added in power, each referred to the column as a
 differential rms voltage:
 
-- the output noise of the amplify phase from .noise, divided by the gain of 4,
+- the output noise of the amplify phase from .noise, divided by the gain,
 - the OTA's and the bias generator's noise on the OTA inputs in the reset
   phase from .noise, frozen by the autozero sample and scaled by the input
   capacitance over Cs,
-- kT/C of the autozero sample on 1.35 pF on both sides, scaled the same way.
+- kT/C of the autozero sample on the input capacitance on both sides, 1.35 pF
+  in gain 4 and 2.1 pF in gain 1, scaled the same way.
 
 The reset-phase .noise already holds the autozero gates' thermal noise on
 the input capacitors, read from the gates' own noise sources. The kT/C term
@@ -854,6 +855,20 @@ reset-phase .noise. The plot below gives the three terms at each corner
 
 .. image:: noise_terms.png
    :alt: Noise terms against corner
+
+In gain 1 the estimate is @@ (noise bench, sign-off run of section 5.2).
+It is larger than in gain 4 because the amplify-phase output noise is divided
+by 1 instead of 4 and the input capacitance over Cs rises from 1.35 to 2.1.
+The project's row noise_gain1 reports it with no limit, since the
+specification's noise row is set for the gain of 4.
+
+The reset-phase term is scaled by the input capacitance over Cs. In PHR the
+outputs follow the inputs, so Cf holds little of that noise as charge, and
+the scaling reads high, most of all in gain 1. A one-off .noise of the
+charge sampled on Cs, run on the noise deck at tt outside the sign-off,
+read 195.0 uV in gain 4 and 209.8 uV in gain 1 for that term, against
+239.3 and 365.6 uV scaled. The estimate keeps the scaled term, the larger
+of the two.
 
 The autozero sample is the OTA's first-stage noise over the band of the
 autozero loop. The damped load of section 4.1 narrows that band and took

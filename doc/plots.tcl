@@ -198,19 +198,22 @@ close $file
 
 set noise_data $WORK/noise_terms.dat
 set file [open $noise_data w]
-puts $file "# index  amplify  autozero  kT/C  total (uV)  corner"
+puts $file "# index, then amplify, autozero, kT/C and total (uV) in gain 4 and in gain 1, corner"
 set index 0
 foreach corner $CORNERS {
     set folder [run_folder [dict get $trim_specs $corner] noise $corner]
     set text [read_text $folder/post.log]
     set number {[-+]?[0-9]+\.?[0-9]*}
-    if {![regexp -line "^estimate: amplify phase ($number) uV, autozero sample ($number) uV,\
-            kT/C ($number) uV\$" $text -> amplify autozero ktc]} {
-        fail "no estimate line in $folder/post.log"
+    set row [format %-6d $index]
+    foreach {label name} {{} in_uv { in gain 1} in_gain1_uv} {
+        if {![regexp -line "^estimate$label: amplify phase ($number) uV, autozero sample\
+                ($number) uV, kT/C ($number) uV\$" $text -> amplify autozero ktc]} {
+            fail "no estimate$label line in $folder/post.log"
+        }
+        set total [figure_in $folder/post.log $name]
+        append row [format " %8.1f %9.1f %6.1f %7.1f" $amplify $autozero $ktc $total]
     }
-    set total [figure_in $folder/post.log in_uv]
-    puts $file [format "%-6d %8.1f %9.1f %6.1f %7.1f  %s" $index $amplify $autozero \
-        $ktc $total $corner]
+    puts $file "$row  $corner"
     incr index
 }
 close $file
@@ -241,7 +244,10 @@ proc draw {script settings} {
 
 set settle [run_folder $spec_tt settle tt]
 draw doc/settle.gp [dict create data $settle/settle_wave.dat out doc/settle.png \
-    final [said $settle {after 2 us (\S+) V}] error_mv [figure $settle err_mv]]
+    final [said $settle {^gain 4: .* after 2 us (\S+) V}] error_mv [figure $settle err_mv] \
+    data_gain1 $settle/settle_wave_gain1.dat \
+    final_gain1 [said $settle {^gain 1: .* after 2 us (\S+) V}] \
+    error_gain1_mv [figure $settle err_gain1_mv]]
 
 set openloop [run_folder $spec_tt openloop tt]
 draw doc/openloop.gp [dict create data $openloop/openloop_ac.dat out doc/openloop.png \

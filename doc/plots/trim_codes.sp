@@ -34,8 +34,8 @@ Rtrim3 trim_src3 TRIM3 {rdrive}
 Vcol col_src 0 {vdd-1.4}
 Rcol col_src COL {rdrive}
 
-Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN INIT TRIM0 TRIM1 TRIM2 TRIM3
-+ zap_core
+Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN VSS INIT TRIM0 TRIM1 TRIM2
++ TRIM3 zap_core
 Xadc_p OUTP VSS cparasitic C=1p
 Xadc_n OUTN VSS cparasitic C=1p
 
