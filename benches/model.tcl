@@ -5,42 +5,42 @@
 source [file join [file dirname [info script]] model_measure.tcl]
 
 # design values
-set GAIN      4.0
-set BETA      0.185
+# Each gain setting is named by its Cs/Cf in 0.25 pF units, gain 4 with GAIN
+# low and gain 1 with GAIN high.
+set GAINS     {4 1}
 set MIN_STEP  0.015
 set RDRIVE    1k
 
-# open-loop gain ceiling, 120 dB
-# Parasitics hold Cs/Cf to about 1e-4, so a closed-loop gain that reaches 4
-# shows only that A beta exceeds 1e4. A is then held at 1e6, which costs the
-# model under 0.1 mV at full scale.
-set CEILING   1e6
+# transient step, a fixed maximum at every corner
+set MAX_STEP  2n
 
 # block run schedule
-# Floating-diffusion drops in volts and the time each one starts, with ROWCLK
-# held high from 3.6 us. The 12 mV drop gives the loop's dynamics, the return
-# from 0.50 V to 0 the slew rate and the offset, and the rising ladder the
-# static transfer. At ss the output at a zero step drifts by up to 1 mV while
-# PHA is held, so the offset is taken as the zero-step intercept of a line
-# through the ladder, and both zero-step readings are printed.
+# Floating-diffusion drops in volts for gain 4 and gain 1 and the time each
+# one starts, with ROWCLK held high from 3.6 us. The small drop gives the
+# loop's dynamics, the return from the large drop to 0 the slew rate, and the
+# large drop with the rising ladder the static transfer. At ss the output at
+# a zero step drifts by up to 1 mV while PHA is held, so the offset is taken
+# as the zero-step intercept of a line through the ladder, and both zero-step
+# readings are printed. The gain-1 drop of 1.10 V takes the column to about
+# 1.40 V at ss_hot, the bottom of its range.
 set HOLD_START   3.6e-6
 set SMALL_START  3.9e-6
 set LARGE_START  4.7e-6
 set BLOCK_LEVELS {
-    3.6e-6  0.000
-    3.9e-6  0.012
-    4.2e-6  0.500
-    4.7e-6  0.000
-    5.0e-6  0.050
-    5.3e-6  0.095
-    5.6e-6  0.140
-    5.9e-6  0.185
-    6.2e-6  0.230
-    6.5e-6  0.275
-    6.8e-6  0.320
-    7.1e-6  0.365
-    7.4e-6  0.410
-    7.7e-6  0.455
+    3.6e-6  0.000  0.000
+    3.9e-6  0.012  0.040
+    4.2e-6  0.500  1.100
+    4.7e-6  0.000  0.000
+    5.0e-6  0.050  0.100
+    5.3e-6  0.095  0.200
+    5.6e-6  0.140  0.300
+    5.9e-6  0.185  0.400
+    6.2e-6  0.230  0.500
+    6.5e-6  0.275  0.600
+    6.8e-6  0.320  0.700
+    7.1e-6  0.365  0.800
+    7.4e-6  0.410  0.900
+    7.7e-6  0.455  1.000
 }
 set BLOCK_STOP   8.0e-6
 
@@ -52,11 +52,20 @@ set WAKE_FINAL   2.99e-6
 set WAKE_BAND    1e-3
 
 # column run rows
-# Floating-diffusion drops 20 ns into each PHA, rows ending at 4 to 8 us. The
-# first row is the wake-up row after INIT release.
-set COLUMN_DROPS {0.45 0.12 0.30 0.45 0.12}
+# Gain and floating-diffusion drop of each row, the drop 20 ns into each PHA,
+# rows ending at 4 to 8 us. The first row is the wake-up row after INIT
+# release. GAIN changes 300 ns into the PHR before the first gain-1 row,
+# while the autozero gates short Cf.
+set COLUMN_ROWS {
+    4 0.45
+    4 0.12
+    4 0.30
+    1 1.10
+    1 0.50
+}
 set COLUMN_STOP  8.02e-6
 set FIRST_VALID  3.6e-6
+set GAIN_DELAY   300e-9
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
     if {![info exists env($name)]} {
@@ -68,13 +77,14 @@ set root [pwd]
 set work $env(SIGNOFF_DIR)
 set vddd $env(SIGNOFF_VDDD)
 
-proc deck_top {deck title} {
-    global env root
+proc deck_top {deck title gain_lines} {
+    global env root RDRIVE
     puts $deck "* $title"
     puts $deck ".include $env(SIGNOFF_HEADER)"
     puts $deck ".include $env(SIGNOFF_NETLIST)"
     puts $deck ".include $root/spice/zap_core.spice"
     puts $deck ".include $root/benches/pixel.spice"
+    puts $deck ".param rdrive = $RDRIVE"
     puts $deck ""
     puts $deck "* supplies, ramped from 0 V, EN at 1 us, INIT released at 3.0 us"
     puts $deck "Vdda VDDA 0 PWL(0 0 100n {vdd})"
@@ -86,8 +96,8 @@ proc deck_top {deck title} {
     puts $deck "Ren   en_src   EN   {rdrive}"
     puts $deck "Rinit init_src INIT {rdrive}"
     puts $deck ""
-    puts $deck "* gain 4, trim code 8"
-    puts $deck "Rgain  0    GAIN  {rdrive}"
+    puts $deck "* gain setting, trim code 8"
+    puts $deck [join $gain_lines "\n"]
     puts $deck "Rtrim0 0    TRIM0 {rdrive}"
     puts $deck "Rtrim1 0    TRIM1 {rdrive}"
     puts $deck "Rtrim2 0    TRIM2 {rdrive}"
@@ -95,7 +105,8 @@ proc deck_top {deck title} {
     puts $deck ""
 }
 
-proc deck_bottom {deck step stop saves file} {
+proc deck_bottom {deck stop saves file} {
+    global MAX_STEP
     puts $deck "Xdut VDDA VDDO VDDD VSS COL OUTP OUTN ROWCLK EN GAIN INIT TRIM0 TRIM1 TRIM2"
     puts $deck "+ TRIM3 zap_core"
     puts $deck "Xadc_p OUTP VSS cparasitic C=1p"
@@ -107,7 +118,7 @@ proc deck_bottom {deck step stop saves file} {
     puts $deck ".control"
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
-    puts $deck "tran $step [format %.4e $stop]"
+    puts $deck "tran $MAX_STEP [format %.4e $stop] 0 $MAX_STEP"
     puts $deck "linearize"
     puts $deck "wrdata $file [join $saves]"
     puts $deck ".endc"
@@ -126,27 +137,42 @@ proc deck_pixel {deck points} {
     puts $deck ""
 }
 
+proc time_point {time} {
+    return [format %.4e $time]
+}
+
 # column deck
 # Rows running from 0.6 us, the transfer 20 ns into each PHA.
 proc write_column_deck {path} {
-    global RDRIVE COLUMN_DROPS COLUMN_STOP
+    global COLUMN_ROWS COLUMN_STOP GAIN_DELAY
+    set points {0 0}
+    set gain_points {0 0}
+    set previous 4
+    set start 3.62e-6
+    foreach {gain drop} $COLUMN_ROWS {
+        lappend points [time_point $start] 0 [time_point [expr {$start + 5e-9}]] $drop \
+            [time_point [expr {$start + 430e-9}]] $drop \
+            [time_point [expr {$start + 435e-9}]] 0
+        if {$gain != $previous} {
+            set edge [expr {$start - 620e-9 + $GAIN_DELAY}]
+            set level [expr {$gain == 1 ? "{vddd}" : 0}]
+            lappend gain_points [time_point $edge] [lindex $gain_points end] \
+                [time_point [expr {$edge + 1e-9}]] $level
+            set previous $gain
+        }
+        set start [expr {$start + 1e-6}]
+    }
+
     set deck [open $path w]
-    deck_top $deck "model column run, bench pixel and five rows"
-    puts $deck ".param rdrive = $RDRIVE"
+    deck_top $deck "model column run, bench pixel and both gains" [list \
+        "Vgain gain_src 0 PWL([join $gain_points])" \
+        "Rgain gain_src GAIN {rdrive}"]
     puts $deck "Vrow row_src 0 PULSE(0 {vddd} 0.6u 1n 1n 398n 1u)"
     puts $deck "Rrow row_src ROWCLK {rdrive}"
     puts $deck ""
-    set points {0 0}
-    set start 3.62e-6
-    foreach drop $COLUMN_DROPS {
-        lappend points [format %.4e $start] 0 [format %.4e [expr {$start + 5e-9}]] $drop \
-            [format %.4e [expr {$start + 430e-9}]] $drop \
-            [format %.4e [expr {$start + 435e-9}]] 0
-        set start [expr {$start + 1e-6}]
-    }
     deck_pixel $deck $points
-    deck_bottom $deck 2n $COLUMN_STOP \
-        {v(COL) v(ROWCLK) v(EN) v(INIT) v(OUTP) v(OUTN)} column.dat
+    deck_bottom $deck $COLUMN_STOP \
+        {v(COL) v(ROWCLK) v(EN) v(INIT) v(GAIN) v(OUTP) v(OUTN)} column.dat
     close $deck
 }
 
@@ -154,26 +180,27 @@ proc write_column_deck {path} {
 # Three full rows, then PHA held as the settle bench holds it, while the pixel
 # walks through the schedule. The pixel and line are the column run's, so the
 # gate's kick on the line at the sampling instant is the same in both runs.
-proc write_block_deck {path} {
-    global RDRIVE BLOCK_LEVELS BLOCK_STOP
+proc write_block_deck {path gain} {
+    global BLOCK_LEVELS BLOCK_STOP
+    set points {0 0}
+    set previous 0.0
+    foreach {start drop_4 drop_1} $BLOCK_LEVELS {
+        set drop [expr {$gain == 4 ? $drop_4 : $drop_1}]
+        lappend points [time_point $start] $previous [time_point [expr {$start + 5e-9}]] $drop
+        set previous $drop
+    }
+
     set deck [open $path w]
-    deck_top $deck "model block run, offset, step, slew and static transfer"
-    puts $deck ".param rdrive = $RDRIVE"
+    deck_top $deck "model block run at gain $gain, offset, step, slew and static transfer" \
+        [list "Rgain [expr {$gain == 1 ? {VDDD} : 0}] GAIN {rdrive}"]
     puts $deck "Vrow row_src 0 PWL(0 0 0.6u 0 0.601u {vddd} 0.999u {vddd} 1u 0"
     puts $deck "+ 1.6u 0 1.601u {vddd} 1.999u {vddd} 2u 0 2.6u 0 2.601u {vddd} 2.999u {vddd}"
     puts $deck "+ 3u 0 3.6u 0 3.601u {vddd})"
     puts $deck "Rrow row_src ROWCLK {rdrive}"
     puts $deck ""
-    set points {0 0}
-    set previous 0.0
-    foreach {start drop} $BLOCK_LEVELS {
-        lappend points [format %.4e $start] $previous \
-            [format %.4e [expr {$start + 5e-9}]] $drop
-        set previous $drop
-    }
     deck_pixel $deck $points
-    deck_bottom $deck 1n $BLOCK_STOP \
-        {v(COL) v(ROWCLK) v(EN) v(INIT) v(OUTP) v(OUTN) v(xdut.VCM)} block.dat
+    deck_bottom $deck $BLOCK_STOP \
+        {v(COL) v(ROWCLK) v(EN) v(INIT) v(OUTP) v(OUTN) v(xdut.VCM)} block_$gain.dat
     close $deck
 }
 
@@ -185,7 +212,7 @@ proc log_file {name text} {
 }
 
 # The block and column runs share nothing, so they run at once, one thread
-# each, which halves the bench's time where cores are free.
+# each, which cuts the bench's time where cores are free.
 proc simulate {names} {
     global work
     foreach name $names {
@@ -219,54 +246,58 @@ proc difference_at {table time} {
 cd $work
 if {[catch {
     write_column_deck column.sp
-    write_block_deck block.sp
-    simulate {block column}
-    set block  [model_measure::read_table block.dat]
+    set runs {column}
+    foreach gain $GAINS {
+        write_block_deck block_$gain.sp $gain
+        lappend runs block_$gain
+    }
+    simulate $runs
     set column [model_measure::read_table column.dat]
+    foreach gain $GAINS {
+        set block($gain) [model_measure::read_table block_$gain.dat]
+    }
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
 
 # ------------------------------------------------------------------------------
-# Fits from the block run
+# Fits from the block runs
 # ------------------------------------------------------------------------------
 
-if {[catch {
-    set times [model_measure::column $block time]
-    set outp  [model_measure::column $block v(outp)]
-    set outn  [model_measure::column $block v(outn)]
+# Fits of one gain's block run. Levels are read 10 ns before the next one
+# starts.
+proc block_fit {table} {
+    global HOLD_START SMALL_START LARGE_START BLOCK_LEVELS BLOCK_STOP MIN_STEP
+    set times [model_measure::column $table time]
+    set outp  [model_measure::column $table v(outp)]
+    set outn  [model_measure::column $table v(outn)]
     set differential {}
     foreach p $outp n $outn {
         lappend differential [expr {$p - $n}]
     }
 
     # levels
-    set reset [table_at $block v(col) [expr {$HOLD_START - 2e-9}]]
-    set steps {}
-    set outputs {}
+    set reset [table_at $table v(col) [expr {$HOLD_START - 2e-9}]]
     set ends {}
-    foreach {start -} $BLOCK_LEVELS {
+    foreach {start - -} $BLOCK_LEVELS {
         lappend ends $start
     }
     lappend ends $BLOCK_STOP
+    set steps {}
+    set outputs {}
     for {set i 0} {$i < [llength $ends] - 1} {incr i} {
         set read [expr {[lindex $ends [expr {$i + 1}]] - 10e-9}]
-        lappend steps [expr {$reset - [table_at $block v(col) $read]}]
+        lappend steps [expr {$reset - [table_at $table v(col) $read]}]
         lappend outputs [model_measure::value_at $times $differential $read]
     }
     set fitted_steps [concat [lindex $steps 2] [lrange $steps 4 end]]
     set fitted_outputs [concat [lindex $outputs 2] [lrange $outputs 4 end]]
-    set voff [lindex [model_measure::fit_line $fitted_steps $fitted_outputs] 1]
+    lassign [model_measure::fit_line $fitted_steps $fitted_outputs] slope voff
     set transfer [model_measure::static_transfer $fitted_steps $fitted_outputs \
-        $voff $GAIN $BETA $MIN_STEP $CEILING]
-    set a0_db [model_measure::open_loop_db $fitted_steps $fitted_outputs $GAIN $BETA $CEILING]
+        $voff $MIN_STEP]
 
-    # output common mode
-    set vcm [expr {([table_at $block v(outp) [expr {$SMALL_START - 10e-9}]]
-        + [table_at $block v(outn) [expr {$SMALL_START - 10e-9}]]) / 2.0}]
-
-    # slew rate of the large step
+    # slew rate of the large step's return
     set slew [model_measure::slew_rate $times $differential $LARGE_START \
         [expr {$LARGE_START + 300e-9}] 4e-9]
 
@@ -278,7 +309,7 @@ if {[catch {
     set window_outputs {}
     set start_output [lindex $outputs 0]
     set gain_small [expr {([lindex $outputs 1] - $start_output) / [lindex $steps 1]}]
-    foreach t $times c [model_measure::column $block v(col)] y $differential {
+    foreach t $times c [model_measure::column $table v(col)] y $differential {
         if {$t < $SMALL_START - 5e-9 || $t > $SMALL_START + 290e-9} {
             continue
         }
@@ -289,9 +320,20 @@ if {[catch {
     set dynamics [model_measure::fit_second_order $window_times $window_targets \
         $window_outputs $slew 0.1e-9]
 
-    # wake-up time
-    set wake [model_measure::wake_time $times [model_measure::column $block v(xdut.vcm)] \
-        $EN_EDGE $WAKE_FINAL $WAKE_BAND 200e-9]
+    return [dict create steps $steps outputs $outputs slope $slope voff $voff \
+        transfer $transfer slew $slew dynamics $dynamics]
+}
+
+if {[catch {
+    foreach gain $GAINS {
+        set fit($gain) [block_fit $block($gain)]
+    }
+
+    # output common mode and wake-up time, shared by both gains
+    set vcm [expr {([table_at $block(4) v(outp) [expr {$SMALL_START - 10e-9}]]
+        + [table_at $block(4) v(outn) [expr {$SMALL_START - 10e-9}]]) / 2.0}]
+    set wake [model_measure::wake_time [model_measure::column $block(4) time] \
+        [model_measure::column $block(4) v(xdut.vcm)] $EN_EDGE $WAKE_FINAL $WAKE_BAND 200e-9]
 } message]} {
     puts stderr "model: block fit failed: $message"
     exit 1
@@ -301,15 +343,22 @@ if {[catch {
 # Model in Icarus on the column run's own waveforms
 # ------------------------------------------------------------------------------
 
-set plusargs [list +gain=$GAIN +beta=$BETA +vcm=$vcm +voff=$voff \
-    +slew=[expr {$slew * 1e-6}] \
-    +crossover=[expr {[dict get $dynamics crossover] * 1e-6}] \
-    +damping=[dict get $dynamics damping] +wake=[expr {$wake * 1e9}] \
-    +transfer_points=[llength $transfer]]
-set i 0
-foreach point $transfer {
-    lappend plusargs +transfer_level$i=[lindex $point 0] +transfer_gain$i=[lindex $point 1]
-    incr i
+set plusargs [list +vcm=$vcm +wake=[expr {$wake * 1e9}]]
+foreach gain $GAINS {
+    set dynamics [dict get $fit($gain) dynamics]
+    set transfer [dict get $fit($gain) transfer]
+    lappend plusargs +gain_$gain=[dict get $fit($gain) slope] \
+        +voff_$gain=[dict get $fit($gain) voff] \
+        +slew_$gain=[expr {[dict get $fit($gain) slew] * 1e-6}] \
+        +crossover_$gain=[expr {[dict get $dynamics crossover] * 1e-6}] \
+        +damping_$gain=[dict get $dynamics damping] \
+        +transfer_points_$gain=[llength $transfer]
+    set i 0
+    foreach point $transfer {
+        lappend plusargs +transfer_level_${gain}_$i=[lindex $point 0] \
+            +transfer_gain_${gain}_$i=[lindex $point 1]
+        incr i
+    }
 }
 if {[catch {
     exec iverilog -g2012 -o replay.vvp $root/model/zap_model.sv $root/model/zap_replay.sv 2>@1
@@ -326,34 +375,44 @@ if {[catch {
 # Figures
 # ------------------------------------------------------------------------------
 
-puts "block run and column run on transistors: schematic cells, extracted ota and cmfb"
-puts [format "model parameter voff %.3f mV from block run, zero-step intercept of the ladder" \
-    [expr {$voff * 1e3}]]
-puts [format "model parameter vcm %.4f V from block run, output common mode" $vcm]
-puts [format "model parameter slew %.2f V/us from block run, column rising 0.42 V" \
-    [expr {$slew * 1e-6}]]
-puts [format "model parameter crossover %.3f MHz from block run, 12 mV drop on FD, closed loop" \
-    [expr {[dict get $dynamics crossover] * 1e-6}]]
-puts [format "model parameter damping %.3f from block run, 12 mV drop on FD, closed loop, rms misfit %.3f mV" \
-    [dict get $dynamics damping] [expr {[dict get $dynamics residual] * 1e3}]]
-puts [format "model parameter wake %.1f ns from block run, EN to VCM within 1 mV" \
+puts "block runs and column run on transistors: schematic cells, extracted ota and cmfb"
+puts [format "model parameter vcm %.4f V from the gain-4 block run, output common mode" $vcm]
+puts [format "model parameter wake %.1f ns from the gain-4 block run, EN to VCM within 1 mV" \
     [expr {$wake * 1e9}]]
-set i 0
-foreach point $transfer {
-    puts [format "model parameter transfer point %d: output %.4f V, A %.1f, from block run" \
-        $i [lindex $point 0] [lindex $point 1]]
-    incr i
-}
-puts [format "block run: output at a zero step %.3f mV before the large step, %.3f mV after it" \
-    [expr {[lindex $outputs 0] * 1e3}] [expr {[lindex $outputs 3] * 1e3}]]
-puts [format "a0_db = %.2f" $a0_db]
-puts "open-loop gain above from the block run's closed-loop gain on transistors, Cs/Cf $GAIN, beta $BETA"
-if {$a0_db >= 20.0 * log10($CEILING) - 1e-9} {
-    puts "the closed-loop gain reaches Cs/Cf, so a0_db is the ceiling: a bound set by the capacitor ratio's accuracy, not a measured gain"
-}
+foreach gain $GAINS {
+    set run "gain-$gain block run"
+    set steps [dict get $fit($gain) steps]
+    set outputs [dict get $fit($gain) outputs]
+    set dynamics [dict get $fit($gain) dynamics]
+    puts [format "model parameter voff %.3f mV from the %s, zero-step intercept of the ladder" \
+        [expr {[dict get $fit($gain) voff] * 1e3}] $run]
+    puts [format "model parameter slew %.2f V/us from the %s, column rising %.3f V" \
+        [expr {[dict get $fit($gain) slew] * 1e-6}] $run [lindex $steps 2]]
+    puts [format "model parameter crossover %.3f MHz from the %s, %.1f mV column step, closed loop" \
+        [expr {[dict get $dynamics crossover] * 1e-6}] $run [expr {[lindex $steps 1] * 1e3}]]
+    puts [format "model parameter damping %.3f from the %s, closed loop, rms misfit %.3f mV" \
+        [dict get $dynamics damping] $run [expr {[dict get $dynamics residual] * 1e3}]]
+    puts [format "%s: output at a zero step %.3f mV before the large step, %.3f mV after it" \
+        $run [expr {[lindex $outputs 0] * 1e3}] [expr {[lindex $outputs 3] * 1e3}]]
+    puts [format "%s: slope of the ladder line %.6f" $run [dict get $fit($gain) slope]]
 
-# static transfer at the column run's levels
+    # closed-loop gain of each level against Cs/Cf
+    set i 0
+    foreach point [dict get $fit($gain) transfer] \
+        error [model_measure::gain_errors [dict get $fit($gain) transfer] $gain] {
+        puts [format "model parameter gain %s point %d: output %.4f V, closed-loop gain %.6f, from the %s" \
+            $gain $i [lindex $point 0] [lindex $point 1] $run]
+        puts [format "gain_err_pct = %.4f" $error]
+        incr i
+    }
+}
+puts "gain_err_pct above: each level's closed-loop gain against Cs/Cf of 4 and 1, taken from the zero-step intercept"
+
+# model against transistors at each PHA end
 set rows 0
+foreach gain $GAINS {
+    set errors($gain) {}
+}
 foreach end $pha_ends {
     lassign $end time_ns model_output
     set time [expr {$time_ns * 1e-9}]
@@ -361,18 +420,30 @@ foreach end $pha_ends {
         continue
     }
     incr rows
+    set gain [expr {[table_at $column v(gain) $time] > $vddd / 2.0 ? 1 : 4}]
     set transistors [difference_at $column $time]
     set held [table_at $column v(col) [expr {$time - 402e-9}]]
     set step [expr {$held - [table_at $column v(col) $time]}]
-    set static [model_measure::settled_output $transfer $step $voff $GAIN $BETA]
+    set static [model_measure::settled_output [dict get $fit($gain) transfer] $step \
+        [dict get $fit($gain) voff]]
     set error_mv [expr {($model_output - $transistors) * 1e3}]
-    puts [format "row %d ending %.4f us, column step %.4f V: model %.5f V, static transfer %.5f V, transistors %.5f V" \
-        $rows [expr {$time * 1e6}] $step $model_output $static $transistors]
+    lappend errors($gain) $error_mv
+    puts [format "row %d at gain %s ending %.4f us, column step %.4f V: model %.5f V, static transfer %.5f V, transistors %.5f V" \
+        $rows $gain [expr {$time * 1e6}] $step $model_output $static $transistors]
     puts [format "err_mv = %.4f" $error_mv]
 }
-if {$rows == 0} {
-    puts stderr "model: no valid row in the model output"
+if {$rows != [llength $COLUMN_ROWS] / 2} {
+    puts stderr "model: $rows valid rows in the model output, not [expr {[llength $COLUMN_ROWS] / 2}]"
     exit 1
+}
+foreach gain $GAINS {
+    if {[llength $errors($gain)] == 0} {
+        puts stderr "model: no row at gain $gain in the column run"
+        exit 1
+    }
+    set sorted [lsort -real $errors($gain)]
+    puts [format "err_mv at gain %s from %.4f to %.4f mV over %d rows" $gain \
+        [lindex $sorted 0] [lindex $sorted end] [llength $sorted]]
 }
 puts "err_mv above: zap_model in Icarus minus the column on transistors at each PHA end"
 

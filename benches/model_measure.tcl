@@ -3,9 +3,9 @@
 # ==============================================================================
 
 namespace eval model_measure {
-    namespace export read_table column value_at static_transfer open_loop_gain \
-        settled_output fit_line slew_rate wake_time second_order fit_second_order \
-        read_pha_ends open_loop_db open_loop_from
+    namespace export read_table column value_at static_transfer gain_at \
+        settled_output gain_errors fit_line slew_rate wake_time second_order \
+        fit_second_order read_pha_ends
     variable number {[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?}
 }
 
@@ -89,26 +89,13 @@ proc model_measure::value_at {times values time} {
     return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
 }
 
-# open-loop gain from a closed-loop gain
-# G = gain / (1 + 1 / (A beta)), so A = 1 / (beta (gain / G - 1)). A gain at
-# or above the capacitor ratio gives the ceiling.
-proc model_measure::open_loop_from {closed gain beta ceiling} {
-    set shortfall [expr {$gain / $closed - 1.0}]
-    if {$shortfall > 1.0 / ($beta * $ceiling)} {
-        return [expr {1.0 / ($beta * $shortfall)}]
-    }
-    return $ceiling
-}
-
 # static transfer
 # Each level pairs a column step (Vrst - Vsig) with the settled differential
-# output. The closed-loop gain of a level, offset removed, gives the open-loop
-# gain A at that output through G = gain / (1 + 1 / (A beta)). Levels closer
-# than min_step to the reset level carry too little output to resolve A and
-# are left out. Where the measured gain reaches the capacitor ratio, A lies
-# beyond what the ratio resolves and is held at the ceiling. The result is a
-# list of {output A}, output rising.
-proc model_measure::static_transfer {steps outputs voff gain beta min_step ceiling} {
+# output, and its closed-loop gain is taken against the zero-step intercept
+# voff, so an offset drift while PHA is held does not enter it. Levels closer
+# than min_step to the reset level carry too little output to resolve the
+# gain and are left out. The result is a list of {output gain}, output rising.
+proc model_measure::static_transfer {steps outputs voff min_step} {
     if {[llength $steps] != [llength $outputs]} {
         error "steps and outputs differ in length"
     }
@@ -121,7 +108,7 @@ proc model_measure::static_transfer {steps outputs voff gain beta min_step ceili
         if {$closed <= 0} {
             error "output $output V has the wrong sign for a step of $step V"
         }
-        lappend points [list $output [open_loop_from $closed $gain $beta $ceiling]]
+        lappend points [list $output $closed]
     }
     if {[llength $points] < 2} {
         error "fewer than two levels for the static transfer"
@@ -135,8 +122,8 @@ proc model_measure::static_transfer {steps outputs voff gain beta min_step ceili
     return $points
 }
 
-# open-loop gain at an output level, as the model interpolates it
-proc model_measure::open_loop_gain {points level} {
+# closed-loop gain at an output level, as the model interpolates it
+proc model_measure::gain_at {points level} {
     if {[llength $points] == 0} {
         error "empty static transfer"
     }
@@ -147,24 +134,34 @@ proc model_measure::open_loop_gain {points level} {
         return [lindex $points end 1]
     }
     for {set i 1} {$i < [llength $points]} {incr i} {
-        lassign [lindex $points [expr {$i - 1}]] x0 a0
-        lassign [lindex $points $i] x1 a1
+        lassign [lindex $points [expr {$i - 1}]] x0 g0
+        lassign [lindex $points $i] x1 g1
         if {$level <= $x1} {
             set fraction [expr {($level - $x0) / ($x1 - $x0)}]
-            return [expr {1.0 / ((1.0 - $fraction) / $a0 + $fraction / $a1)}]
+            return [expr {(1.0 - $fraction) * $g0 + $fraction * $g1}]
         }
     }
 }
 
 # settled output of the model for a column step
-proc model_measure::settled_output {points step voff gain beta} {
-    set level [expr {$gain * $step + $voff}]
+proc model_measure::settled_output {points step voff} {
+    set level [expr {[lindex $points 0 1] * $step + $voff}]
     for {set pass 0} {$pass < 6} {incr pass} {
-        set open [open_loop_gain $points $level]
-        set closed [expr {$gain / (1.0 + 1.0 / ($open * $beta))}]
-        set level [expr {$closed * $step + $voff}]
+        set level [expr {[gain_at $points $level] * $step + $voff}]
     }
     return $level
+}
+
+# gain error of each level against the capacitor ratio, percent
+proc model_measure::gain_errors {points ratio} {
+    if {$ratio <= 0} {
+        error "capacitor ratio $ratio is not positive"
+    }
+    set errors {}
+    foreach point $points {
+        lappend errors [expr {100.0 * ([lindex $point 1] / $ratio - 1.0)}]
+    }
+    return $errors
 }
 
 # least-squares line of output against step, {slope intercept}
@@ -190,17 +187,6 @@ proc model_measure::fit_line {steps outputs} {
     }
     set slope [expr {$sxy / $sxx}]
     return [list $slope [expr {$mean_y - $slope * $mean_x}]]
-}
-
-# open-loop gain in dB from the slope of output against step
-# The slope of the line is the closed-loop gain, free of the offset. A slope
-# at or above the capacitor ratio gives the ceiling.
-proc model_measure::open_loop_db {steps outputs gain beta ceiling} {
-    set closed [lindex [fit_line $steps $outputs] 0]
-    if {$closed <= 0} {
-        error "closed-loop gain $closed is not positive"
-    }
-    return [expr {20.0 * log10([open_loop_from $closed $gain $beta $ceiling])}]
 }
 
 # largest rate of change over a window, V/s

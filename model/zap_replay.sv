@@ -10,6 +10,7 @@ module zap_replay;
     logic rowclk;
     logic en;
     logic init;
+    logic gain;
     real  outp;
     real  outn;
 
@@ -18,6 +19,7 @@ module zap_replay;
         .rowclk (rowclk),
         .en     (en),
         .init   (init),
+        .gain   (gain),
         .outp   (outp),
         .outn   (outn)
     );
@@ -35,13 +37,14 @@ module zap_replay;
     real   rowclk_level;
     real   en_level;
     real   init_level;
+    real   gain_level;
     real   outp_level;
     real   outn_level;
 
     // stimulus table
-    // Columns of the wrdata file: time, COL, ROWCLK, EN, INIT, OUTP, OUTN, in
-    // seconds and volts, with one header line. Logic inputs are sliced at
-    // half of VDDD.
+    // Columns of the wrdata file: time, COL, ROWCLK, EN, INIT, GAIN, OUTP and
+    // OUTN, in seconds and volts, with one header line. Logic inputs are
+    // sliced at half of VDDD.
     initial begin
         if (!$value$plusargs("stimulus=%s", path))
             $fatal(1, "zap_replay: no +stimulus file");
@@ -57,15 +60,17 @@ module zap_replay;
         rowclk = 1'b0;
         en     = 1'b0;
         init   = 1'b1;
+        gain   = 1'b0;
         lines  = 0;
         last_time = -1.0;
 
         while (!$feof(file)) begin
-            fields = $fscanf(file, "%f %f %f %f %f %f %f\n", time_ns, column_level,
-                rowclk_level, en_level, init_level, outp_level, outn_level);
+            fields = $fscanf(file, "%f %f %f %f %f %f %f %f\n", time_ns,
+                column_level, rowclk_level, en_level, init_level, gain_level, outp_level,
+                outn_level);
             if (fields == -1)
                 break;
-            if (fields != 7)
+            if (fields != 8)
                 $fatal(1, "zap_replay: line %0d of %s has %0d fields", lines + 2, path, fields);
             time_ns = time_ns * 1e9;
             if (time_ns < $realtime)
@@ -78,6 +83,7 @@ module zap_replay;
 
             en     = en_level > threshold;
             init   = init_level > threshold;
+            gain   = gain_level > threshold;
             rowclk = rowclk_level > threshold;
             col    = column_level;
             last_time   = time_ns;

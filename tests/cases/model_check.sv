@@ -10,6 +10,7 @@ module model_check;
     logic rowclk;
     logic en;
     logic init;
+    logic gain;
     real  outp;
     real  outn;
 
@@ -18,16 +19,20 @@ module model_check;
         .rowclk (rowclk),
         .en     (en),
         .init   (init),
+        .gain   (gain),
         .outp   (outp),
         .outn   (outn)
     );
 
-    // power-down, early wake, one row of 0.4 V, INIT again
+    // power-down, early wake, rows of 0.4 V in gain 4 and gain 1, INIT again
+    // The last row turns GAIN low in the middle of PHA, which must not apply
+    // before the next PHA.
     initial begin
         col    = 1.9;
         rowclk = 1'b0;
         en     = 1'b0;
         init   = 1'b1;
+        gain   = 1'b0;
         #500  $display("powered_down %.6f %.6f", outp, outn);
         #500  en = 1'b1;
         #200  init = 1'b0;
@@ -36,6 +41,18 @@ module model_check;
         #20   col = 1.5;
         #10   $display("edge %.6f", outp - outn);
         #369  $display("settled %.6f %.6f", outp - outn, (outp + outn) / 2.0);
+        #1    rowclk = 1'b0;
+        col = 1.9;
+        #100  gain = 1'b1;
+        #500  rowclk = 1'b1;
+        #20   col = 1.5;
+        #379  $display("settled_high %.6f %.6f", outp - outn, (outp + outn) / 2.0);
+        #1    rowclk = 1'b0;
+        col = 1.9;
+        #600  rowclk = 1'b1;
+        #20   col = 1.5;
+        #80   gain = 1'b0;
+        #299  $display("held_setting %.6f", outp - outn);
         #1    rowclk = 1'b0;
         col = 1.9;
         #100  init = 1'b1;
