@@ -124,14 +124,16 @@ crossings: netlist layout
 # Model linearity, outside CI
 # ------------------------------------------------------------------------------
 
-# The model bench runs at tt into build/linearity, and the 64-level sweep
-# takes that run's fitted parameters. The sweep is recorded even when a row of
-# the run fails, and it fails by itself when the run left no parameters.
+# The model bench runs at tt into build/linearity, and the 64-level sweeps of
+# gain 4 and gain 1 take that run's fitted parameters. The sweeps are recorded
+# even when a row of the run fails, and they fail by themselves when the run
+# left no parameters.
 LINEARITY_DIR := build/linearity
 
 linearity: netlist layout
 	rm -rf $(LINEARITY_DIR)
-	signoff sim $(CONFIG) model --corner tt --out $(LINEARITY_DIR);  tclsh benches/model_linearity.tcl $(LINEARITY_DIR)/spec/model/tt  $(LINEARITY_DIR)/linearity.txt
+	signoff sim $(CONFIG) model --corner tt --samples 0 --out $(LINEARITY_DIR); \
+	tclsh benches/model_linearity.tcl $(LINEARITY_DIR)/spec/model/tt $(LINEARITY_DIR)/linearity.txt
 
 unit:
 	tclsh tests/run_tests.tcl

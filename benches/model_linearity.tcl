@@ -1,10 +1,10 @@
 # ==============================================================================
-# model_linearity.tcl: 64-level full-scale sweep of the fitted model
+# model_linearity.tcl: 64-level full-scale sweeps of the fitted model
 # ==============================================================================
 
-set LEVELS      64
-set FULL_SCALE  0.4
-set GAIN        4.0
+# levels a gain, and the column full scale of each gain
+set LEVELS       64
+set FULL_SCALES  {4 0.4 1 1.0}
 
 if {[llength $argv] != 2} {
     puts stderr "usage: tclsh benches/model_linearity.tcl RUN_FOLDER RECORD"
@@ -63,63 +63,73 @@ if {[catch {
     exec iverilog -g2012 -o [file join $folder linearity.vvp] \
         $root/model/zap_model.sv $root/model/zap_linearity.sv 2>@1
     set output [exec vvp -n [file join $folder linearity.vvp] +levels=$LEVELS \
-        +full_scale=$FULL_SCALE +reset=$reset {*}$plusargs 2>@1]
+        +full_scale_4=[dict get $FULL_SCALES 4] +full_scale_1=[dict get $FULL_SCALES 1] \
+        +reset=$reset {*}$plusargs 2>@1]
 } message]} {
     puts stderr "linearity: Icarus run failed: $message"
     exit 1
 }
 
-set steps {}
-set outputs {}
+# sweep lines, both gains in order
+foreach gain [dict keys $FULL_SCALES] {
+    set steps($gain) {}
+    set outputs($gain) {}
+}
 foreach line [split $output "\n"] {
     if {![regexp {^level} $line]} {
         continue
     }
-    if {![regexp "^level\\s+(\\d+)\\s+($number)\\s+($number)\\s*\$" $line \
-        -> index step - - out]} {
+    if {![regexp "^level\\s+(\\d+)\\s+(\\d+)\\s+($number)\\s+($number)\\s*\$" $line \
+        -> gain index step - - out]} {
         puts stderr "linearity: unreadable line: $line"
         exit 1
     }
-    if {$index != [llength $steps]} {
-        puts stderr "linearity: level $index out of order"
+    if {![dict exists $FULL_SCALES $gain] || $index != [llength $steps($gain)]} {
+        puts stderr "linearity: level $index of gain $gain out of order"
         exit 1
     }
-    lappend steps $step
-    lappend outputs $out
-}
-if {[llength $steps] != $LEVELS} {
-    puts stderr "linearity: [llength $steps] levels read, not $LEVELS"
-    exit 1
+    lappend steps($gain) $step
+    lappend outputs($gain) $out
 }
 
-# endpoint line and integral nonlinearity
-set first_step [lindex $steps 0]
-set last_step  [lindex $steps end]
-set first_out  [lindex $outputs 0]
-set last_out   [lindex $outputs end]
-set slope [expr {($last_out - $first_out) / ($last_step - $first_step)}]
-set worst 0.0
-set worst_index 0
 set lines {}
-lappend lines "zap_model full-scale sweep, parameters from [file normalize $path]"
-lappend lines [format "column reset level %.4f V, %d levels to %.3f V" $reset $LEVELS $FULL_SCALE]
-lappend lines [format "%5s  %9s  %10s  %10s  %9s  %9s" level "step V" "output V" \
-    "ideal V" "error mV" "INL mV"]
-set index 0
-foreach step $steps out $outputs {
-    set ideal [expr {$GAIN * $step}]
-    set inl [expr {$out - ($first_out + $slope * ($step - $first_step))}]
-    if {abs($inl) > abs($worst)} {
-        set worst $inl
-        set worst_index $index
+lappend lines "zap_model full-scale sweeps, parameters from [file normalize $path]"
+lappend lines [format "column reset level %.4f V, %d levels a gain" $reset $LEVELS]
+dict for {gain full_scale} $FULL_SCALES {
+    if {[llength $steps($gain)] != $LEVELS} {
+        puts stderr "linearity: [llength $steps($gain)] levels read at gain $gain, not $LEVELS"
+        exit 1
     }
-    lappend lines [format "%5d  %9.6f  %10.6f  %10.6f  %9.4f  %9.4f" $index \
-        $step $out $ideal [expr {($out - $ideal) * 1e3}] [expr {$inl * 1e3}]]
-    incr index
+
+    # endpoint line and integral nonlinearity
+    set first_step [lindex $steps($gain) 0]
+    set first_out  [lindex $outputs($gain) 0]
+    set slope [expr {([lindex $outputs($gain) end] - $first_out)
+        / ([lindex $steps($gain) end] - $first_step)}]
+    set span [expr {$gain * $full_scale}]
+    set worst 0.0
+    set worst_index 0
+    lappend lines ""
+    lappend lines [format "gain %d, column steps to %.3f V" $gain $full_scale]
+    lappend lines [format "%5s  %9s  %10s  %10s  %9s  %9s" level "step V" "output V" \
+        "ideal V" "error mV" "INL mV"]
+    set index 0
+    foreach step $steps($gain) out $outputs($gain) {
+        set ideal [expr {$gain * $step}]
+        set inl [expr {$out - ($first_out + $slope * ($step - $first_step))}]
+        if {abs($inl) > abs($worst)} {
+            set worst $inl
+            set worst_index $index
+        }
+        lappend lines [format "%5d  %9.6f  %10.6f  %10.6f  %9.4f  %9.4f" $index \
+            $step $out $ideal [expr {($out - $ideal) * 1e3}] [expr {$inl * 1e3}]]
+        incr index
+    }
+    lappend lines [format "gain %d: endpoint gain %.6f, %.4f %% against Cs/Cf, offset %.4f mV, from the model" \
+        $gain $slope [expr {100.0 * ($slope / $gain - 1.0)}] [expr {$first_out * 1e3}]]
+    lappend lines [format "gain %d: worst integral nonlinearity %.4f mV at level %d, %.5f %% of the %.1f V full scale, from the model" \
+        $gain [expr {$worst * 1e3}] $worst_index [expr {100 * abs($worst) / $span}] $span]
 }
-lappend lines [format "endpoint gain %.6f, offset %.4f mV" $slope [expr {$first_out * 1e3}]]
-lappend lines [format "worst integral nonlinearity %.4f mV at level %d, %.5f %% of the 1.6 V full scale, from the model" \
-    [expr {$worst * 1e3}] $worst_index [expr {100 * abs($worst) / ($GAIN * $FULL_SCALE)}]]
 
 set out [open $record w]
 puts $out [join $lines "\n"]
