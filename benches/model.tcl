@@ -12,7 +12,10 @@ set MIN_STEP  0.015
 set RDRIVE    1k
 
 # transient step, a fixed maximum at every corner
-set MAX_STEP  2n
+# The waveforms are written at the simulator's own time points, not on a
+# uniform grid, which would miss the narrow kick on VCM at a ROWCLK edge that
+# can set the wake-up time.
+set MAX_STEP  2.5n
 
 # block run schedule
 # Floating-diffusion drops in volts for gain 4 and gain 1 and the time each
@@ -119,7 +122,6 @@ proc deck_bottom {deck stop saves file} {
     puts $deck "set wr_singlescale"
     puts $deck "set wr_vecnames"
     puts $deck "tran $MAX_STEP [format %.4e $stop] 0 $MAX_STEP"
-    puts $deck "linearize"
     puts $deck "wrdata $file [join $saves]"
     puts $deck ".endc"
     puts $deck ".end"
