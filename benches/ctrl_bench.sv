@@ -59,6 +59,7 @@ module ctrl_bench;
         .rowclk (rowclk),
         .en     (en),
         .init   (init),
+        .gain   (1'b0),
         .outp   (outp),
         .outn   (outn)
     );

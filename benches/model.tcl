@@ -24,7 +24,7 @@ set MAX_STEP  2.5n
 # large drop with the rising ladder the static transfer. At ss the output at
 # a zero step drifts by up to 1 mV while PHA is held, so the offset is taken
 # as the zero-step intercept of a line through the ladder, and both zero-step
-# readings are printed. The gain-1 drop of 1.10 V takes the column to about
+# readings are printed. The gain-1 drop of 1.09 V takes the column to about
 # 1.40 V at ss_hot, the bottom of its range.
 set HOLD_START   3.6e-6
 set SMALL_START  3.9e-6
@@ -32,7 +32,7 @@ set LARGE_START  4.7e-6
 set BLOCK_LEVELS {
     3.6e-6  0.000  0.000
     3.9e-6  0.012  0.040
-    4.2e-6  0.500  1.100
+    4.2e-6  0.500  1.090
     4.7e-6  0.000  0.000
     5.0e-6  0.050  0.100
     5.3e-6  0.095  0.200
@@ -63,7 +63,7 @@ set COLUMN_ROWS {
     4 0.45
     4 0.12
     4 0.30
-    1 1.10
+    1 1.09
     1 0.50
 }
 set COLUMN_STOP  8.02e-6
