@@ -310,19 +310,13 @@ set gain_rows {
 * gain-1 rows
 * GAIN rises in the PHR before row 12, which is judged like every other row
 * of its gain.
-compose level1 values 3 1 2
-let col_sig1 = vector(4)
-let col_sig1[1] = GAIN1_LOW
-let col_sig1[2] = GAIN1_MID
-let col_sig1[3] = GAIN1_FULL
+compose signal1 values GAIN1_FULL GAIN1_LOW GAIN1_MID
 let row = 12
 while row <= 14
   let t_end = row*1u + 2.999u
-  let t_smp = row*1u + 2.599u
-  let signal = col_sig1[level1[row-12]]
+  let signal = signal1[row-12]
   meas tran out_end find vdiff at=$&t_end > /dev/null
   meas tran col_end find v(COL) at=$&t_end > /dev/null
-  meas tran col_smp find v(COL) at=$&t_smp > /dev/null
   let ideal  = col_ref - signal
   let err_mv = (out_end - ideal)*1000
   let residual_uv = (col_end - signal)*1e6
