@@ -1460,6 +1460,37 @@ reset, add the 112 nA of the running clock. The macro draws twice the
 specification's 200 nA. The row ipd names the five blocks and stays met,
 and no row judges the macro's figure, which stands on the pending list.
 
+7.12 Gain error judged through an open-loop gain with a ceiling
+---------------------------------------------------------------
+
+model_open_loop read a0_db = 1 / (beta (4 / G - 1)) with Cs/Cf taken as
+exactly 4. At tt the fitted slope G was 4.00016, above 4, so three corners
+stood at the 120 dB ceiling, and the ceiling was the whole model error there
+(section 7.2). The row judged a closed-loop gain error through a quantity
+that could not be resolved. The model now stores the closed-loop gain at each
+level of the block run's ladder, taken against the ladder's zero-step
+intercept so that the held-PHA drift of section 7.3 does not read as gain,
+and interpolates it with no ceiling. The row model_gain_error judges each
+level's gain against the unit ratios, 4 and 1, within 0.1 %, which needs a
+loop gain of 1000 or more against the 0.5 % that 60 dB allowed. On the
+working tree of commit ab3233f (model bench, ``signoff sim`` at each corner,
+extracted ota and cmfb) the levels read -0.0090 to +0.0066 % in gain 4 and
+-0.0057 to -0.0006 % in gain 1, and the planted fault cf_column_side reads
+-8.72 % in gain 4 and -2.88 % in gain 1 at tt, while model_agreement still
+holds at -0.008 to +0.094 mV.
+
+7.13 Wake-up time read on a resampled waveform
+----------------------------------------------
+
+The model bench wrote its waveforms on a uniform grid (linearize) and read
+the wake-up time on VCM from it. With its own gain-1 block run the bench
+writes the simulator's time points with a 2.5 ns maximum step, and the
+wake-up time then reads 1604 to 1609 ns at every corner, where the grid had
+given 1008 ns at ff_hot. The later time is set by a kick of about 1.4 mV on
+VCM at the ROWCLK edge at 2.6 us, while INIT is still asserted, which the
+grid missed at some corners. INIT holds the model until 3.0 us, so no model
+error moved.
+
 8 Simulation time
 =================
 

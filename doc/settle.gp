@@ -40,7 +40,7 @@ set ylabel "output - value at 2 us (mV)"
 set xrange [150:600]
 set yrange [-5:5]
 set arrow 2 from 300, graph 0 to 300, graph 1 nohead linecolor rgb "gray40"
-set label 1 sprintf("at 300 ns: %.3f mV in gain 4, %.3f mV in gain 1", \
+set label 1 sprintf("300 ns: %.3f mV (gain 4), %.3f mV (gain 1)", \
     real(error_mv), real(error_gain1_mv)) at 160, -4
 plot data using 2:(($3 - final)*1000) with lines linewidth 2 title "gain 4", \
      data_gain1 using 2:(($3 - final_gain1)*1000) with lines linewidth 2 title "gain 1", \
