@@ -204,8 +204,8 @@ the end of PHA. It may change only in the first 200 ns of PHR, while the
 autozero switches short Cf, so switching units moves no charge between the
 plates and the autozero loop absorbs the switches' own charge before the
 sampling instant. The column bench changes GAIN 200 ns into a PHR and reads
-the next row, at 0.9 V of column step, within @@ mV of Vrst - Vsig at every
-corner (section 5.2).
+the next row, at 0.89 to 0.91 V of column step, within 4.70 mV of
+Vrst - Vsig at every corner (section 5.2).
 
 4.3 Wake-up
 -----------
@@ -246,17 +246,17 @@ ota and cmfb, sign-off run of section 5.2).
      - VDDD
      - Total
    * - five analog blocks with level shifters and clkgen
-     - 14.5 nA
-     - 43.3 nA
-     - 57.8 nA
+     - 15.1 nA
+     - 48.6 nA
+     - 63.7 nA
    * - macro with ctrl, row clock running
-     - 14.5 nA
-     - 407.7 nA
-     - 422.3 nA
+     - 15.1 nA
+     - 413.1 nA
+     - 428.2 nA
    * - macro with ctrl, row clock stopped
-     - 14.5 nA
-     - 295.5 nA
-     - 310.0 nA
+     - 15.1 nA
+     - 300.8 nA
+     - 315.9 nA
 
 The macro's figure is set by the leakage of ctrl's 11 flip-flops
 (sg13g2_dfrbpq_1), about 21 nA each at ff_hot. The three that the row clock
@@ -350,7 +350,7 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 
 The table below gives each row of the specification and of the project's own
 configurations with its limit and its worst value. Every value comes from the
-whole sign-off run (``.ci/run``) on a clean clone of commit c8dbb79 of
+whole sign-off run (``.ci/run``) on a clean clone of commit 3a006cd of
 2026-12-26, in which ota and cmfb were simulated from their extracted layouts,
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
 level, and the other leaves from their schematics. The column corner rows come
@@ -373,20 +373,27 @@ is given where it is one.
      - Bench
    * - CDS error
      - within 16 mV
-     - -1.63 mV
+     - -1.62 mV
      - tt
      - extracted ota and cmfb
      - column
    * - CDS error, every corner
      - within 16 mV
-     - -3.00 mV
+     - -2.97 mV
      - ff_hot
      - extracted ota and cmfb
      - column
    * - CDS error, 10 mismatch samples
      - within 16 mV
-     - -8.44 to +1.54 mV
+     - -6.40 to +2.87 mV
      - tt
+     - extracted ota and cmfb
+     - column
+   * - CDS error in gain 1, three levels up to 0.9 V of step, the first row
+       after a gain change included (own row)
+     - within 16 mV
+     - -4.70 mV
+     - ss_cold
      - extracted ota and cmfb
      - column
    * - Wake-up error 3 us after EN
@@ -404,20 +411,32 @@ is given where it is one.
    * - Power-down current of the five analog blocks (section 4.4 gives the
        macro with ctrl)
      - at most 200 nA
-     - 57.8 nA
+     - 63.7 nA
      - ff_hot
      - extracted ota and cmfb
      - pd
-   * - Column line residual at the end of PHA
+   * - Column line residual at the end of PHA, gain-4 rows
      - within 50 uV
-     - 15 uV
+     - 18 uV
      - ss_hot
+     - extracted ota and cmfb
+     - column
+   * - Column line residual at the end of PHA, gain-1 rows (own row)
+     - reported
+     - 2.74 mV
+     - ss_cold
      - extracted ota and cmfb
      - column
    * - Settling error of the 1.6 V step at 300 ns
      - within 1.5 mV
-     - -0.082 mV
+     - -0.083 mV
      - ss_hot
+     - extracted ota and cmfb
+     - settle
+   * - Settling error of the 1.0 V step in gain 1 at 300 ns (own row)
+     - within 1.5 mV
+     - -0.0015 mV
+     - ss_cold
      - extracted ota and cmfb
      - settle
    * - Open-loop DC gain
@@ -428,25 +447,31 @@ is given where it is one.
      - openloop
    * - Amplify-phase phase margin
      - at least 55 deg
-     - 89.6 deg
+     - 89.5 deg
+     - ff_hot
+     - extracted ota and cmfb
+     - loop
+   * - Amplify-phase phase margin in gain 1 (own row)
+     - at least 55 deg
+     - 84.6 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - Autozero-loop phase margin
      - at least 45 deg (own row at least 55 deg)
-     - 58.5 deg
+     - 57.9 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - CMFB phase margin, both phases
      - at least 45 deg
-     - 77.4 deg
+     - 77.3 deg
      - ff_hot
      - extracted ota and cmfb
      - loop
    * - VCM buffer loop margin, boost on
      - at least 45 deg
-     - 73.9 deg
+     - 73.4 deg
      - ff_hot
      - extracted ota and cmfb as load
      - vcm
@@ -458,13 +483,13 @@ is given where it is one.
      - bias_start
    * - IQ after trim, 20 samples
      - within 15 % (own row within 10 %)
-     - -7.3 to +6.6 %
+     - -6.8 to +6.8 %
      - every corner
      - extracted ota and cmfb
      - trim
    * - IQ at the reset code, 20 samples
      - reported
-     - -12.9 to +27.5 %
+     - -18.7 to +29.7 %
      - every corner
      - extracted ota and cmfb
      - trim
@@ -483,7 +508,7 @@ is given where it is one.
    * - Step in IQ of trim bits 1 to 3 over 2^k times that of bit 0, codes
        0000, 0001, 0010, 0100 and 1000 loaded through the chain (own row)
      - 0.9 to 1.1
-     - 0.986 to 0.997
+     - 0.989 to 0.998
      - ff_hot
      - extracted ota and cmfb
      - column
@@ -493,17 +518,18 @@ is given where it is one.
      - every corner
      - transistor-level ctrl
      - column
-   * - Model output against the transistors at the end of PHA
+   * - Model output against the transistors at the end of PHA, both gains
      - within 3 mV
-     - -0.110 mV
-     - ss_hot
+     - -0.378 mV
+     - ss_cold
      - model
      - model
-   * - Open-loop gain fitted from the closed-loop gain
-     - at least 60 dB
-     - 96.4 dB (111.2 dB at tt, 120 dB ceiling at ss_cold and ss_hot)
-     - ff_hot
-     - model fit
+   * - Closed-loop gain of each block-run level against Cs/Cf, both gains
+       (own row)
+     - within 0.1 %
+     - -0.009 to +0.006 %
+     - ff_hot, ss_hot
+     - model fit of the extracted ota and cmfb
      - model
    * - Failed checks of the controller bench
      - 0
@@ -555,7 +581,13 @@ is given where it is one.
      - openloop
    * - Input noise estimate (stretch)
      - at most 150 uV
-     - 286.5 uV, unmet
+     - 285.6 uV, unmet
+     - ff_hot
+     - extracted ota and cmfb, .noise estimate
+     - noise
+   * - Input noise estimate in gain 1 (own row)
+     - reported
+     - 490.6 uV
      - ff_hot
      - extracted ota and cmfb, .noise estimate
      - noise
@@ -571,75 +603,130 @@ quiescent current reached 118 to 246 V/us on the schematic but upset the
 column's loops, and none was adopted. The noise estimate is described in
 section 8.
 
+The gain-1 rows of the column bench step the line by 0.89 to 0.91 V, from
+2.30 to 2.40 V at reset down to 1.41 to 1.50 V, because the bench pixel's
+reset level spreads by 0.1 V between corners and the line must stay within
+1.4 to 2.4 V. The first row after the gain change carries the largest step
+and reads -0.42 mV at tt, -4.70 mV at ss_cold, -0.71 mV at ss_hot and
+-0.62 mV at ff_hot. At ss_cold more than half of it is the column line, which
+falls on the sink's 9.9 uA and ends PHA 2.74 mV from its held level. The gain-1
+residual and noise rows are reported with no limit.
+
 5.3 Model and controller
 ------------------------
 
 The model bench fits the real-number model at each corner from two block
-runs on transistors in the same sign-off run, then drives the model in
-Icarus with the column waveform of a five-row run on transistors and compares
-the differential outputs at the end of each PHA. The table below gives the
-fitted parameters of the run of section 5.2. They come from the model bench
-and are never stored.
+runs on transistors in the same sign-off run, one in each gain, then drives
+the model in Icarus with the column waveform of a five-row run on
+transistors and compares the differential outputs at the end of each PHA.
+The column run reads three rows in gain 4, changes GAIN 300 ns into the next
+PHR and reads two rows in gain 1. The model holds its parameters per gain and
+takes GAIN as ROWCLK rises, so a change in PHR acts on the next PHA. The
+table below gives the fitted parameters of the run of section 5.2. They come
+from the model bench and are never stored.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 14 14 14 14 14
+   :widths: 12 8 13 13 14 12 14 14
 
    * - Corner
+     - Gain
      - Voff (mV)
      - Slew (V/us)
      - Crossover (MHz)
      - Damping
-     - Wake-up (ns)
+     - Gain error (%)
      - Model error (mV)
    * - tt
-     - -1.594
-     - 30.04
-     - 7.245
-     - 2.732
-     - 1604
-     - -0.010 to -0.005
+     - 4
+     - -1.581
+     - 28.50
+     - 6.999
+     - 2.109
+     - -0.0016 to -0.0010
+     - -0.0136 to -0.0105
+   * - tt
+     - 1
+     - -0.332
+     - 32.00
+     - 16.817
+     - 1.357
+     - -0.0008 to -0.0007
+     - -0.0071 to -0.0004
    * - ss_cold
-     - -0.706
-     - 24.70
-     - 6.069
-     - 3.529
-     - 1605
-     - -0.034 to -0.021
+     - 4
+     - -0.726
+     - 23.58
+     - 5.890
+     - 2.462
+     - -0.0004 to +0.0018
+     - -0.0525 to -0.0506
+   * - ss_cold
+     - 1
+     - -0.144
+     - 24.54
+     - 14.333
+     - 1.565
+     - -0.0051 to -0.0009
+     - -0.3780 to -0.0015
    * - ss_hot
-     - -0.920
-     - 23.60
-     - 5.701
-     - 3.015
-     - 1605
-     - -0.110 to -0.081
+     - 4
+     - -0.918
+     - 22.11
+     - 5.541
+     - 2.281
+     - -0.0002 to +0.0058
+     - -0.1008 to -0.0914
+   * - ss_hot
+     - 1
+     - -0.180
+     - 26.64
+     - 13.732
+     - 1.464
+     - -0.0014 to -0.0006
+     - -0.0430 to -0.0050
    * - ff_hot
-     - -2.880
-     - 36.13
-     - 8.806
-     - 2.064
-     - 1008
-     - -0.013 to -0.002
+     - 4
+     - -2.842
+     - 34.34
+     - 8.459
+     - 1.737
+     - -0.0090 to -0.0080
+     - -0.0080 to -0.0016
+   * - ff_hot
+     - 1
+     - -0.582
+     - 40.24
+     - 20.078
+     - 1.127
+     - -0.0030 to -0.0030
+     - -0.0011 to -0.0010
 
-The static transfer is read at 11 levels with PHA held. At ss_cold and
-ss_hot the closed-loop gain reaches Cs/Cf within the capacitor ratio's
-accuracy of about 1e-4 at most levels, so the open-loop gain cannot be
-resolved there and the fit holds it at a ceiling of 120 dB. The 120 dB of
-those corners is that bound, not a measured gain. At tt the fitted gain runs
-from 2.9e5 to 4.3e5 across the swing (111.2 dB from the bench's fit of the
-whole ladder), and at ff_hot from 5.9e4 to 6.7e4 (96.4 dB).
+Both gains share the output common mode and the wake-up time, 1604 to
+1609 ns from EN to VCM within 1 mV. That time is set by a kick of about
+1.4 mV on VCM at the ROWCLK edge at 2.6 us, while INIT is still asserted, so
+it does not limit the wake row.
 
-``make linearity`` sweeps the model over 64 levels from 0 to 0.4 V of column
-step at tt, with the parameters of its own model bench run. In the run of
-2026-12-26 on the working tree of commit 0bb7524 the error against
-4 (Vrst - Vsig) ran from -1.659 to -1.684 mV, which is Voff and the gain
-shortfall of the fitted transfer, and the worst integral nonlinearity was
--0.0030 mV at level 59 (0.00019 % of the 1.6 V full scale). An earlier
-sweep, on parameters that stood at the ceiling at tt, read below
-0.0001 mV there and 0.0002, 0.0003 and 0.0022 mV on the ss_cold, ss_hot and
-ff_hot parameters of single-corner runs. The record therefore shows a few
-microvolts of nonlinearity at most, and it does not show the transistors' own
-nonlinearity below the model bench's resolution.
+The static transfer is stored as the closed-loop gain at each level of a
+ladder read with PHA held, 11 levels up to 0.5 V of floating-diffusion drop
+in gain 4 and 11 up to 1.09 V in gain 1, each taken against the ladder's
+zero-step intercept so that the drift of the output while PHA is held does
+not read as gain. The model interpolates it with no ceiling. The gain error
+column gives each level's gain against the unit ratios of 4 and 1, which the
+project's row model_gain_error holds within 0.1 %.
+
+``make linearity`` sweeps the model over 64 levels in each gain at tt, from
+0 to 0.4 V of column step in gain 4 and to 1.0 V in gain 1, with a GAIN change
+in a PHR between the two sweeps, on the parameters of its own model bench
+run. In the run of 2026-12-26 on the working tree of commit 3a006cd the
+error against 4 (Vrst - Vsig) ran from -1.604 to -1.581 mV in gain 4, which
+is Voff and the gain shortfall of the fitted transfer, with a worst integral
+nonlinearity of -0.0073 mV at level 57 (0.00046 % of the 1.6 V full scale).
+In gain 1 the error against Vrst - Vsig ran from -0.339 to -0.332 mV, with a
+worst integral nonlinearity of 0.0002 mV at level 52 (0.00002 % of 1.0 V).
+The record therefore shows the fitted transfer's own nonlinearity of a few
+microvolts, and it does not show the transistors' nonlinearity below the
+model bench's resolution.
 
 The controller bench runs ctrl around the model in Icarus with 81 checks
 (INIT edges with a short EN-low pulse and EN low in PHA, RDY, shifting,
@@ -657,25 +744,27 @@ count of each is printed by the bench.
 6 Typical curves
 ================
 
-The curves of sections 6.1 to 6.5 are drawn by ``make plots``, which runs the
-settle, openloop and trim benches and the trim plot deck with ``signoff sim``
-outside CI and draws the results with gnuplot. The settle and openloop
-benches write their plot data as they run, and the trim plot deck steps the
-code at each corner's own supply and temperature. The runs were made on
-2026-12-26 on the working tree of commit 63ba38a, without
+The curves of sections 6.1 to 6.5 and 8 are drawn by ``make plots``, which
+runs the settle, openloop, trim and noise benches and the trim plot deck with
+``signoff sim`` outside CI and draws the results with gnuplot. The settle and
+openloop benches write their plot data as they run, and the trim plot deck
+steps the code at each corner's own supply and temperature. The runs were
+made on 2026-12-26 on the working tree of commit 1c20264, without
 mismatch, with ota and cmfb extracted from their layouts and the other leaves
 from their schematics.
 
 6.1 Settling
 ------------
 
-The figure shows the differential output of the settle bench's 1.6 V step at
-tt (left) and its difference from the value 2 us after the step, with the
-1.5 mV band (right). The error at 300 ns reads -0.006 mV in this run.
+The figure shows the differential output of the settle bench at tt, the
+1.6 V step of gain 4 and the 1.0 V step of gain 1 (left), and each one's
+difference from its value 2 us after the step, with the 1.5 mV band (right).
+The error at 300 ns reads -0.006 mV in gain 4 and -0.0003 mV in gain 1 in
+this run.
 
 .. figure:: settle.png
 
-   Settling at tt, settle bench, ota and cmfb extracted,
+   Settling in both gains at tt, settle bench, ota and cmfb extracted,
    other leaves schematic.
 
 6.2 Open-loop response
@@ -816,8 +905,8 @@ The trim bench of the sign-off run uses the same procedure. It simulates the
 16 codes at 3.3 V and 27 C on each corner's process and mismatch sample,
 writes the currents in this file format, picks the code through the
 procedure and judges IQ at that code at the corner's own supply and
-temperature. Over 20 samples at each corner IQ lay within -7.3 to +6.6 % of
-nominal after trim, against -12.9 to +27.5 % at the reset code (section 5.2).
+temperature. Over 20 samples at each corner IQ lay within -6.8 to +6.8 % of
+nominal after trim, against -18.7 to +29.7 % at the reset code (section 5.2).
 In the same run at tt without mismatch the procedure picked code 7, and IQ
 read 63.15 uA (-1.33 %) against 66.42 uA (+3.78 %) at code 8. The same
 judge run reads the effective FVF ratio m / n = IQ / (n IB + IQ), with IB
@@ -845,18 +934,19 @@ is that share, raised to the full kT/C of 1.35 pF where the share falls short
 of it, so that nothing is counted twice. Both .noise runs span 100 kHz to
 1 GHz.
 
-The estimate is 238.6 uV at ss_cold, 262.2 uV at tt, 275.0 uV at ss_hot
-and 286.5 uV at ff_hot (noise bench, extracted ota and cmfb, sign-off run
+The estimate is 237.8 uV at ss_cold, 261.3 uV at tt, 274.3 uV at ss_hot
+and 285.6 uV at ff_hot (noise bench, extracted ota and cmfb, sign-off run
 of section 5.2), against the stretch row of 150 uV, which is unmet. At
-ff_hot the autozero sample contributes 244.9 uV, the amplify phase 93.5 uV
-and kT/C 115.5 uV, of which 90.6 uV is the autozero gates' share in the
+ff_hot the autozero sample contributes 244.0 uV, the amplify phase 93.2 uV
+and kT/C 115.5 uV, of which 91.0 uV is the autozero gates' share in the
 reset-phase .noise. The plot below gives the three terms at each corner
 (``make plots``, section 6).
 
 .. image:: noise_terms.png
    :alt: Noise terms against corner
 
-In gain 1 the estimate is @@ (noise bench, sign-off run of section 5.2).
+In gain 1 the estimate is 408.9 uV at ss_cold, 449.5 uV at tt, 469.9 uV at
+ss_hot and 490.6 uV at ff_hot (noise bench, sign-off run of section 5.2).
 It is larger than in gain 4 because the amplify-phase output noise is divided
 by 1 instead of 4 and the input capacitance over Cs rises from 1.35 to 2.1.
 The project's row noise_gain1 reports it with no limit, since the
@@ -897,9 +987,13 @@ The following was simulated or checked in the sign-off run of section 5.2:
 - the trim bus bit by bit, through the IQ steps of codes 0000, 0001, 0010,
   0100 and 1000 loaded through the chain and the ratio of codes 1000 and
   0001, and the chain through a pattern read back at TSO, at every corner,
-- the model against the transistors at every corner, the controller bench
-  around the model, the reset test, and ctrl's routed layout and slack at
-  the slow and fast corners,
+- gain 1 at every corner, with three CDS rows read after GAIN rises in a PHR,
+  the settling of a 1.0 V step, the amplify-phase margin with its held point
+  checked against the clocked state, and the noise estimate,
+- the model against the transistors in both gains at every corner, with a
+  GAIN change between rows, the closed-loop gain of each block-run level
+  against Cs/Cf, the controller bench around the model, the reset test, and
+  ctrl's routed layout and slack at the slow and fast corners,
 - DRC with the PDK's deck and LVS of ota and cmfb, and the project's own
   check of the latch-up tie distance (LU.b) and the wide-metal spacing rules
   on both cells,
@@ -918,13 +1012,20 @@ miss the trim bit steps at tt (zap-column design notes, section 7.10).
 The following was not verified or is not met:
 
 - the slew rate and noise stretch rows, which are unmet,
-- the macro's power-down current with ctrl (section 4.4), 422 nA at ff_hot
+- a full 1.0 V column step on the bench pixel, whose spread of reset level
+  between corners leaves about 0.9 V inside the 1.4 to 2.4 V range of COL
+  (the settle bench steps 1.0 V from a source through 1 kohm),
+- the column line's settling after the gain-1 full-scale step, which ends
+  PHA 2.74 mV from its held level at ss_cold and is reported without a limit,
+- a GAIN change later than 200 ns into PHR, and the gain-1 rows over
+  mismatch,
+- the macro's power-down current with ctrl (section 4.4), 428 nA at ff_hot
   with the row clock running, above the 200 nA that the row ipd judges on
   the five analog blocks, which no row judges yet,
 - an even split of the folding sources about their diode, which their 13
   fingers each do not allow in mirrored halves (7 and 6 units a side),
 - the effective FVF ratio over mismatch, which the mismatch samples of the
-  same run read up to 0.412 at ss_cold (one of 20 samples above 0.4), while
+  same run read up to 0.410 at ss_cold (three of 20 samples above 0.4), while
   the row judges the corners without mismatch,
 - the PDK's chip-level density and coverage rules on the routed ctrl, which
   are left to the chip's fill,

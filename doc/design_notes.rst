@@ -1082,8 +1082,8 @@ the full 1.0 V step from a source through 1 kohm.
 The 0.9 V fall of the largest gain-1 row turns the pixel's source follower
 off, and the line falls on the sink's current alone, 9.9 uA into about
 3 pF at ss_cold. The line then ends PHA 2.74 mV from its held level at
-ss_cold, 0.36 mV at ss_hot and 0.05 mV at tt, against 15 uV or less for
-the gain-4 rows (column bench, ``signoff sim`` at each corner, extracted
+ss_cold, 0.34 mV at ss_hot and 0.05 mV at tt, against 18 uV or less for
+the gain-4 rows (column bench, sign-off run on commit 3a006cd, extracted
 ota and cmfb). The column bench takes Vsig from its held run, so the
 residual is part of cds_gain1, which reads -4.70 mV at ss_cold against
 16 mV. A sink of twice the current was not tried. By the square law its
@@ -1595,10 +1595,16 @@ runs at once and the bench scheduled second. Under eight parallel runs a
 run takes up to about 1.5 times its time alone, so a trim sample took 40 to
 60 s there.
 
-The table below gives the wall time of each run in that sign-off run, from
-the times of its run folder's files, with eight runs sharing the cores. The
-model bench's two simulations run at once, so its CPU time is about twice its
-wall time.
+The gain-1 rows added three rows and three held levels to each column
+corner run, a second transient to the settle, loop and noise decks, and a
+third simulation to the model bench. The whole ``.ci/run`` on a clean clone
+of commit 3a006cd (2026-12-26) took 26.8 minutes and 192.6 CPU-minutes on
+8 cores, of which the spec stage of zap_column took 22.6 minutes and its
+faults 3.6 minutes. The table above gives the runs before that change. The
+table below gives the wall time of each run in the run on 3a006cd, from the
+times of its run folder's files, with eight runs sharing the cores. The
+model bench's three simulations run at once, so its CPU time is up to three
+times its wall time.
 
 .. list-table::
    :header-rows: 1
@@ -1610,55 +1616,59 @@ wall time.
      - Minutes in all
    * - column, corners
      - 4
-     - 7.84
-     - 31.4
+     - 9.68
+     - 38.7
    * - column, samples
      - 10
-     - 2.61
-     - 26.1
+     - 2.87
+     - 28.7
    * - trim
      - 84
-     - 0.65
-     - 54.2
+     - 0.76
+     - 63.9
    * - model
      - 4
-     - 2.00
-     - 8.0
+     - 2.75
+     - 11.0
    * - loop
      - 4
-     - 1.65
-     - 6.6
+     - 2.64
+     - 10.6
    * - settle
      - 4
-     - 0.64
-     - 2.5
+     - 1.44
+     - 5.8
    * - noise
      - 4
-     - 1.01
-     - 4.0
+     - 1.70
+     - 6.8
    * - openloop
      - 4
-     - 0.90
-     - 3.6
+     - 0.99
+     - 4.0
    * - bias_start
      - 4
-     - 0.58
-     - 2.3
+     - 0.70
+     - 2.8
    * - ctrl_flow
      - 1
-     - 1.32
-     - 1.3
+     - 1.52
+     - 1.5
    * - vcm
      - 4
-     - 0.39
-     - 1.6
+     - 0.45
+     - 1.8
    * - pd, ctrl
      - 2
-     - 2.01, 0.07
-     - 2.1
+     - 2.12, 0.12
+     - 2.2
 
-In that run the spec stage of zap_column took 18.3 minutes and its faults
-3.0 minutes. In the run on commit 0bb7524, before the column corners' held
+The longest single run is now a column corner near 10 minutes. The column
+corners and the trim samples hold two thirds of the wall time, so a further
+bench must come out of them to keep the run under 30 minutes on 8 cores.
+
+In the run on c8dbb79 the spec stage of zap_column took 18.3 minutes and its
+faults 3.0 minutes. In the run on commit 0bb7524, before the column corners' held
 runs moved to zap_core, the whole took 28.8 minutes and 207 CPU-minutes, the
 column and trim benches 1.3 to 1.4 times their time alone. A later run of
 that tree took 30.3 minutes, so the

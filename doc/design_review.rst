@@ -222,13 +222,11 @@ with its fix and the run that covers it. Runs are
      - medium
      - a static transfer fitted at each corner from a short block run at 8
        to 16 levels
-     - model bench at every corner, 11 levels (model.err_mv within 0.14 mV);
-       ``make linearity`` records the 64-level sweep. The loop gain of the
-       column exceeds what the capacitor ratio's accuracy of about 1e-4
-       resolves at tt, ss_cold and ss_hot, so the fitted A stands at its
-       ceiling there and the record shows under 0.01 mV of INL (design notes
-       7.2); row model_open_loop and the planted fault cf_column_side cover
-       a gain that does fall
+     - model bench at every corner, 11 levels in each gain, stored as the
+       closed-loop gain per level with no ceiling (design notes 7.12);
+       ``make linearity`` records 64-level sweeps in both gains; row
+       model_gain_error and the planted fault cf_column_side cover a gain
+       that falls
    * - P1
      - the VCM margin would pass on the follower alone, since the boost
        follower is off at the quiescent point
@@ -345,7 +343,7 @@ stage that takes them up.
        and stopped, and the datasheet states both figures with the
        flip-flop leakage that sets them (design notes 7.11); the seventh
        stage brings it within 200 nA, and it stays on the pending list
-     - pd bench in the sign-off run on commit c8dbb79 (macro lines beside
+     - pd bench in the sign-off run on commit 3a006cd (macro lines beside
        ipd)
    * - V3
      - a swap of TRIM0 and TRIM1 reads a trim ratio of 1.4175 and passes
@@ -355,12 +353,16 @@ stage that takes them up.
        TRIM0 and TRIM1 swapped and with TRIM1 tied to VSS miss it at tt
        (design notes 7.10)
      - project row trim_bit_steps at every corner, beside trim_bus_ratio,
-       in the sign-off run on commit c8dbb79
+       in the sign-off run on commit 3a006cd
    * - V4
      - model_open_loop is a closed-loop gain error with a ceiling
      - medium
-     - not covered yet; the sixth stage replaces it
-     - row model_open_loop as it stands
+     - the model stores the closed-loop gain at each ladder level in both
+       gains with no ceiling, and the row model_gain_error replaces
+       model_open_loop, within 0.1 % of Cs/Cf at every corner; the planted
+       fault cf_column_side is aimed at it (design notes 7.12)
+     - rows model_gain_error and model_agreement in both gains, and the
+       fault cf_column_side, in the sign-off run on commit 3a006cd
    * - V6
      - the enabled current leaves out I(VDDD), and the noise estimate adds
        kT/C that the reset-phase .noise already holds
@@ -368,7 +370,7 @@ stage that takes them up.
      - idd_enabled counts I(VDDD) with ctrl's; the estimate adds kT/C only
        where the autozero gates' share of the reset-phase .noise falls short
        of it, and its text names the terms it adds (design notes 4.15)
-     - rows idd_enabled and noise in the sign-off run on commit c8dbb79
+     - rows idd_enabled and noise in the sign-off run on commit 3a006cd
    * - N1
      - keeping the trim code twice still uses the power-down budget
      - high
@@ -392,5 +394,5 @@ stage that takes them up.
        each corner; three attempts on the autozero term are recorded (design
        notes 1.13 to 1.15), the first adopted, and the row stays pending
        with its best figure
-     - noise bench at every corner in the sign-off run on commit c8dbb79,
+     - noise bench at every corner in the sign-off run on commit 3a006cd,
        and noise_stretch on the pending list

@@ -2,8 +2,8 @@
 
 zap-column is the column readout macro of an image sensor on IHP SG13G2. A
 fully differential switched-capacitor correlated double sampling stage with a
-gain of 4 reads one pixel column and drives the column ADC's 1 pF sampling
-capacitors. Its amplifier is a two-stage class-AB OTA, a folded-cascode first
+gain of 4, or 1 for a full 1 V column swing (pin GAIN), reads one pixel column
+and drives the column ADC's 1 pF sampling capacitors. Its amplifier is a two-stage class-AB OTA, a folded-cascode first
 stage with an output stage whose NMOS devices are driven by flipped-voltage
 follower nonlinear current mirrors, so a large step boosts the output current
 while the quiescent current stays set by a trimmed boost bias. A switched
@@ -16,21 +16,22 @@ a phase generator and level shifters complete the core. The macro runs from
 ```
  pixel SF ──COL──┬──► cds_sw ──► ota ───────┬──► OUTP, OUTN ──► ADC, 1 pF per side
                  │    Cs 1 pF   ▲  ▲        │
-             col_isrc Cf 0.25pF │  └─ cmfb ◄┘
-                 ▲   (ref. Cs   │      ▲
+             col_isrc Cf 0.25   │  └─ cmfb ◄┘
+                 │    or 1 pF   │      ▲
+                 ▲   (ref. Cs   │      │
                  │    on VSS)   │      │
                  └───────── bias ──────┴─── VCM, currents, trimmed IB
-                             ▲ EN, TRIM[3:0]          ▲ phases, INIT
+                             ▲ EN, TRIM[3:0]          ▲ phases, INIT, GAIN
  ROWCLK, EN ──► clkgen (VDDD gating, level shift, non-overlap)
- EN, INIT, TRIM[3:0] ──► lvlshift
+ EN, GAIN, INIT, TRIM[3:0] ──► lvlshift
  ROWCLK, EN, RST_N, TSCK, TSI, TLD ──► ctrl (sg13g2 cells) ──► INIT, TRIM[3:0], RDY, TSO
 ```
 
 ## Results
 
 The table below gives the figures of the last whole sign-off run on a clean
-clone (`.ci/run` on commit bb7b26d, 2026-12-26, whose figures equal those of
-the run on c8dbb79 that the datasheet names).
+clone (`.ci/run` on commit 3a006cd, 2026-12-26, the run that the datasheet
+names).
 In the column configuration ota and cmfb are simulated from their extracted
 layouts (capacitance only), ctrl from its synthesised netlist of the PDK's
 standard cells at transistor level, and the other leaves from their schematics.
@@ -44,28 +45,32 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| CDS error, tt | within 16 mV | -1.63 mV | extracted ota and cmfb |
-| CDS error, every corner | within 16 mV | -3.00 mV (ff_hot) | extracted ota and cmfb |
-| CDS error, 10 mismatch samples at tt | within 16 mV | -8.44 to +1.54 mV | extracted ota and cmfb |
+| CDS error, tt | within 16 mV | -1.62 mV | extracted ota and cmfb |
+| CDS error, every corner | within 16 mV | -2.97 mV (ff_hot) | extracted ota and cmfb |
+| CDS error, 10 mismatch samples at tt | within 16 mV | -6.40 to +2.87 mV | extracted ota and cmfb |
 | Wake-up error 3 us after EN | within 1.5 mV | -0.026 mV (ff_hot) | extracted ota and cmfb |
 | Enabled supply current with VDDD, tt | at most 300 uA | 238.6 uA | extracted ota and cmfb |
-| Power-down current of the five analog blocks, ff_hot | at most 200 nA | 57.8 nA | extracted ota and cmfb |
-| Column line residual at the end of PHA | within 50 uV | 15 uV (ss_hot) | extracted ota and cmfb |
+| Power-down current of the five analog blocks, ff_hot | at most 200 nA | 63.7 nA | extracted ota and cmfb |
+| CDS error in gain 1, three levels up to 0.9 V of step, first row after a gain change included (own row) | within 16 mV | -4.70 mV (ss_cold) | extracted ota and cmfb |
+| Column line residual at the end of PHA, gain-4 rows | within 50 uV | 18 uV (ss_hot) | extracted ota and cmfb |
+| Column line residual at the end of PHA, gain-1 rows (own row) | reported | 2.74 mV (ss_cold) | extracted ota and cmfb |
 | IQ ratio of codes 1000 and 0001 through the trim chain | 1.413 to 1.727 | 1.526 (ss_cold) to 1.546 | extracted ota and cmfb |
-| IQ step of trim bits 1 to 3 over 2^k times bit 0, codes loaded through the chain (own row) | 0.9 to 1.1 | 0.986 (ff_hot) to 0.997 | extracted ota and cmfb |
+| IQ step of trim bits 1 to 3 over 2^k times bit 0, codes loaded through the chain (own row) | 0.9 to 1.1 | 0.989 (ff_hot) to 0.998 | extracted ota and cmfb |
 | Pattern read back at TSO | no bit wrong | 0 | transistor-level ctrl |
-| Settling error at 300 ns | within 1.5 mV | -0.082 mV (ss_hot) | extracted ota and cmfb |
+| Settling error at 300 ns | within 1.5 mV | -0.083 mV (ss_hot) | extracted ota and cmfb |
+| Settling error of the 1.0 V step in gain 1 at 300 ns (own row) | within 1.5 mV | -0.0015 mV (ss_cold) | extracted ota and cmfb |
 | Open-loop DC gain | at least 60 dB | 97.5 dB (ff_hot) | extracted ota and cmfb |
-| Amplify-phase phase margin | at least 55 deg | 89.6 deg (ff_hot) | extracted ota and cmfb |
-| Autozero-loop phase margin | at least 45 deg, own row 55 deg | 58.5 deg (ff_hot) | extracted ota and cmfb |
-| CMFB phase margin, both phases | at least 45 deg | 77.4 deg (ff_hot) | extracted ota and cmfb |
-| VCM buffer loop margin | at least 45 deg | 73.9 deg (ff_hot, boost on) | extracted ota and cmfb as load |
+| Amplify-phase phase margin | at least 55 deg | 89.5 deg (ff_hot) | extracted ota and cmfb |
+| Amplify-phase phase margin in gain 1 (own row) | at least 55 deg | 84.6 deg (ff_hot) | extracted ota and cmfb |
+| Autozero-loop phase margin | at least 45 deg, own row 55 deg | 57.9 deg (ff_hot) | extracted ota and cmfb |
+| CMFB phase margin, both phases | at least 45 deg | 77.3 deg (ff_hot) | extracted ota and cmfb |
+| VCM buffer loop margin | at least 45 deg | 73.4 deg (ff_hot, boost on) | extracted ota and cmfb as load |
 | Bias start-up | at most 1.0 us | 0.35 us (ss_cold) | extracted ota as load |
-| IQ after trim, 20 samples | within 15 %, own row 10 % | -7.3 to +6.6 % | extracted ota and cmfb |
-| IQ at the reset code, 20 samples | reported | -12.9 to +27.5 % | extracted ota and cmfb |
+| IQ after trim, 20 samples | within 15 %, own row 10 % | -6.8 to +6.8 % | extracted ota and cmfb |
+| IQ at the reset code, 20 samples | reported | -18.7 to +29.7 % | extracted ota and cmfb |
 | Effective FVF ratio m / n, codes 0 and 15 | at most 0.4 (own row) | 0.381 (ss_cold) | extracted ota and cmfb |
-| Model against transistors at the end of PHA | within 3 mV | -0.110 mV (ss_hot) | model, against extracted ota and cmfb |
-| Open-loop gain fitted by the model bench | at least 60 dB | 96.4 dB (ff_hot), 111.2 dB at tt, 120 dB ceiling at ss_cold and ss_hot | model fit of the extracted ota and cmfb |
+| Model against transistors at the end of PHA, both gains | within 3 mV | -0.378 mV (ss_cold, gain 1) | model, against extracted ota and cmfb |
+| Closed-loop gain of each block-run level against Cs/Cf, both gains (own row) | within 0.1 % | -0.009 % (ff_hot, gain 4) | model fit of the extracted ota and cmfb |
 | Controller bench failures | 0 | 0 | ctrl RTL with the model |
 | Unknown outputs after reset | 0 | 0 | ctrl RTL in Icarus |
 | Controller slack, slow and fast, 5 % derate | at least 0 ns | 0.499 ns and 0.093 ns (hold) | routed ctrl |
@@ -74,7 +79,8 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 | Partner-net wiring imbalance (zap_ota) | at most 3 % (own row) | 0.56 % | extracted ota and cmfb |
 | DRC and LVS of ota and cmfb (zap_ota) | zero errors, match | pass | layout |
 | Slew rate (stretch) | at least 200 V/us | 9.5 V/us (ss_cold), unmet | extracted ota and cmfb |
-| Input noise estimate (stretch) | at most 150 uV | 286.5 uV (ff_hot), unmet | extracted ota and cmfb, .noise estimate |
+| Input noise estimate (stretch) | at most 150 uV | 285.6 uV (ff_hot), unmet | extracted ota and cmfb, .noise estimate |
+| Input noise estimate in gain 1 (own row) | reported | 490.6 uV (ff_hot) | extracted ota and cmfb, .noise estimate |
 
 In the open-loop step the output stage peaks at 3.5 to 4.2 times IQ and
 I(VDDO) at 2.5 to 3.6 times its rest value, while the output-stage transfer
@@ -82,19 +88,24 @@ reaches 41 to 62 times IQ, so the first stage still limits the slew. Three
 attempts at a boosted first stage are recorded in the design notes, and
 three on the autozero term of the noise estimate, of which the first, a
 damped load switched across the outputs in the reset phase, was taken. In
-power-down the macro with ctrl draws 422.3 nA at ff_hot with the row clock
-running and 310.0 nA with it stopped, above the 200 nA that the row ipd
+power-down the macro with ctrl draws 428.2 nA at ff_hot with the row clock
+running and 315.9 nA with it stopped, above the 200 nA that the row ipd
 judges on the five analog blocks; the leakage of ctrl's 11 flip-flops sets
 it, and no row judges it yet (datasheet, section 4.4). The two stretch rows
 stand in `signoff/pending` with their figures, and so do the macro's
-power-down current, the folding sources' uneven split about their diode, the PDK's chip-level
+power-down current, the gain-1 rows' step of about 0.9 V, the folding
+sources' uneven split about their diode, the PDK's chip-level
 density and coverage rules, which the routed 100 um controller cannot meet
 and which ctrl_flow.violations leaves out until the chip's fill, and a
 statement of the plan on the drift of IQ that the trim bench contradicts.
 The planted faults (an ungated row clock, a column-side Cf drawn too large,
 INIT released one edge early, and the layout fault of zap_ota) are each
-caught. The last whole `.ci/run` took 22.6 minutes and 164 CPU-minutes on 8
-cores, and both configurations ended in SIGNOFF PASS.
+caught. The gain-1 rows step the column by about 0.9 V, not 1.0 V, because
+the bench pixel's reset level spreads by 0.1 V between corners and the line
+stays within 1.4 to 2.4 V, and at ss_cold the line ends the largest gain-1
+row 2.74 mV from its held level, inside the CDS row's -4.70 mV (datasheet,
+section 5.2). The last whole `.ci/run` took 26.8 minutes and 192.6
+CPU-minutes on 8 cores, and both configurations ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
@@ -117,8 +128,8 @@ check on the drawn cells (`make rules`), and `signoff run` on both
 configurations, signoff/zap_column.toml and signoff/zap_ota.toml. `.ci/run`
 then prints `signoff/pending`. Three targets stay outside CI: `make crossings`
 runs each block's shortest bench at the corner crossings, `make linearity`
-runs the model bench at tt and sweeps the fitted model over 64 levels into
-build/linearity/linearity.txt, and `make plots` redraws the PNG files in doc/
+runs the model bench at tt and sweeps the fitted model over 64 levels in each
+gain into build/linearity/linearity.txt, and `make plots` redraws the PNG files in doc/
 (it installs Debian's gnuplot-nox when gnuplot is missing).
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst). The production trim
