@@ -20,10 +20,11 @@ Vrow  row_src  0 PWL(0 0 0.6u 0 0.601u {vddd} 0.999u {vddd} 1u 0
 + 3u 0 3.6u 0 3.601u {vddd})
 Ven   en_src   0 PWL(0 0 1u 0 1.001u {vddd})
 Vinit init_src 0 PWL(0 0 100n {vddd} 3.001u {vddd} 3.002u 0)
-Vgain GAIN     0 PWL(0 0 100n {gainhigh*vddd})
+Vgain gain_src 0 PWL(0 0 100n {gainhigh*vddd})
 Rrow  row_src  ROWCLK {rdrive}
 Ren   en_src   EN     {rdrive}
 Rinit init_src INIT   {rdrive}
+Rgain gain_src GAIN   {rdrive}
 Rtrim0 0    TRIM0 {rdrive}
 Rtrim1 0    TRIM1 {rdrive}
 Rtrim2 0    TRIM2 {rdrive}

@@ -1070,8 +1070,11 @@ levels of the column bench, sign-off run on commit c8dbb79), so those rows
 already left the 1.4 to 2.4 V range of COL, and a gain-1 step of 1.0 V would
 have taken the line to 0.65 V. The row select gate on VDDA holds the line
 near VDDA - 1.3 V. The pixel now has its own supply at 3.6 V at every
-corner, as a pixel array has, and FD resets to 3.56 V. The line then rests
-between 2.30 V (ss_hot) and 2.40 V (ff_hot) at reset. The 0.1 V spread
+corner, as a pixel array has. FD first reset to 3.57 V, which put the line
+at 2.405 V at ff_hot, above the range, and it now resets to 3.56 V. The line
+then rests between 2.30 V (ss_hot) and 2.40 V (ff_hot) at reset (held levels
+of the column bench, ``signoff sim`` at ff_hot and the sign-off run on
+commit 3a006cd). The 0.1 V spread
 between corners leaves about 0.9 V of step inside the range at every corner,
 so the largest gain-1 row steps by about 0.9 V, and the settle bench carries
 the full 1.0 V step from a source through 1 kohm.
@@ -1497,9 +1500,13 @@ error moved.
 The table gives each bench's CPU time for one run at tt, alone on the
 machine (``signoff sim ... --samples 0`` under ``/usr/bin/time``, user
 and system time, 2026-12-25), with pd at ff_hot, its only corner, and the
-column samples from a run of two. The column corner and pd rows were run
-again on 2026-12-26 on commit 63ba38a beside two runs of ``make plots``. A
-fault reruns its row's bench at every corner of that row. Every binding
+column samples from a run of two. With the gain-1 rows the column corner,
+column sample, model, loop, settle, noise, vcm and pd rows were run again on
+2026-12-26 on the working tree of commit 0bd2136 with GAIN on a source
+resistor in the settle deck, up to seven simulations at once, and the
+samples' row is a run of the corner and two samples less the corner alone.
+The other rows are the earlier runs'. A fault reruns its row's bench at
+every corner of that row. Every binding
 bench runs on the extracted ota and cmfb.
 
 .. list-table::
@@ -1511,46 +1518,46 @@ bench runs on the extracted ota and cmfb.
      - CPU-min a run
      - CPU-min
    * - column, corners
-     - 4 corners on zap_column, each with its held run on zap_core and the
-       five trim codes (section 7.10)
-     - 7.19
-     - 28.8
+     - 4 corners on zap_column, each with its held run on zap_core, three
+       gain-1 rows and the five trim codes (section 7.10)
+     - 10.06
+     - 40.2
    * - column, samples
      - 10 samples at tt on zap_core
-     - 2.73
-     - 27.3
+     - 2.80
+     - 28.0
    * - trim
      - 4 corners, 20 samples each, and the 4 corner runs of fvf_ratio
      - 0.60
      - 50.4
    * - model
      - 4 corners, fault cf_column_side at 4
-     - 2.90
-     - 23.2
+     - 2.98
+     - 23.8
    * - loop
      - 4 corners
-     - 1.92
-     - 7.7
+     - 2.74
+     - 11.0
    * - settle
      - 4 corners
-     - 0.80
-     - 3.2
+     - 1.51
+     - 6.0
    * - openloop
      - 4 corners
      - 0.91
      - 3.6
    * - noise
      - 4 corners
-     - 0.76
-     - 3.0
+     - 1.54
+     - 6.2
    * - bias_start
      - 4 corners
      - 0.61
      - 2.4
    * - vcm
      - 4 corners
-     - 0.39
-     - 1.6
+     - 0.46
+     - 1.8
    * - core_gain
      - 4 corners
      - 0.27
@@ -1562,8 +1569,8 @@ bench runs on the extracted ota and cmfb.
    * - pd
      - ff_hot with the macro's two copies (section 7.11), fault
        ungated_rowclk at ff_hot
-     - 2.05
-     - 4.1
+     - 2.32
+     - 4.6
    * - ctrl
      - 1, fault ctrl_early_init
      - 0.06
@@ -1579,7 +1586,7 @@ bench runs on the extracted ota and cmfb.
    * - total
      -
      -
-     - 158.0
+     - 180.7
 
 Before the split of section 4.11 the column bench took 144.5 CPU-minutes
 (14 runs of 10.3 minutes), and the whole about 266. A trim sample took 52 s
@@ -1587,8 +1594,7 @@ alone and about 70 s in a loaded CI run before its decks were shortened
 (section 4.10), and now takes 30 s at tt and 40 to 42 s at the other corners
 in runs of two. The held run of a column corner now runs on zap_core, which
 more than pays for the five trim codes that the corner runs load after their
-rows, and a larger maximum step in the model bench is left. At 8 cores the
-longest single run is a column corner near 8 minutes.
+rows, and a larger maximum step in the model bench is left.
 The whole ``.ci/run`` on a clean clone of commit c8dbb79 (2026-12-26) took
 21.9 minutes and 158 CPU-minutes on 8 cores, with the model bench's two
 runs at once and the bench scheduled second. Under eight parallel runs a
@@ -1600,7 +1606,8 @@ corner run, a second transient to the settle, loop and noise decks, and a
 third simulation to the model bench. The whole ``.ci/run`` on a clean clone
 of commit 3a006cd (2026-12-26) took 26.8 minutes and 192.6 CPU-minutes on
 8 cores, of which the spec stage of zap_column took 22.6 minutes and its
-faults 3.6 minutes. The table above gives the runs before that change. The
+faults 3.6 minutes. The table above holds the CPU budget of each bench with
+the gain-1 rows, 180.7 CPU-minutes in all, within the 200 of the plan. The
 table below gives the wall time of each run in the run on 3a006cd, from the
 times of its run folder's files, with eight runs sharing the cores. The
 model bench's three simulations run at once, so its CPU time is up to three
