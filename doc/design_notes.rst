@@ -1079,6 +1079,17 @@ between corners leaves about 0.9 V of step inside the range at every corner,
 so the largest gain-1 row steps by about 0.9 V, and the settle bench carries
 the full 1.0 V step from a source through 1 kohm.
 
+A wider pixel was tried first for a smaller spread. In a DC sweep of the
+pixel alone on the 3.6 V supply, with an ideal sink of each corner's current
+(12.6, 9.9, 12.7 and 16.8 uA at tt, ss_cold, ss_hot and ff_hot), the 4 um
+source follower and row select put the line at 2.32, 2.27, 2.25 and 2.35 V
+with FD at 3.5 V, a spread of 0.10 V, and 20 um devices put it at 2.33,
+2.27, 2.29 and 2.40 V with FD at 3.4 V, a spread of 0.13 V. The spread comes
+from the devices' threshold across corners, so the 4 um pixel was kept. The
+pixel on VDDA, FD at 3.57 V and the 20 um devices are the three attempts at
+the full 1.0 V step. The 4 um pixel with FD at 3.56 V is the best and was
+adopted, and the full step stays on the pending list.
+
 4.17 Column line after the gain-1 full-scale step
 -------------------------------------------------
 
