@@ -350,7 +350,7 @@ trim rows also run 20 fixed-seed mismatch samples at each corner.
 
 The table below gives each row of the specification and of the project's own
 configurations with its limit and its worst value. Every value comes from the
-whole sign-off run (``.ci/run``) on a clean clone of commit 3a006cd of
+whole sign-off run (``.ci/run``) on a clean clone of commit c2504a9 of
 2026-12-26, in which ota and cmfb were simulated from their extracted layouts,
 ctrl from its synthesised netlist of the PDK's standard cells at transistor
 level, and the other leaves from their schematics. The column corner rows come
@@ -435,7 +435,7 @@ is given where it is one.
      - settle
    * - Settling error of the 1.0 V step in gain 1 at 300 ns (own row)
      - within 1.5 mV
-     - -0.0015 mV
+     - -0.0014 mV
      - ss_cold
      - extracted ota and cmfb
      - settle

@@ -1622,7 +1622,10 @@ the gain-1 rows, 180.7 CPU-minutes in all, within the 200 of the plan. The
 table below gives the wall time of each run in the run on 3a006cd, from the
 times of its run folder's files, with eight runs sharing the cores. The
 model bench's three simulations run at once, so its CPU time is up to three
-times its wall time.
+times its wall time. The whole ``.ci/run`` on a clean clone of commit
+c2504a9, whose only change to a bench was a source resistor on GAIN in the
+settle deck, took 28.6 minutes and 210.6 CPU-minutes, 5 % above the plan's
+200, with the same figures but 1 uV on two settling errors.
 
 .. list-table::
    :header-rows: 1

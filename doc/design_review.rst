@@ -343,7 +343,7 @@ stage that takes them up.
        and stopped, and the datasheet states both figures with the
        flip-flop leakage that sets them (design notes 7.11); the seventh
        stage brings it within 200 nA, and it stays on the pending list
-     - pd bench in the sign-off run on commit 3a006cd (macro lines beside
+     - pd bench in the sign-off run on commit c2504a9 (macro lines beside
        ipd)
    * - V3
      - a swap of TRIM0 and TRIM1 reads a trim ratio of 1.4175 and passes
@@ -353,7 +353,7 @@ stage that takes them up.
        TRIM0 and TRIM1 swapped and with TRIM1 tied to VSS miss it at tt
        (design notes 7.10)
      - project row trim_bit_steps at every corner, beside trim_bus_ratio,
-       in the sign-off run on commit 3a006cd
+       in the sign-off run on commit c2504a9
    * - V4
      - model_open_loop is a closed-loop gain error with a ceiling
      - medium
@@ -362,7 +362,7 @@ stage that takes them up.
        model_open_loop, within 0.1 % of Cs/Cf at every corner; the planted
        fault cf_column_side is aimed at it (design notes 7.12)
      - rows model_gain_error and model_agreement in both gains, and the
-       fault cf_column_side, in the sign-off run on commit 3a006cd
+       fault cf_column_side, in the sign-off run on commit c2504a9
    * - V6
      - the enabled current leaves out I(VDDD), and the noise estimate adds
        kT/C that the reset-phase .noise already holds
@@ -370,7 +370,7 @@ stage that takes them up.
      - idd_enabled counts I(VDDD) with ctrl's; the estimate adds kT/C only
        where the autozero gates' share of the reset-phase .noise falls short
        of it, and its text names the terms it adds (design notes 4.15)
-     - rows idd_enabled and noise in the sign-off run on commit 3a006cd
+     - rows idd_enabled and noise in the sign-off run on commit c2504a9
    * - N1
      - keeping the trim code twice still uses the power-down budget
      - high
@@ -394,5 +394,5 @@ stage that takes them up.
        each corner; three attempts on the autozero term are recorded (design
        notes 1.13 to 1.15), the first adopted, and the row stays pending
        with its best figure
-     - noise bench at every corner in the sign-off run on commit 3a006cd,
+     - noise bench at every corner in the sign-off run on commit c2504a9,
        and noise_stretch on the pending list

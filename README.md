@@ -30,7 +30,7 @@ a phase generator and level shifters complete the core. The macro runs from
 ## Results
 
 The table below gives the figures of the last whole sign-off run on a clean
-clone (`.ci/run` on commit 3a006cd, 2026-12-26, the run that the datasheet
+clone (`.ci/run` on commit c2504a9, 2026-12-26, the run that the datasheet
 names).
 In the column configuration ota and cmfb are simulated from their extracted
 layouts (capacitance only), ctrl from its synthesised netlist of the PDK's
@@ -58,7 +58,7 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 | IQ step of trim bits 1 to 3 over 2^k times bit 0, codes loaded through the chain (own row) | 0.9 to 1.1 | 0.989 (ff_hot) to 0.998 | extracted ota and cmfb |
 | Pattern read back at TSO | no bit wrong | 0 | transistor-level ctrl |
 | Settling error at 300 ns | within 1.5 mV | -0.083 mV (ss_hot) | extracted ota and cmfb |
-| Settling error of the 1.0 V step in gain 1 at 300 ns (own row) | within 1.5 mV | -0.0015 mV (ss_cold) | extracted ota and cmfb |
+| Settling error of the 1.0 V step in gain 1 at 300 ns (own row) | within 1.5 mV | -0.0014 mV (ss_cold) | extracted ota and cmfb |
 | Open-loop DC gain | at least 60 dB | 97.5 dB (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin | at least 55 deg | 89.5 deg (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin in gain 1 (own row) | at least 55 deg | 84.6 deg (ff_hot) | extracted ota and cmfb |
@@ -104,8 +104,9 @@ caught. The gain-1 rows step the column by about 0.9 V, not 1.0 V, because
 the bench pixel's reset level spreads by 0.1 V between corners and the line
 stays within 1.4 to 2.4 V, and at ss_cold the line ends the largest gain-1
 row 2.74 mV from its held level, inside the CDS row's -4.70 mV (datasheet,
-section 5.2). The last whole `.ci/run` took 26.8 minutes and 192.6
-CPU-minutes on 8 cores, and both configurations ended in SIGNOFF PASS.
+section 5.2). The last whole `.ci/run` took 28.6 minutes and 210.6
+CPU-minutes on 8 cores, 5 % above the plan's 200, and both configurations
+ended in SIGNOFF PASS.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
