@@ -122,7 +122,8 @@ TRIM[3:0] are pins driven from outside in place of ctrl.
    * - COL
      - inout
      - 1.4 to 2.4 V
-     - column line, sunk by col_isrc
+     - column line, sunk by col_isrc, 12.6 uA at tt and 9.9 uA at ss_cold
+       (column bench, schematic, zap-column design notes, section 2.7)
    * - OUTP, OUTN
      - output
      - VCM +/- 0.8 V
@@ -427,13 +428,15 @@ is given where it is one.
      - ss_cold
      - extracted ota and cmfb
      - column
-   * - Settling error of the 1.6 V step at 300 ns
+   * - Settling error of the 1.6 V step at 300 ns, COL stepped 0.4 V
+       through 1 kohm
      - within 1.5 mV
      - -0.083 mV
      - ss_hot
      - extracted ota and cmfb
      - settle
-   * - Settling error of the 1.0 V step in gain 1 at 300 ns (own row)
+   * - Settling error of the 1.0 V step in gain 1 at 300 ns, COL stepped
+       1.0 V through 1 kohm (own row)
      - within 1.5 mV
      - -0.0014 mV
      - ss_cold
@@ -591,6 +594,12 @@ is given where it is one.
      - ff_hot
      - extracted ota and cmfb, .noise estimate
      - noise
+
+The settling rows step COL from a source through 1 kohm, so they give the
+stage alone. When the bench pixel makes the step on its 2 pF line, the line
+falls on the column sink's current alone, and at the slow corners the output
+is not within 1.5 mV 300 ns after the transfer. A gain-4 row is settled by
+the end of PHA, as the column line residual row of the gain-4 rows shows.
 
 The two stretch rows are printed and gate nothing. The slew rate is set by
 the first stage, whose 35 uA tail steers at most half its current into each

@@ -57,8 +57,8 @@ layout. The noise figure is an estimate from .noise plus sampled kT/C.
 | IQ ratio of codes 1000 and 0001 through the trim chain | 1.413 to 1.727 | 1.526 (ss_cold) to 1.546 | extracted ota and cmfb |
 | IQ step of trim bits 1 to 3 over 2^k times bit 0, codes loaded through the chain (own row) | 0.9 to 1.1 | 0.989 (ff_hot) to 0.998 | extracted ota and cmfb |
 | Pattern read back at TSO | no bit wrong | 0 | transistor-level ctrl |
-| Settling error at 300 ns | within 1.5 mV | -0.083 mV (ss_hot) | extracted ota and cmfb |
-| Settling error of the 1.0 V step in gain 1 at 300 ns (own row) | within 1.5 mV | -0.0014 mV (ss_cold) | extracted ota and cmfb |
+| Settling error of the 1.6 V step at 300 ns, COL stepped 0.4 V through 1 kohm | within 1.5 mV | -0.083 mV (ss_hot) | extracted ota and cmfb |
+| Settling error of the 1.0 V step in gain 1 at 300 ns, COL stepped 1.0 V through 1 kohm (own row) | within 1.5 mV | -0.0014 mV (ss_cold) | extracted ota and cmfb |
 | Open-loop DC gain | at least 60 dB | 97.5 dB (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin | at least 55 deg | 89.5 deg (ff_hot) | extracted ota and cmfb |
 | Amplify-phase phase margin in gain 1 (own row) | at least 55 deg | 84.6 deg (ff_hot) | extracted ota and cmfb |
