@@ -595,12 +595,6 @@ is given where it is one.
      - extracted ota and cmfb, .noise estimate
      - noise
 
-The settling rows step COL from a source through 1 kohm, so they give the
-stage alone. When the bench pixel makes the step on its 2 pF line, the line
-falls on the column sink's current alone, and at the slow corners the output
-is not within 1.5 mV 300 ns after the transfer. A gain-4 row is settled by
-the end of PHA, as the column line residual row of the gain-4 rows shows.
-
 The two stretch rows are printed and gate nothing. The slew rate is set by
 the first stage, whose 35 uA tail steers at most half its current into each
 side's 1.29 pF of compensation. In the open-loop step the output stage peaks
@@ -620,6 +614,13 @@ and reads -0.42 mV at tt, -4.70 mV at ss_cold, -0.71 mV at ss_hot and
 -0.62 mV at ff_hot. At ss_cold more than half of it is the column line, which
 falls on the sink's 9.9 uA and ends PHA 2.74 mV from its held level. The gain-1
 residual and noise rows are reported with no limit.
+
+The settling rows step COL from a source through 1 kohm, so they give the
+stage alone. When the bench pixel makes the step on its 2 pF line, the line
+falls on the sink's current in the same way, and at the slow corners the
+output is not within 1.5 mV 300 ns after the transfer. A gain-4 row is
+settled by the end of PHA, as the column line residual row of the gain-4 rows
+shows.
 
 5.3 Model and controller
 ------------------------
