@@ -1688,6 +1688,16 @@ The longest single run is now a column corner near 10 minutes. The column
 corners and the trim samples hold two thirds of the wall time, so a further
 bench must come out of them to keep the run under 30 minutes on 8 cores.
 
+The whole ``.ci/run`` on a clean clone of commit de1bd7c, which changed only
+documents, read the same figures and took 42.7 minutes and 310.6 CPU-minutes
+on 8 cores, of which the spec stage of zap_column took 36.1 minutes and its
+faults 5.6 minutes. On the host of that run the settle and openloop benches
+alone at tt took 2.00 and 1.17 CPU-minutes (``signoff sim`` under
+``/usr/bin/time``), against 1.51 and 0.91 in the first table, so the host is
+about 1.3 times slower a core and the budgets above do not hold on it. The
+run misses the plan's 30 minutes and 200 CPU-minutes and stands on the
+pending list as ci_time. No bench was shortened.
+
 In the run on c8dbb79 the spec stage of zap_column took 18.3 minutes and its
 faults 3.0 minutes. In the run on commit 0bb7524, before the column corners' held
 runs moved to zap_core, the whole took 28.8 minutes and 207 CPU-minutes, the

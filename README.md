@@ -29,9 +29,10 @@ a phase generator and level shifters complete the core. The macro runs from
 
 ## Results
 
-The table below gives the figures of the last whole sign-off run on a clean
+The table below gives the figures of a whole sign-off run on a clean
 clone (`.ci/run` on commit c2504a9, 2026-12-26, the run that the datasheet
-names).
+names). The run on commit de1bd7c, which changed only documents, read the
+same figures.
 In the column configuration ota and cmfb are simulated from their extracted
 layouts (capacitance only), ctrl from its synthesised netlist of the PDK's
 standard cells at transistor level, and the other leaves from their schematics.
@@ -104,9 +105,12 @@ caught. The gain-1 rows step the column by about 0.9 V, not 1.0 V, because
 the bench pixel's reset level spreads by 0.1 V between corners and the line
 stays within 1.4 to 2.4 V, and at ss_cold the line ends the largest gain-1
 row 2.74 mV from its held level, inside the CDS row's -4.70 mV (datasheet,
-section 5.2). The last whole `.ci/run` took 28.6 minutes and 210.6
-CPU-minutes on 8 cores, 5 % above the plan's 200, and both configurations
-ended in SIGNOFF PASS.
+section 5.2). The whole `.ci/run` on c2504a9 took 28.6 minutes and 210.6
+CPU-minutes on 8 cores, 5 % above the plan's 200. The run on de1bd7c took
+42.7 minutes and 310.6 CPU-minutes on 8 cores, above the plan's 30 minutes,
+on a host where a bench alone takes about 1.3 times its budget (design
+notes, section 8). The miss stands on the pending list. Both runs ended in
+SIGNOFF PASS on both configurations.
 
 The drawn core is shown below (ota left, cmfb right), as `make plots` draws it
 from the layout script's GDS.
